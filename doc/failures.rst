@@ -1,0 +1,59 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are
+from schematic runs at tt unless the entry names another corner.
+
+Sequencer never clocked in d_cosim
+----------------------------------
+The whole-ADC bench ran to the end with every switch control flat. The d_cosim input list maps its
+first node onto the most significant bit of the input vector, so ``[clk rst_n comp]`` put the clock
+on ``comp``. The bench now lists ``[comp rst_n clk]``.
+
+d_cosim output port wider than 32 bits
+--------------------------------------
+The stock vlnggen shim emitted ``VL_DATA(W,out,81,0,3)`` for an 82-bit output, which does not
+compile, and its ``1 << i`` would also break a 64-bit port. The wrapper has three output words of at
+most 32 bits, declared ascending so that the node list runs in the packed order.
+
+vlnggen output name with SystemVerilog sources
+----------------------------------------------
+vlnggen takes the library name only from a ``.v`` argument, so with ``.sv`` sources it wrote a
+hidden ``.so``. The Makefile renames it to ``sar_sequencer_cosim.so``.
+
+hold dropped between reset release and the first trim clock
+-----------------------------------------------------------
+The falling-edge half of ``hold`` was 0 in the idle state, so hold would have opened at a falling
+edge before the trim started. It now stays on while idle.
+
+Outputs zero before the first clock edge in reset
+-------------------------------------------------
+Verilator starts every register at zero, and the asynchronous reset only acts on an edge of
+``rst_n``. Until the first rising clock edge the outputs are zero (tristate mirrors intact) rather
+than the safe state. The benches hold reset for two clock edges before releasing it.
+
+StrongARM decided the wrong way at coarse time steps
+----------------------------------------------------
+With the default trtol of 7 and 1 ns steps, the latch resolved a 1 mV input the wrong way. At 0.2
+ns and 0.05 ns steps it was right. The comparator's offset and noise decks set ``.option trtol=1``,
+which costs about 10% CPU.
+
+Comparator input capacitance over budget
+----------------------------------------
+A 25/0.5 um input pair gave 152 fF per side at tt, mostly Miller charge on the drain overlap. A
+12.5/1 um pair gave 108 fF at tt and 116 fF at ff_hot, still over the 110 fF budget. Cross-coupled
+overlap devices (6.2/0.13 um, drain and source on the opposite preamplifier output) cancel most of
+the Miller charge and give 65 fF at tt and 73 fF at ff_hot.
+
+Comparator offset over budget
+-----------------------------
+With 250 kOhm loads (preamplifier gain 7) and small latch devices, the offset sigma over 30 seeds
+was 1.32 mV against the 1.2 mV budget. 350 kOhm loads and larger latch devices (8/0.4 um inputs,
+2/0.4 um cross-coupled pair) brought it to 0.96 mV.
+
+Trim under-corrects with the linear trim map
+--------------------------------------------
+The first trim run at tt found E = -2.30 LSB untrimmed and the search agreed (-2.25 LSB from
+cal_a = 15, cal_b = 16), but the hand-written linear table (Cb/Cu = 1.3) chose trim word 12 and left
+-0.70 LSB. A removed unit is worth less than u/Cb because the floated capacitor keeps its
+bottom-plate parasitic in series. The table is now generated from the measured E(t).

@@ -1,0 +1,1 @@
+"""Measurements of badger-trim's benches."""

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Gate-charge error: residue with the comparator joined less residue with it on hold, after an endpoint fit."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from badger_trim import measure  # noqa: E402
+
+POINTS = 17
+
+
+def figures(lines):
+    names = [f"{kind}_{i}" for kind in ("vin", "residue_joined", "residue_held") for i in range(POINTS)]
+    values = measure.read_figures(lines, names)
+    inputs = [values[f"vin_{i}"] for i in range(POINTS)]
+    difference = [values[f"residue_joined_{i}"] - values[f"residue_held_{i}"] for i in range(POINTS)]
+    error, _ = measure.endpoint_residual(inputs, difference)
+    return {"gate_charge_lsb": error}
+
+
+def main():
+    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log")
+    try:
+        result = figures(log.read_text().splitlines())
+    except (OSError, measure.MeasurementError) as error:
+        print(f"gate_charge_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""Figures computed from simulation results: code error, ripple shift, bridge error, power."""
+
+import math
+import re
+
+LSB_V = 1.6 / 1024
+SEGMENT_LSB = 32
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _finite(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{what}: not finite: {value!r}")
+    return number
+
+
+def read_figures(lines, names):
+    """Values printed as 'name = number' for each wanted name; the last print of a name wins."""
+    found = {}
+    for line in lines:
+        match = _FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = _finite(match.group(2), match.group(1))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def endpoint_residual(xs, ys):
+    """Largest distance of the points from the straight line through the two end points."""
+    if len(xs) != len(ys):
+        raise MeasurementError("inputs and outputs differ in length")
+    if len(ys) < 3:
+        raise MeasurementError("an endpoint fit needs at least three points")
+    points = sorted((_finite(x, "input"), _finite(y, "output")) for x, y in zip(xs, ys))
+    (x_low, y_low), (x_high, y_high) = points[0], points[-1]
+    if x_high == x_low:
+        raise MeasurementError("end points have the same input")
+    slope = (y_high - y_low) / (x_high - x_low)
+    return max(abs(y - (y_low + slope * (x - x_low))) for x, y in points), slope
+
+
+def endpoint_error_lsb(inputs_v, codes):
+    """Largest code error after a straight line through the two end points (offset and gain removed)."""
+    error, slope = endpoint_residual(inputs_v, codes)
+    if slope == 0:
+        raise MeasurementError("end points give no gain")
+    return error
+
+
+def ripple_shift_lsb(clean_codes, ripple_codes):
+    """Largest shift of a code under supply ripple against the ripple-free code of the same input."""
+    if len(clean_codes) != len(ripple_codes) or not clean_codes:
+        raise MeasurementError("clean and ripple codes must pair up")
+    return max(abs(_finite(r, "ripple code") - _finite(c, "clean code"))
+               for c, r in zip(clean_codes, ripple_codes))
+
+
+def bridge_error_lsb(swap_step_v, b5_step_v):
+    """E = W(LSB side) - W(b5) from the top-plate step of the swap, in units where b5 alone is 32 LSB.
+
+    The swap raises b5 and lowers the whole LSB side, so the top plate moves by -E."""
+    b5 = _finite(b5_step_v, "b5 step")
+    if b5 == 0:
+        raise MeasurementError("b5 step is zero")
+    return -SEGMENT_LSB * _finite(swap_step_v, "swap step") / b5
+
+
+def average_power_uw(sources, period_s):
+    """Average power in uW delivered by sources given as (volts, charge drawn in coulombs over the period)."""
+    period = _finite(period_s, "period")
+    if period <= 0:
+        raise MeasurementError("period must be positive")
+    if not sources:
+        raise MeasurementError("no sources")
+    return 1e6 * sum(_finite(v, "volts") * _finite(q, "charge") for v, q in sources) / period

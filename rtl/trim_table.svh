@@ -1,0 +1,72 @@
+// Provisional hand-written trim table: a linear map with Cb/Cu = 1.3, to be replaced by the generated one
+
+localparam logic [4:0] PREBIAS = 5'd25;
+
+function automatic logic [4:0] trim_word(input logic [5:0] sum);
+  case (sum)
+    6'd0: trim_word = 5'd31;
+    6'd1: trim_word = 5'd31;
+    6'd2: trim_word = 5'd31;
+    6'd3: trim_word = 5'd30;
+    6'd4: trim_word = 5'd29;
+    6'd5: trim_word = 5'd29;
+    6'd6: trim_word = 5'd28;
+    6'd7: trim_word = 5'd27;
+    6'd8: trim_word = 5'd27;
+    6'd9: trim_word = 5'd26;
+    6'd10: trim_word = 5'd25;
+    6'd11: trim_word = 5'd25;
+    6'd12: trim_word = 5'd24;
+    6'd13: trim_word = 5'd23;
+    6'd14: trim_word = 5'd23;
+    6'd15: trim_word = 5'd22;
+    6'd16: trim_word = 5'd21;
+    6'd17: trim_word = 5'd21;
+    6'd18: trim_word = 5'd20;
+    6'd19: trim_word = 5'd20;
+    6'd20: trim_word = 5'd19;
+    6'd21: trim_word = 5'd18;
+    6'd22: trim_word = 5'd18;
+    6'd23: trim_word = 5'd17;
+    6'd24: trim_word = 5'd16;
+    6'd25: trim_word = 5'd16;
+    6'd26: trim_word = 5'd15;
+    6'd27: trim_word = 5'd14;
+    6'd28: trim_word = 5'd14;
+    6'd29: trim_word = 5'd13;
+    6'd30: trim_word = 5'd12;
+    6'd31: trim_word = 5'd12;
+    6'd32: trim_word = 5'd11;
+    6'd33: trim_word = 5'd10;
+    6'd34: trim_word = 5'd10;
+    6'd35: trim_word = 5'd9;
+    6'd36: trim_word = 5'd8;
+    6'd37: trim_word = 5'd8;
+    6'd38: trim_word = 5'd7;
+    6'd39: trim_word = 5'd7;
+    6'd40: trim_word = 5'd6;
+    6'd41: trim_word = 5'd5;
+    6'd42: trim_word = 5'd5;
+    6'd43: trim_word = 5'd4;
+    6'd44: trim_word = 5'd3;
+    6'd45: trim_word = 5'd3;
+    6'd46: trim_word = 5'd2;
+    6'd47: trim_word = 5'd1;
+    6'd48: trim_word = 5'd1;
+    6'd49: trim_word = 5'd0;
+    6'd50: trim_word = 5'd0;
+    6'd51: trim_word = 5'd0;
+    6'd52: trim_word = 5'd0;
+    6'd53: trim_word = 5'd0;
+    6'd54: trim_word = 5'd0;
+    6'd55: trim_word = 5'd0;
+    6'd56: trim_word = 5'd0;
+    6'd57: trim_word = 5'd0;
+    6'd58: trim_word = 5'd0;
+    6'd59: trim_word = 5'd0;
+    6'd60: trim_word = 5'd0;
+    6'd61: trim_word = 5'd0;
+    6'd62: trim_word = 5'd0;
+    default: trim_word = 5'd0;
+  endcase
+endfunction

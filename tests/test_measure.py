@@ -1,0 +1,125 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from badger_trim import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+INPUTS = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
+
+
+def ideal(v, gain=1.0, offset=0.0):
+    return round(511.5 + offset + gain * v / measure.LSB_V)
+
+
+def test_endpoint_error_is_zero_for_a_straight_line_with_offset_and_gain():
+    codes = [511.5 + 3 + 0.9 * v / measure.LSB_V for v in INPUTS]
+    assert measure.endpoint_error_lsb(INPUTS, codes) == pytest.approx(0, abs=1e-9)
+
+
+def test_endpoint_error_finds_one_bent_code():
+    codes = [ideal(v) for v in INPUTS]
+    codes[3] += 2
+    assert measure.endpoint_error_lsb(INPUTS, codes) == pytest.approx(2, abs=0.01)
+
+
+def test_endpoint_error_keeps_its_sign_free_and_order_free():
+    codes = [ideal(v) for v in INPUTS]
+    codes[5] -= 3
+    codes[2] += 1
+    forward = measure.endpoint_error_lsb(INPUTS, codes)
+    backward = measure.endpoint_error_lsb(INPUTS[::-1], codes[::-1])
+    assert forward == pytest.approx(3, abs=0.01)
+    assert backward == forward
+
+
+def test_endpoint_error_catches_half_gain_at_the_midpoints():
+    # a bow that a factor of 2 in the fit would hide
+    codes = [ideal(v) for v in INPUTS]
+    codes[3] -= 4
+    codes[4] += 4
+    assert measure.endpoint_error_lsb(INPUTS, codes) == pytest.approx(4, abs=0.05)
+
+
+@pytest.mark.parametrize("inputs, codes", [
+    ([0.1, 0.2], [1, 2]),
+    ([0.1, 0.2, 0.3], [1, 2]),
+    ([0.1, 0.1, 0.1], [1, 2, 3]),
+    ([0.1, 0.2, 0.3], [5, 7, 5]),
+    ([0.1, "x", 0.3], [1, 2, 3]),
+    ([0.1, float("nan"), 0.3], [1, 2, 3]),
+])
+def test_endpoint_error_refuses_bad_input(inputs, codes):
+    with pytest.raises(measure.MeasurementError):
+        measure.endpoint_error_lsb(inputs, codes)
+
+
+def test_ripple_shift_picks_the_worst_in_either_order():
+    clean = [100, 200, 300]
+    assert measure.ripple_shift_lsb(clean, [101, 197, 300]) == 3
+    assert measure.ripple_shift_lsb(clean, [103, 199, 300]) == 3
+    assert measure.ripple_shift_lsb(clean, clean) == 0
+
+
+def test_ripple_shift_refuses_unpaired_codes():
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_shift_lsb([1, 2], [1])
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_shift_lsb([], [])
+
+
+def test_bridge_error_sign_and_scale():
+    # LSB side worth 34 LSB against b5's 32: top plate falls by 2/32 of the b5 step
+    assert measure.bridge_error_lsb(-0.002, 0.032) == pytest.approx(2.0)
+    assert measure.bridge_error_lsb(+0.003, 0.032) == pytest.approx(-3.0)
+
+
+def test_bridge_error_refuses_zero_or_garbled_steps():
+    with pytest.raises(measure.MeasurementError):
+        measure.bridge_error_lsb(0.001, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.bridge_error_lsb("nan", 0.03)
+
+
+def test_average_power_sums_sources():
+    # 1.2 V drawing 10 pC and 0.9 V drawing 1 pC in 10 us: 1.2 uW + 0.09 uW
+    assert measure.average_power_uw([(1.2, 10e-12), (0.9, 1e-12)], 10e-6) == pytest.approx(1.29)
+
+
+def test_average_power_counts_returned_charge_against_the_total():
+    assert measure.average_power_uw([(1.2, 10e-12), (0.1, -2e-12)], 10e-6) == pytest.approx(1.18)
+
+
+def test_average_power_refuses_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power_uw([], 1e-5)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power_uw([(1.2, 1e-12)], 0)
+
+
+def test_read_figures_from_a_log():
+    lines = (CASES / "adc_run.log").read_text().splitlines()
+    figures = measure.read_figures(lines, ["trim_word", "code_clean_0", "vin_7"])
+    assert figures == {"trim_word": 12.0, "code_clean_0": 63.0, "vin_7": 0.7}
+
+
+def test_read_figures_fails_on_a_missing_figure():
+    lines = (CASES / "adc_run_truncated.log").read_text().splitlines()
+    with pytest.raises(measure.MeasurementError, match="code_ripple_7"):
+        measure.read_figures(lines, ["code_ripple_7"])
+
+
+def test_read_figures_fails_on_a_garbled_value():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_figures(["code_clean_0 = 6x3"], ["code_clean_0"])
+
+
+def test_endpoint_residual_allows_a_flat_line_and_finds_a_bump():
+    xs = [-0.8, -0.4, 0.0, 0.4, 0.8]
+    error, slope = measure.endpoint_residual(xs, [0.1, 0.1, 0.35, 0.1, 0.1])
+    assert slope == 0
+    assert error == pytest.approx(0.25)
+    error, _ = measure.endpoint_residual(xs[::-1], [0.1, 0.1, -0.35, 0.1, 0.1])
+    assert error == pytest.approx(0.45)
