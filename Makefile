@@ -41,9 +41,11 @@ signoff: cosim
 # design runs outside CI, recorded in doc/design_review.rst
 dac-weights:
 	$(SIGNOFF) sim benches/design_runs.toml dac_weights --corner $(CORNER)
+	$(PYTHON) scripts/dac_figures.py --corner $(CORNER) \
+	    $(BUILD)/signoff/design_runs.sim.dac_weights/spec/dac_weights/$(CORNER)/run.log data/dac_weights_$(CORNER).txt
 
 trim-table:
-	$(PYTHON) scripts/trim_table.py data/dac_weights_tt.txt rtl/trim_table.svh
+	$(PYTHON) scripts/trim_table.py --figures data/dac_weights_tt.txt rtl/trim_table.svh
 
 gate-charge: cosim
 	$(SIGNOFF) sim benches/design_runs.toml gate_charge --corner $(CORNER)

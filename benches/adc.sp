@@ -1,4 +1,4 @@
-badger-trim adc: start-up trim, 8 DC inputs, then the same 8 inputs with 30 mV ripple on vdd
+badger-trim adc: start-up trim, 8 DC inputs, both full-scale ends, then the 8 inputs with 30 mV ripple on vdd
 .include spice/sar_adc.spice
 .include benches/sequencer_io.inc
 .include benches/adc_fixture.inc
@@ -9,11 +9,12 @@ badger-trim adc: start-up trim, 8 DC inputs, then the same 8 inputs with 30 mV r
 .param tc0 = {18*tclk}
 .param tconv = {16*tclk}
 .param tswitch = {tc0 - tclk + 100n}
-.param tripple = {tc0 + 9*tconv - tclk}
+.param tripple = {tc0 + 11*tconv - tclk}
 .param ripple = 0.03
-.param tstop = {tc0 + 17*tconv + 2*tclk}
+.param tstop = {tc0 + 19*tconv + 2*tclk}
 
 * inputs, differential volts
+.param full = 0.8
 .param d0 = -0.7 d1 = -0.5 d2 = -0.3 d3 = -0.1 d4 = 0.1 d5 = 0.3 d6 = 0.5 d7 = 0.7
 .param tedge = 20n
 .csparam tstop = {tstop}
@@ -28,7 +29,8 @@ badger-trim adc: start-up trim, 8 DC inputs, then the same 8 inputs with 30 mV r
 .csparam d6 = {d6}
 .csparam d7 = {d7}
 
-* input sources: conversion 0 is a dummy at d0, 1 to 8 clean, 9 to 16 with ripple
+* input sources: conversion 0 is a dummy at d0, 1 to 8 clean, 9 and 10 at +0.8 V and -0.8 V,
+* 11 to 18 with ripple
 vinp_src vinp_s 0 pwl(
 + 0 {vcm+d0/2}
 + {tswitch+1*tconv} {vcm+d0/2} {tswitch+1*tconv+tedge} {vcm+d0/2}
@@ -39,14 +41,16 @@ vinp_src vinp_s 0 pwl(
 + {tswitch+6*tconv} {vcm+d4/2} {tswitch+6*tconv+tedge} {vcm+d5/2}
 + {tswitch+7*tconv} {vcm+d5/2} {tswitch+7*tconv+tedge} {vcm+d6/2}
 + {tswitch+8*tconv} {vcm+d6/2} {tswitch+8*tconv+tedge} {vcm+d7/2}
-+ {tswitch+9*tconv} {vcm+d7/2} {tswitch+9*tconv+tedge} {vcm+d0/2}
-+ {tswitch+10*tconv} {vcm+d0/2} {tswitch+10*tconv+tedge} {vcm+d1/2}
-+ {tswitch+11*tconv} {vcm+d1/2} {tswitch+11*tconv+tedge} {vcm+d2/2}
-+ {tswitch+12*tconv} {vcm+d2/2} {tswitch+12*tconv+tedge} {vcm+d3/2}
-+ {tswitch+13*tconv} {vcm+d3/2} {tswitch+13*tconv+tedge} {vcm+d4/2}
-+ {tswitch+14*tconv} {vcm+d4/2} {tswitch+14*tconv+tedge} {vcm+d5/2}
-+ {tswitch+15*tconv} {vcm+d5/2} {tswitch+15*tconv+tedge} {vcm+d6/2}
-+ {tswitch+16*tconv} {vcm+d6/2} {tswitch+16*tconv+tedge} {vcm+d7/2} )
++ {tswitch+9*tconv} {vcm+d7/2} {tswitch+9*tconv+tedge} {vcm+full/2}
++ {tswitch+10*tconv} {vcm+full/2} {tswitch+10*tconv+tedge} {vcm-full/2}
++ {tswitch+11*tconv} {vcm-full/2} {tswitch+11*tconv+tedge} {vcm+d0/2}
++ {tswitch+12*tconv} {vcm+d0/2} {tswitch+12*tconv+tedge} {vcm+d1/2}
++ {tswitch+13*tconv} {vcm+d1/2} {tswitch+13*tconv+tedge} {vcm+d2/2}
++ {tswitch+14*tconv} {vcm+d2/2} {tswitch+14*tconv+tedge} {vcm+d3/2}
++ {tswitch+15*tconv} {vcm+d3/2} {tswitch+15*tconv+tedge} {vcm+d4/2}
++ {tswitch+16*tconv} {vcm+d4/2} {tswitch+16*tconv+tedge} {vcm+d5/2}
++ {tswitch+17*tconv} {vcm+d5/2} {tswitch+17*tconv+tedge} {vcm+d6/2}
++ {tswitch+18*tconv} {vcm+d6/2} {tswitch+18*tconv+tedge} {vcm+d7/2} )
 vinn_src vinn_s 0 pwl(
 + 0 {vcm-d0/2}
 + {tswitch+1*tconv} {vcm-d0/2} {tswitch+1*tconv+tedge} {vcm-d0/2}
@@ -57,14 +61,16 @@ vinn_src vinn_s 0 pwl(
 + {tswitch+6*tconv} {vcm-d4/2} {tswitch+6*tconv+tedge} {vcm-d5/2}
 + {tswitch+7*tconv} {vcm-d5/2} {tswitch+7*tconv+tedge} {vcm-d6/2}
 + {tswitch+8*tconv} {vcm-d6/2} {tswitch+8*tconv+tedge} {vcm-d7/2}
-+ {tswitch+9*tconv} {vcm-d7/2} {tswitch+9*tconv+tedge} {vcm-d0/2}
-+ {tswitch+10*tconv} {vcm-d0/2} {tswitch+10*tconv+tedge} {vcm-d1/2}
-+ {tswitch+11*tconv} {vcm-d1/2} {tswitch+11*tconv+tedge} {vcm-d2/2}
-+ {tswitch+12*tconv} {vcm-d2/2} {tswitch+12*tconv+tedge} {vcm-d3/2}
-+ {tswitch+13*tconv} {vcm-d3/2} {tswitch+13*tconv+tedge} {vcm-d4/2}
-+ {tswitch+14*tconv} {vcm-d4/2} {tswitch+14*tconv+tedge} {vcm-d5/2}
-+ {tswitch+15*tconv} {vcm-d5/2} {tswitch+15*tconv+tedge} {vcm-d6/2}
-+ {tswitch+16*tconv} {vcm-d6/2} {tswitch+16*tconv+tedge} {vcm-d7/2} )
++ {tswitch+9*tconv} {vcm-d7/2} {tswitch+9*tconv+tedge} {vcm-full/2}
++ {tswitch+10*tconv} {vcm-full/2} {tswitch+10*tconv+tedge} {vcm+full/2}
++ {tswitch+11*tconv} {vcm+full/2} {tswitch+11*tconv+tedge} {vcm-d0/2}
++ {tswitch+12*tconv} {vcm-d0/2} {tswitch+12*tconv+tedge} {vcm-d1/2}
++ {tswitch+13*tconv} {vcm-d1/2} {tswitch+13*tconv+tedge} {vcm-d2/2}
++ {tswitch+14*tconv} {vcm-d2/2} {tswitch+14*tconv+tedge} {vcm-d3/2}
++ {tswitch+15*tconv} {vcm-d3/2} {tswitch+15*tconv+tedge} {vcm-d4/2}
++ {tswitch+16*tconv} {vcm-d4/2} {tswitch+16*tconv+tedge} {vcm-d5/2}
++ {tswitch+17*tconv} {vcm-d5/2} {tswitch+17*tconv+tedge} {vcm-d6/2}
++ {tswitch+18*tconv} {vcm-d6/2} {tswitch+18*tconv+tedge} {vcm-d7/2} )
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
@@ -107,17 +113,24 @@ echo "vin_5 = $&d5"
 echo "vin_6 = $&d6"
 echo "vin_7 = $&d7"
 let j = 1
-while j <= 16
+while j <= 18
   let r = j + 1
   meas tran tvalid when v(valid)=0.5 rise=$&r
   let tread = tvalid + 50e-9
   meas tran c find code at=$&tread
-  let k = j - 1
-  if j > 8
-    let k = j - 9
-    echo "code_ripple_$&k = $&c"
-  else
+  if j <= 8
+    let k = j - 1
     echo "code_clean_$&k = $&c"
+  end
+  if j = 9
+    echo "code_full_high = $&c"
+  end
+  if j = 10
+    echo "code_full_low = $&c"
+  end
+  if j >= 11
+    let k = j - 11
+    echo "code_ripple_$&k = $&c"
   end
   let j = j + 1
 end

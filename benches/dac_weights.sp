@@ -1,5 +1,5 @@
 DAC weights: bridge error, trim removal weights, cal step and attenuation
-* Every figure is a differential step at the comparator inputs. Driver inputs are active
+* Steps are read differentially at the comparator inputs. Driver inputs are active
 * high towards vrefn, so a P bit at vrefp has its control low.
 
 .option method=gear reltol=1e-5 vntol=1e-7
@@ -130,13 +130,12 @@ xbrdn g_rdn s_rd_n vdd 0 sg13g2_buf_1
 xswp vinp top_p cmp_p vcm g_smp g_smpb g_cm g_cmb g_iso g_isob g_hld g_hldb vdd 0 sample_switch
 xswn vinn top_n cmp_n vcm g_smp g_smpb g_cm g_cmb g_iso g_isob g_hld g_hldb vdd 0 sample_switch
 
-* Comparator stand-in: 100 fF of cap_cmim on each input, the input budget, until the
-* comparator cell is listed with this bench.
-xcip cmp_p 0 cap_cmim w=8.1u l=8.1u
-xcin cmp_n 0 cap_cmim w=8.1u l=8.1u
+* comparator as the top-plate load, latch held in reset
+xblat g_latch s_off vdd 0 sg13g2_buf_1
+xcmp cmp_p cmp_n g_latch comp vdd 0 comparator
 
 * arrays
-xdac top_p top_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
+xdac top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n 0 main_dac
 xcal lsb_p lsb_n calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 cal_dac
 

@@ -1,16 +1,16 @@
-* gate-charge bench controls: track, sample at 1.5 us, hold off at 1.8 us and iso on at 2.1 us
-* (joined = 1; with joined = 0 the comparator stays on hold), the DAC moves to code d9..d0 at 2.4 us
-* and b5 steps at 3.0 us to scale the residue in LSB
+* gate-charge bench controls: track, sample at 1.5 us, hold off at 1.8 us and iso on at 2.1 us,
+* the DAC moves to code d9..d0 at 2.4 us and b5 steps at 3.0 us to scale the residue in LSB.
+* Cal bits 2 and 3 float at 100 ns (trim word 12), so the bridge error stays near 0.1 LSB.
 
 * switches
 vg_sample sample 0 pwl(0 {vdd} 1500n {vdd} 1500.2n {0})
 vg_sample_b sample_b 0 pwl(0 {0} 1500n {0} 1500.2n {vdd})
 vg_cm cm 0 {0}
 vg_cm_b cm_b 0 {vdd}
-vg_hold hold 0 pwl(0 {vdd} 1800n {vdd} 1800.2n {vdd*(1-joined)})
-vg_hold_b hold_b 0 pwl(0 {0} 1800n {0} 1800.2n {vdd*joined})
-vg_iso iso 0 pwl(0 {0} 2100n {0} 2100.2n {vdd*joined})
-vg_iso_b iso_b 0 pwl(0 {vdd} 2100n {vdd} 2100.2n {vdd*(1-joined)})
+vg_hold hold 0 pwl(0 {vdd} 1800n {vdd} 1800.2n {0})
+vg_hold_b hold_b 0 pwl(0 {0} 1800n {0} 1800.2n {vdd})
+vg_iso iso 0 pwl(0 {0} 2100n {0} 2100.2n {vdd})
+vg_iso_b iso_b 0 pwl(0 {vdd} 2100n {vdd} 2100.2n {0})
 vg_latch latch 0 {0}
 
 * main bits: mid code while tracking, then the trial code
@@ -47,12 +47,12 @@ vg_calp_down1 calp_down1 0 {vdd}
 vg_caln_up_b1 caln_up_b1 0 {0}
 vg_caln_down1 caln_down1 0 {0}
 vg_calp_up_b2 calp_up_b2 0 {vdd}
-vg_calp_down2 calp_down2 0 {vdd}
-vg_caln_up_b2 caln_up_b2 0 {0}
+vg_calp_down2 calp_down2 0 pwl(0 {vdd} 100n {vdd} 100.2n {0})
+vg_caln_up_b2 caln_up_b2 0 pwl(0 {0} 100n {0} 100.2n {vdd})
 vg_caln_down2 caln_down2 0 {0}
 vg_calp_up_b3 calp_up_b3 0 {vdd}
-vg_calp_down3 calp_down3 0 {vdd}
-vg_caln_up_b3 caln_up_b3 0 {0}
+vg_calp_down3 calp_down3 0 pwl(0 {vdd} 100n {vdd} 100.2n {0})
+vg_caln_up_b3 caln_up_b3 0 pwl(0 {0} 100n {0} 100.2n {vdd})
 vg_caln_down3 caln_down3 0 {0}
 vg_calp_up_b4 calp_up_b4 0 {vdd}
 vg_calp_down4 calp_down4 0 {vdd}

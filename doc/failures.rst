@@ -51,9 +51,11 @@ With 250 kOhm loads (preamplifier gain 7) and small latch devices, the offset si
 was 1.32 mV against the 1.2 mV budget. 350 kOhm loads and larger latch devices (8/0.4 um inputs,
 2/0.4 um cross-coupled pair) brought it to 0.96 mV.
 
-Trim under-corrects with the linear trim map
---------------------------------------------
-The first trim run at tt found E = -2.30 LSB untrimmed and the search agreed (-2.25 LSB from
-cal_a = 15, cal_b = 16), but the hand-written linear table (Cb/Cu = 1.3) chose trim word 12 and left
--0.70 LSB. A removed unit is worth less than u/Cb because the floated capacitor keeps its
-bottom-plate parasitic in series. The table is now generated from the measured E(t).
+Forced-trim bridge error read through a clamped plate
+-----------------------------------------------------
+The first trim bench measured E with the trim word applied in pass A's polarity, where the LSB node
+is pre-charged to vrefp and falls at the swap. A cal plate floated at vrefn then went about 0.5 V
+below ground, the tristate NMOS conducted, and the removed capacitor was partly back on the LSB
+node. At tt it read -0.70 LSB for trim word 12, where the DAC bench gives +0.09 LSB. The forced
+measurement now uses pass B's polarity, which moves the LSB node up from vrefn as conversion does,
+and reads +0.087 LSB.

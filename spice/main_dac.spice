@@ -1,10 +1,10 @@
 * main_dac: differential 5+5 split-capacitor array with bridge
-.subckt main_dac top_p top_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
+.subckt main_dac top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n vss
 
-* Cu is 5.6 um square, about 48 fF at 1.5 fF/um2 with its perimeter term. The bridge is
-* sized so that a nominal die sits at trim word 11 to 12 with every cal capacitor counted
-* on the LSB node, which keeps the trim clear of the 15 to 16 carry.
+* Cu is 5.6 um square, about 48 fF at 1.5 fF/um2 with its perimeter term. The bridge leaves
+* the nominal die at E = -2.3 LSB with every cal capacitor on the LSB node, which trim word 12
+* removes, so the trim stays clear of the 15 to 16 carry.
 .param cu_side=5.6u
 .param cb_side=6.19u
 
@@ -27,8 +27,10 @@ xcp9_10 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_11 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_12 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_13 top_p bp9 cap_cmim w={cu_side} l={cu_side}
-xcp9_14 top_p bp9 cap_cmim w={cu_side} l={cu_side}
-xcp9_15 top_p bp9 cap_cmim w={cu_side} l={cu_side}
+* two b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
+* range covers the top plate's own parasitics and reaches past +/-0.8 V
+xcp9_14 cmp_p bp9 cap_cmim w={cu_side} l={cu_side}
+xcp9_15 cmp_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp8_0 top_p bp8 cap_cmim w={cu_side} l={cu_side}
 xcp8_1 top_p bp8 cap_cmim w={cu_side} l={cu_side}
 xcp8_2 top_p bp8 cap_cmim w={cu_side} l={cu_side}
@@ -96,8 +98,10 @@ xcn9_10 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_11 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_12 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_13 top_n bn9 cap_cmim w={cu_side} l={cu_side}
-xcn9_14 top_n bn9 cap_cmim w={cu_side} l={cu_side}
-xcn9_15 top_n bn9 cap_cmim w={cu_side} l={cu_side}
+* two b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
+* range covers the top plate's own parasitics and reaches past +/-0.8 V
+xcn9_14 cmp_n bn9 cap_cmim w={cu_side} l={cu_side}
+xcn9_15 cmp_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn8_0 top_n bn8 cap_cmim w={cu_side} l={cu_side}
 xcn8_1 top_n bn8 cap_cmim w={cu_side} l={cu_side}
 xcn8_2 top_n bn8 cap_cmim w={cu_side} l={cu_side}
@@ -155,6 +159,8 @@ xctn lsb_n term_n cap_cmim w={cu_side} l={cu_side}
 ctop_p top_p vss 30f
 * LSB node: route to the cal array and reset plus the bridge bottom plate, about 15 fF
 clsb_p lsb_p vss 15f
+* comparator side: the two b9 units behind iso and their route to the comparator, about 5 fF
+ccmp_p cmp_p vss 5f
 * bottom plates: 1 fF of line to the driver plus 0.3 fF per unit of Metal5 plate
 cbp9 bp9 vss 5.8f
 cbp8 bp8 vss 3.4f
@@ -171,6 +177,7 @@ cbtp term_p vss 1.3f
 * wire loads, N side
 ctop_n top_n vss 30f
 clsb_n lsb_n vss 15f
+ccmp_n cmp_n vss 5f
 cbn9 bn9 vss 5.8f
 cbn8 bn8 vss 3.4f
 cbn7 bn7 vss 2.2f

@@ -76,7 +76,7 @@ xsw_p vinp top_p cmp_p vcm sample_d sample_bd cm_d cm_bd iso_d iso_bd hold_d hol
 xsw_n vinn top_n cmp_n vcm sample_d sample_bd cm_d cm_bd iso_d iso_bd hold_d hold_bd vdd vss sample_switch
 
 * arrays
-xdac top_p top_n lsb_p lsb_n
+xdac top_p top_n cmp_p cmp_n lsb_p lsb_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + term_p term_n vss main_dac

@@ -123,3 +123,77 @@ def test_endpoint_residual_allows_a_flat_line_and_finds_a_bump():
     assert error == pytest.approx(0.25)
     error, _ = measure.endpoint_residual(xs[::-1], [0.1, 0.1, -0.35, 0.1, 0.1])
     assert error == pytest.approx(0.45)
+
+
+def test_read_figures_takes_a_meas_line_with_its_window():
+    lines = ["q_vdd               =  -3.05906e-11 from=  2.12500e-05 to=  3.12500e-05"]
+    assert measure.read_figures(lines, ["q_vdd"]) == {"q_vdd": -3.05906e-11}
+
+
+def test_power_post_from_a_log():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import power_post
+    lines = (CASES / "power_run.log").read_text().splitlines()
+    result = power_post.figures(lines, power_post.source_volts(lines))
+    # 1.2 V x 30 pC + 0.9 V x 4 pC - 0.1 V x 4 pC + 0.5 V x 0.1 pC + 0.65 V x 0.2 pC - 0.35 V x 0.2 pC in 10 us
+    assert result["analog_uw"] == pytest.approx(3.6 + 0.36 - 0.04 + 0.005 + 0.013 - 0.007)
+    assert result["vrefp_current_ua"] == pytest.approx(0.4)
+    assert result["vrefn_current_ua"] == pytest.approx(-0.4)
+
+
+def test_power_post_fails_without_a_source():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import power_post
+    lines = [line for line in (CASES / "power_run.log").read_text().splitlines() if not line.startswith("q_vcm")]
+    with pytest.raises(measure.MeasurementError, match="q_vcm"):
+        power_post.figures(lines, power_post.source_volts(lines))
+
+
+def test_adc_post_from_a_log():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import adc_post
+    result = adc_post.figures((CASES / "adc_run.log").read_text().splitlines())
+    assert result["code_error_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["ripple_shift_lsb"] == 1
+    assert result["cal_plate_max_v"] == pytest.approx(0.54)
+    assert result["cal_plate_min_v"] == pytest.approx(0.06)
+    assert result["range_margin_lsb"] == 13
+
+
+def test_range_margin_is_the_nearer_end_in_either_order():
+    assert measure.range_margin_lsb(14, 1010) == 13
+    assert measure.range_margin_lsb(9, 1020) == 3
+    assert measure.range_margin_lsb(0, 1000) == 0
+    assert measure.range_margin_lsb(30, 1023) == 0
+
+
+def test_range_margin_refuses_swapped_or_impossible_codes():
+    with pytest.raises(measure.MeasurementError):
+        measure.range_margin_lsb(1010, 14)
+    with pytest.raises(measure.MeasurementError):
+        measure.range_margin_lsb(-1, 1000)
+    with pytest.raises(measure.MeasurementError):
+        measure.range_margin_lsb(10, 1024)
+
+
+def test_plane_fit_is_zero_on_a_plane_and_finds_a_bump():
+    xs = [-0.8 + 0.1 * i for i in range(17)]
+    ds = [round(512 - 662 * x) for x in xs]
+    plane = [3 + 600 * x - 0.9 * d for x, d in zip(xs, ds)]
+    assert measure.plane_fit_residual(xs, ds, plane) == pytest.approx(0, abs=1e-6)
+    bumped = list(plane)
+    bumped[8] += 1.0
+    # one point of 17 lifted by 1 keeps about 0.8 of it after the fit
+    assert 0.7 < measure.plane_fit_residual(xs, ds, bumped) < 0.95
+    assert measure.plane_fit_residual(xs[::-1], ds[::-1], bumped[::-1]) == pytest.approx(
+        measure.plane_fit_residual(xs, ds, bumped))
+
+
+def test_plane_fit_refuses_degenerate_input():
+    xs = [0.1, 0.2, 0.3, 0.4]
+    with pytest.raises(measure.MeasurementError):
+        measure.plane_fit_residual(xs, [2 * x for x in xs], [1, 2, 3, 4])
+    with pytest.raises(measure.MeasurementError):
+        measure.plane_fit_residual(xs[:3], [1, 2, 3], [1, 2, 3])
+    with pytest.raises(measure.MeasurementError):
+        measure.plane_fit_residual(xs, [1, 2, 3, "x"], [1, 2, 3, 4])

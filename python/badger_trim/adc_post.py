@@ -15,6 +15,7 @@ def figures(lines):
     names = [f"vin_{i}" for i in range(INPUTS)]
     names += [f"code_clean_{i}" for i in range(INPUTS)]
     names += [f"code_ripple_{i}" for i in range(INPUTS)]
+    names += ["code_full_high", "code_full_low"]
     values = measure.read_figures(lines, names)
     inputs = [values[f"vin_{i}"] for i in range(INPUTS)]
     clean = [values[f"code_clean_{i}"] for i in range(INPUTS)]
@@ -24,6 +25,7 @@ def figures(lines):
     return {
         "code_error_lsb": measure.endpoint_error_lsb(inputs, clean),
         "ripple_shift_lsb": measure.ripple_shift_lsb(clean, ripple),
+        "range_margin_lsb": measure.range_margin_lsb(values["code_full_low"], values["code_full_high"]),
         "cal_plate_max_v": max(value for name, value in plates.items() if "_high_" in name),
         "cal_plate_min_v": min(value for name, value in plates.items() if "_low_" in name),
     }

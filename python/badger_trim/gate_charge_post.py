@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gate-charge error: residue with the comparator joined less residue with it on hold, after an endpoint fit."""
+"""Gate-charge error: what is left of the residue after a plane fit in the input and the DAC code."""
 
 import os
 import sys
@@ -12,12 +12,10 @@ POINTS = 17
 
 
 def figures(lines):
-    names = [f"{kind}_{i}" for kind in ("vin", "residue_joined", "residue_held") for i in range(POINTS)]
+    names = [f"{kind}_{i}" for kind in ("vin", "residue", "code") for i in range(POINTS)]
     values = measure.read_figures(lines, names)
-    inputs = [values[f"vin_{i}"] for i in range(POINTS)]
-    difference = [values[f"residue_joined_{i}"] - values[f"residue_held_{i}"] for i in range(POINTS)]
-    error, _ = measure.endpoint_residual(inputs, difference)
-    return {"gate_charge_lsb": error}
+    column = {kind: [values[f"{kind}_{i}"] for i in range(POINTS)] for kind in ("vin", "residue", "code")}
+    return {"gate_charge_lsb": measure.plane_fit_residual(column["vin"], column["code"], column["residue"])}
 
 
 def main():

@@ -6,7 +6,7 @@ import re
 LSB_V = 1.6 / 1024
 SEGMENT_LSB = 32
 
-_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s.*)?$")
 
 
 class MeasurementError(ValueError):
@@ -50,6 +50,35 @@ def endpoint_residual(xs, ys):
     return max(abs(y - (y_low + slope * (x - x_low))) for x, y in points), slope
 
 
+def plane_fit_residual(xs, ds, ys):
+    """Largest distance of the points from the least-squares plane y = a + b x + c d."""
+    if not len(xs) == len(ds) == len(ys):
+        raise MeasurementError("inputs differ in length")
+    if len(ys) < 4:
+        raise MeasurementError("a plane fit needs at least four points")
+    rows = [(1.0, _finite(x, "input"), _finite(d, "code")) for x, d in zip(xs, ds)]
+    values = [_finite(y, "output") for y in ys]
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
+    right = [sum(r[i] * y for r, y in zip(rows, values)) for i in range(3)]
+
+    # Gaussian elimination with partial pivoting
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(normal[row][column]))
+        if abs(normal[pivot][column]) < 1e-12 * max(1.0, max(abs(v) for row in normal for v in row)):
+            raise MeasurementError("inputs and codes do not span a plane")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for row in range(column + 1, 3):
+            factor = normal[row][column] / normal[column][column]
+            normal[row] = [a - factor * b for a, b in zip(normal[row], normal[column])]
+            right[row] -= factor * right[column]
+    coefficients = [0.0, 0.0, 0.0]
+    for row in (2, 1, 0):
+        known = sum(normal[row][k] * coefficients[k] for k in range(row + 1, 3))
+        coefficients[row] = (right[row] - known) / normal[row][row]
+    return max(abs(y - sum(c * v for c, v in zip(coefficients, r))) for r, y in zip(rows, values))
+
+
 def endpoint_error_lsb(inputs_v, codes):
     """Largest code error after a straight line through the two end points (offset and gain removed)."""
     error, slope = endpoint_residual(inputs_v, codes)
@@ -64,6 +93,17 @@ def ripple_shift_lsb(clean_codes, ripple_codes):
         raise MeasurementError("clean and ripple codes must pair up")
     return max(abs(_finite(r, "ripple code") - _finite(c, "clean code"))
                for c, r in zip(clean_codes, ripple_codes))
+
+
+def range_margin_lsb(code_at_low_end, code_at_high_end, bits=10):
+    """Codes left between the full-scale inputs' codes and the end codes; 0 means a clipped end."""
+    low, high = _finite(code_at_low_end, "low-end code"), _finite(code_at_high_end, "high-end code")
+    top = 2 ** bits - 1
+    if not (0 <= low <= top and 0 <= high <= top):
+        raise MeasurementError("code outside the converter's range")
+    if high <= low:
+        raise MeasurementError("the high end does not give the higher code")
+    return min(low, top - high)
 
 
 def bridge_error_lsb(swap_step_v, b5_step_v):

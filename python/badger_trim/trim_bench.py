@@ -80,7 +80,7 @@ meas tran v_before find vtop at=590n
 meas tran v_swapped find vtop at=890n
 meas tran v_returned find vtop at=1190n
 let untrimmed_swap = v_swapped - v_before
-let untrimmed_b5 = v_swapped - v_returned
+let untrimmed_b5 = v_returned - v_swapped
 echo "untrimmed_swap_v = $&untrimmed_swap"
 echo "untrimmed_b5_v = $&untrimmed_b5"
 alterparam t0 = {t0}
@@ -95,7 +95,7 @@ meas tran v_before find vtop at=590n
 meas tran v_swapped find vtop at=890n
 meas tran v_returned find vtop at=1190n
 let trimmed_swap = v_swapped - v_before
-let trimmed_b5 = v_swapped - v_returned
+let trimmed_b5 = v_returned - v_swapped
 echo "trimmed_swap_v = $&trimmed_swap"
 echo "trimmed_b5_v = $&trimmed_b5"
 .endc
@@ -133,8 +133,9 @@ def main():
         forced = measure.read_figures(
             run(FORCED_DECK.format(**bits, **common), "forced", folder),
             ["untrimmed_swap_v", "untrimmed_b5_v", "trimmed_swap_v", "trimmed_b5_v"])
-        untrimmed = measure.bridge_error_lsb(forced["untrimmed_swap_v"], forced["untrimmed_b5_v"])
-        trimmed = measure.bridge_error_lsb(forced["trimmed_swap_v"], forced["trimmed_b5_v"])
+        # pass B's swap lowers b5 and raises the LSB side, so the top plate moves by +E
+        untrimmed = measure.bridge_error_lsb(-forced["untrimmed_swap_v"], forced["untrimmed_b5_v"])
+        trimmed = measure.bridge_error_lsb(-forced["trimmed_swap_v"], forced["trimmed_b5_v"])
     except (OSError, KeyError, measure.MeasurementError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1
