@@ -8,7 +8,7 @@ COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
 RTL      := rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
 CORNER   ?= tt
 
-.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom clean
+.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plots clean
 
 all: cosim
 
@@ -38,7 +38,7 @@ sim: cosim
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
 
-# design runs outside CI, recorded in doc/design_review.rst
+# design runs outside CI, recorded in the design review record
 dac-weights:
 	$(SIGNOFF) sim benches/design_runs.toml dac_weights --corner $(CORNER)
 	$(PYTHON) scripts/dac_figures.py --corner $(CORNER) \
@@ -52,6 +52,14 @@ gate-charge: cosim
 
 headroom:
 	$(SIGNOFF) sim benches/design_runs.toml comparator_headroom --corner ss_cold
+
+trim-wire: cosim
+	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
+	$(SIGNOFF) sim benches/design_runs.toml trim_wire_minus --corner tt
+
+# datasheet plots from the DAC figures and the last adc run at tt
+plots:
+	$(PYTHON) scripts/plots.py --adc-log $(BUILD)/signoff/badger_trim.sim.adc/spec/adc/tt/run.log
 
 clean:
 	rm -rf $(BUILD)

@@ -59,3 +59,44 @@ below ground, the tristate NMOS conducted, and the removed capacitor was partly 
 node. At tt it read -0.70 LSB for trim word 12, where the DAC bench gives +0.09 LSB. The forced
 measurement now uses pass B's polarity, which moves the LSB node up from vrefn as conversion does,
 and reads +0.087 LSB.
+
+DAC bench found no operating point
+----------------------------------
+With ``.option abstol=1e-15`` gmin and source stepping failed, and ngspice fell back to a transient
+operating point that ran for more than ten minutes. The deck keeps ``reltol=1e-5 vntol=1e-7`` and
+the default abstol.
+
+Control vectors lost between transients
+---------------------------------------
+Each ``reset`` and ``tran`` makes a new plot current, so vectors made with ``let`` before it were
+gone afterwards ("no such variable"). The DAC bench carries values between runs in ``set``
+variables and loops over the trim words with ``foreach``.
+
+Nominal null at the wrong trim word
+-----------------------------------
+With the bridge at 6.23 um, E0 was -1.94 LSB and the null fell near word 10. A floated cal
+capacitor keeps about 1.5 fF of bottom-plate parasitic in series, so one unit removes 0.167 LSB
+rather than about 0.2. A 6.19 um bridge (Cb = 1.22 Cu) gives E0 = -2.30 LSB and the null between
+words 11 and 12, clear of the 15 to 16 carry.
+
+Sample gate oversized
+---------------------
+At 4 um per device the sampling gate injected -0.93 mV at ff_hot, single-ended. At 2 um the
+injection halved and tracking still settles to 3e-4 LSB within 310 ns at ss_cold.
+
+DAC settling at ff_hot over its budget
+--------------------------------------
+A full-scale b9 step settles to 0.113 LSB after 250 ns at ff_hot, against the plan's 0.1 LSB budget
+(0.082 LSB at tt, 0.056 LSB at ss_cold). With a 100 fF stand-in for the comparator the figure is
+0.005 LSB. After a large trial the comparator's common-source node, which also carries the pair's
+n-well, slews about 0.2 V over 300 ns and couples onto the floating top plates through the pair's
+gate capacitance. This is open. The whole ADC still meets its code-error row at ff_hot, and the two
+b9 units now behind iso add charge on the comparator node that was not there when this was measured.
+
+ADC clipped inside the full scale
+---------------------------------
+The first whole-ADC run gave 662 codes a volt at tt, 3.5% above 640, so the converter ran out of
+DAC range at about +/-0.77 V and +/-0.8 V would clip. The top plate's own parasitics (wiring, switch
+junctions, the bridge branch) sample the input but never switch. Two of the sixteen b9 units were
+moved behind iso, where they switch with b9 but never sample. The gain fell to 621 codes a volt and
++/-0.8 V gives codes 16 and 1008 at tt.

@@ -16,7 +16,7 @@
 //   | 5     | r    | iso on                                                       |
 //   | 5..14 | f    | latch high for bit 14-k (bit 9 at k = 5, bit 0 at k = 14)    |
 //   | 6..14 | r    | bit 15-k resolved, next trial bit set                        |
-//   | 15    | r    | bit 0 resolved into data, valid on, iso off, D left as it is |
+//   | 15    | r    | bit 0 resolved into data, valid on, iso off, D back to mid code |
 //   | 15    | f    | hold on                                                      |
 //
 // In the first conversion after trim every cal capacitor is driven to the kept level at
@@ -174,6 +174,9 @@ module sar_sequencer (
       if (count == 4'd14) begin
         data_next  = ~code_resolved;
         valid_next = 1'b1;
+        // Return to mid code while the LSB node still floats, so that it comes back to its
+        // sampled level by charge conservation before the reset closes on it half a sample later.
+        code_next  = MID_CODE;
       end else begin
         code_next = code_resolved | (10'd1 << (bit_index - 4'd1));
       end

@@ -155,8 +155,11 @@ def test_adc_post_from_a_log():
     result = adc_post.figures((CASES / "adc_run.log").read_text().splitlines())
     assert result["code_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["ripple_shift_lsb"] == 1
-    assert result["cal_plate_max_v"] == pytest.approx(0.54)
-    assert result["cal_plate_min_v"] == pytest.approx(0.06)
+    # trim word 12 floats bits 2 and 3
+    assert result["floated_plate_max_v"] == pytest.approx(0.53)
+    assert result["floated_plate_min_v"] == pytest.approx(0.07)
+    assert result["kept_plate_max_v"] == pytest.approx(0.54)
+    assert result["kept_plate_min_v"] == pytest.approx(0.06)
     assert result["range_margin_lsb"] == 13
 
 
@@ -197,3 +200,15 @@ def test_plane_fit_refuses_degenerate_input():
         measure.plane_fit_residual(xs[:3], [1, 2, 3], [1, 2, 3])
     with pytest.raises(measure.MeasurementError):
         measure.plane_fit_residual(xs, [1, 2, 3, "x"], [1, 2, 3, 4])
+
+
+def test_post_main_fails_on_a_missing_log(tmp_path, capsys):
+    assert measure.post_main("test_post", lambda lines: {"x": 1.0}, [str(tmp_path / "none.log")]) == 1
+    assert "test_post" in capsys.readouterr().err
+
+
+def test_post_main_prints_its_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("a = 2\n")
+    assert measure.post_main("test_post", lambda lines: measure.read_figures(lines, ["a"]), [str(log)]) == 0
+    assert capsys.readouterr().out == "a = 2\n"

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Code error and ripple shift from the adc bench's printed codes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,27 +19,29 @@ def figures(lines):
     inputs = [values[f"vin_{i}"] for i in range(INPUTS)]
     clean = [values[f"code_clean_{i}"] for i in range(INPUTS)]
     ripple = [values[f"code_ripple_{i}"] for i in range(INPUTS)]
-    plates = measure.read_figures(lines, [f"cal{side}_{edge}_{k}" for side in "pn"
-                                          for edge in ("high", "low") for k in range(5)])
+    plates = measure.read_figures(lines, ["trim_word"] + [f"cal{side}_{edge}_{k}" for side in "pn"
+                                                         for edge in ("high", "low") for k in range(5)])
+    trim = int(round(plates["trim_word"]))
+    floated = [k for k in range(5) if trim >> k & 1]
+    kept = [k for k in range(5) if not trim >> k & 1]
+
+    def extreme(bits, edge, pick):
+        values = [plates[f"cal{side}_{edge}_{k}"] for side in "pn" for k in bits]
+        return pick(values) if values else float("nan")
+
     return {
         "code_error_lsb": measure.endpoint_error_lsb(inputs, clean),
         "ripple_shift_lsb": measure.ripple_shift_lsb(clean, ripple),
         "range_margin_lsb": measure.range_margin_lsb(values["code_full_low"], values["code_full_high"]),
-        "cal_plate_max_v": max(value for name, value in plates.items() if "_high_" in name),
-        "cal_plate_min_v": min(value for name, value in plates.items() if "_low_" in name),
+        "floated_plate_max_v": extreme(floated, "high", max),
+        "floated_plate_min_v": extreme(floated, "low", min),
+        "kept_plate_max_v": extreme(kept, "high", max),
+        "kept_plate_min_v": extreme(kept, "low", min),
     }
 
 
 def main():
-    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log")
-    try:
-        result = figures(log.read_text().splitlines())
-    except (OSError, measure.MeasurementError) as error:
-        print(f"adc_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("adc_post", figures)
 
 
 if __name__ == "__main__":

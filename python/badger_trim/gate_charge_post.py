@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Gate-charge error: what is left of the residue after a plane fit in the input and the DAC code."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,15 +18,7 @@ def figures(lines):
 
 
 def main():
-    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log")
-    try:
-        result = figures(log.read_text().splitlines())
-    except (OSError, measure.MeasurementError) as error:
-        print(f"gate_charge_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("gate_charge_post", figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
 """Figures computed from simulation results: code error, ripple shift, bridge error, power."""
 
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 LSB_V = 1.6 / 1024
 SEGMENT_LSB = 32
@@ -124,3 +127,17 @@ def average_power_uw(sources, period_s):
     if not sources:
         raise MeasurementError("no sources")
     return 1e6 * sum(_finite(v, "volts") * _finite(q, "charge") for v, q in sources) / period
+
+
+def post_main(name, figures, argv=None):
+    """Main of a bench's post script: figures(lines) from the run log, printed as 'name = value'."""
+    argv = sys.argv[1:] if argv is None else argv
+    log = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    try:
+        result = figures(log.read_text().splitlines())
+    except (OSError, KeyError, MeasurementError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.4g}")
+    return 0

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Average analog power and reference current from the power bench's charges."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -40,16 +39,7 @@ def source_volts(lines):
 
 
 def main():
-    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log")
-    try:
-        lines = log.read_text().splitlines()
-        result = figures(lines, source_volts(lines))
-    except (OSError, measure.MeasurementError) as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("power_post", lambda lines: figures(lines, source_volts(lines)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: the start-up trim on the whole ADC, then the bridge error with the trim word forced."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -115,9 +116,46 @@ def run(deck_text, name, folder):
     return log.splitlines()
 
 
-def main():
+def moved_wire_netlist(netlist, folder, delta_f):
+    """A copy of the cells with the LSB-node wire estimate of both sides moved by delta_f farads."""
+    text = Path(netlist).read_text()
+    wires = re.findall(r"^(clsb_[pn] lsb_[pn] vss )(\S+)$", text, re.MULTILINE)
+    if len(wires) != 2:
+        raise measure.MeasurementError("main_dac has no LSB-node wire estimate to move")
+    for prefix, value in wires:
+        farads = float(value.replace("f", "e-15"))
+        text = text.replace(prefix + value, f"{prefix}{farads + delta_f:.4g}")
+    copy = folder / "cells_moved_wire.spice"
+    copy.write_text(text)
+    return str(copy)
+
+
+def wider_bridge_netlist(netlist, folder, area_ratio):
+    """A copy of the cells with the bridge capacitor's area scaled by area_ratio."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.param cb_side=(\S+)u$", text, re.MULTILINE)
+    if not match:
+        raise measure.MeasurementError("main_dac has no cb_side parameter to scale")
+    side = float(match.group(1)) * area_ratio ** 0.5
+    copy = folder / "cells_wider_bridge.spice"
+    copy.write_text(text.replace(match.group(0), f".param cb_side={side:.4f}u"))
+    return str(copy)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lsb-wire-delta", type=float, default=0.0,
+                        help="design run: move the LSB-node wire estimate by this many farads")
+    parser.add_argument("--bridge-area", type=float, default=1.0,
+                        help="design run: scale the bridge capacitor's area by this ratio")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"], "root": ROOT}
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if args.lsb_wire_delta:
+        netlist = moved_wire_netlist(netlist, folder, args.lsb_wire_delta)
+    if args.bridge_area != 1.0:
+        netlist = wider_bridge_netlist(netlist, folder, args.bridge_area)
+    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "root": ROOT}
     sequencer_io = (ROOT / "benches/sequencer_io.inc").read_text().replace("$ROOT", str(ROOT))
     tstop = 18.5 * TCLK
     # pass A clock 1 starts 3 clocks after time zero, pass B 7 clocks later; plate windows open just before clock 2
