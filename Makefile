@@ -57,9 +57,9 @@ trim-wire: cosim
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_minus --corner tt
 
-# datasheet plots from the DAC figures and the last adc run at tt
+# datasheet plots from the DAC figures and the adc run at tt of the last signoff run
 plots:
-	$(PYTHON) scripts/plots.py --adc-log $(BUILD)/signoff/badger_trim.sim.adc/spec/adc/tt/run.log
+	$(PYTHON) scripts/plots.py --adc-log $(BUILD)/signoff/badger_trim/spec/adc/tt/run.log
 
 clean:
 	rm -rf $(BUILD)

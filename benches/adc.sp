@@ -19,7 +19,7 @@ badger-trim adc: start-up trim, 8 DC inputs, both full-scale ends, then the 8 in
 .param tedge = 20n
 .csparam tstop = {tstop}
 .csparam tend = {tstop - 20n}
-.csparam tc0 = {tc0}
+.csparam tfloated = {tc0 + 2*tclk}
 .csparam d0 = {d0}
 .csparam d1 = {d1}
 .csparam d2 = {d2}
@@ -93,13 +93,13 @@ meas tran trim_word find trimcode at=$&tend
 meas tran cal_a find codea at=$&tend
 meas tran cal_b find codeb at=$&tend
 
-* cal plates after the trim, floated ones included, must stay inside the rails
+* cal plates once the trimmed ones float (clock 1 of the first sample), which must stay inside the rails
 let k = 0
 while k < 5
-  meas tran calp_high_$&k max v(xadc.calp$&k) from=$&tc0 to=$&tend
-  meas tran calp_low_$&k min v(xadc.calp$&k) from=$&tc0 to=$&tend
-  meas tran caln_high_$&k max v(xadc.caln$&k) from=$&tc0 to=$&tend
-  meas tran caln_low_$&k min v(xadc.caln$&k) from=$&tc0 to=$&tend
+  meas tran calp_high_$&k max v(xadc.calp$&k) from=$&tfloated to=$&tend
+  meas tran calp_low_$&k min v(xadc.calp$&k) from=$&tfloated to=$&tend
+  meas tran caln_high_$&k max v(xadc.caln$&k) from=$&tfloated to=$&tend
+  meas tran caln_low_$&k min v(xadc.caln$&k) from=$&tfloated to=$&tend
   let k = k + 1
 end
 

@@ -100,16 +100,77 @@ The bridge error E is the weight of the whole LSB side (b4..b0 and the terminati
 MSB-side unit, in LSB. After reset the sequencer measures it twice with opposite swap polarity and a
 5-bit search of the cal array in 0.25 LSB steps, then looks up the trim word from the sum of the two
 codes. The word floats the cal capacitors it removes until the next reset. For the nominal die at
-tt the two searches give 15 and 16, the word is 12, and E falls from -2.30 LSB to +0.09 LSB.
+tt the two searches give 15 and 16, the word is 11, and E falls from -2.30 LSB to -0.16 LSB.
 
 .. image:: plots/bridge_error.png
 
 Electrical characteristics
 --------------------------
 
-DATASHEET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - code error after endpoint fit, 8 inputs (LSB)
+     - 0.86
+     - 0.43
+     - 0.57
+     - at most 1
+   * - code shift under 30 mV ripple at 370 kHz (LSB)
+     - 0
+     - 0
+     - 0
+     - at most 1
+   * - codes left at +/-0.8 V (LSB)
+     - 15
+     - 17
+     - 14
+     - at least 1
+   * - gain (codes a volt)
+     - 621
+     -
+     -
+     -
+   * - bridge error untrimmed, nominal (LSB)
+     - -2.30
+     - -2.26
+     - -2.36
+     -
+   * - bridge error trimmed, worst of 10 seeds (LSB)
+     - 0.22
+     -
+     -
+     - at most 0.5
+   * - comparator noise, .noise estimate (mV rms)
+     - 0.139
+     - 0.138
+     - 0.153
+     - at most 0.4
+   * - comparator offset sigma, 30 seeds (mV)
+     - 0.96
+     -
+     -
+     - at most 2 (stretch)
+   * - analog power at 100 kS/s (uW)
+     - 4.02
+     -
+     -
+     - at most 20 with logic
+   * - array attenuation alpha
+     - 0.920
+     - 0.938
+     - 0.893
+     -
+
+Code error, ripple, range and power come from ``signoff run signoff/badger_trim.toml``, the
+bridge error untrimmed and alpha from ``make dac-weights`` at each corner. Logic power is not
+measured yet, because the sequencer's flow is not built.
 
 .. image:: plots/transfer.png
 
-The transfer plot is the ``make adc`` run at tt: the 8 test inputs and both full-scale ends, with
+The transfer plot is the adc bench at tt of the sign-off run: the 8 test inputs and both full-scale ends, with
 the error of each code after an endpoint fit of offset and gain.

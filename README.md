@@ -32,7 +32,24 @@ Every figure comes from the schematic (transistors with estimated wire loads; no
 extracted yet), from the `signoff run signoff/badger_trim.toml` run recorded under "Run times".
 A row marked pending is listed in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | bench | source |
+|---|---|---|---|---|---|---|
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.86 | | | adc | schematic |
+| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.43 | 0.57 | adc | schematic |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | schematic |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.22 (worst seed) | | | trim | schematic (arrays not extracted yet, pending) |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.139 | 0.138 | 0.153 | comparator_noise | schematic |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.02 | | | power | schematic |
+| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset | schematic |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 15 | 17 | 14 | adc | schematic |
+| power_logic, goal power_total_uw | at most 20 uW | pending | | | flow | not built |
+| sndr, model_agreement, dnl (stretch) | 56 dB, 1 LSB, 0.5 LSB | pending | | | model | not built |
+| logic_bench, logic_reset | 0 | pending | | | logic | not built |
+| route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | pending | | | flow | not built |
+
+Other figures of the same run: the trim finds 15 and 16 at tt (word 11), 16 and 15 at ss_cold
+(word 11) and 15 and 15 at ff_hot (word 12). The power bench draws 0.43 uA from vrefp, and vdd
+alone takes 3.67 uW.
 
 The trim bench gives the residual bridge error with the trim word forced after a real trim run,
 over 10 fixed mismatch seeds at tt. The offset row is a stretch row, over 30 fixed seeds.
@@ -40,8 +57,8 @@ over 10 fixed mismatch seeds at tt. The offset row is a stretch row, over 30 fix
 ![bridge error against trim word](doc/plots/bridge_error.png)
 ![codes against input](doc/plots/transfer.png)
 
-Both plots are made by `make plots` (scripts/plots.py) from `data/dac_weights_tt.txt` and the last
-`make adc` run.
+Both plots are made by `make plots` (scripts/plots.py) from `data/dac_weights_tt.txt` and the adc
+run at tt of the last `make signoff`.
 
 ## Set-up and use
 
@@ -96,15 +113,27 @@ for five clocks from mid code. The cal array is pre-charged at code 25 so that t
 at mid code. Pass B mirrors the swap, the cal drive and the decision sense, so pass A finds E - Vos
 and pass B E + Vos. The trim word is the table entry for the sum of the two codes. It floats the cal
 capacitors that it removes, and holds until the next reset. At tt the nominal die finds 15 and 16
-and trims with word 12, leaving +0.09 LSB of bridge error.
+and trims with word 11, taking the bridge error from -2.30 LSB to -0.16 LSB.
 
 Two of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
-DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 16
-and 1008 at -0.8 V and +0.8 V at tt).
+DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 15
+and 1007 at -0.8 V and +0.8 V at tt).
 
 ## Run times
 
-RUNTIME_TABLE
+Wall time of each run in `signoff run signoff/badger_trim.toml -j 8` on 8 cores. Every ngspice
+run uses one thread, so its CPU time is within a few percent of its wall time.
+
+| bench | tt | ss_cold | ff_hot | runs |
+|---|---|---|---|---|
+| adc | 589 s | 595 s | 575 s | one per corner |
+| trim | 47 to 73 s each, 583 s in all | | | 10 seeds at tt |
+| comparator_noise | 7 s | 5 s | 4 s | one per corner |
+| comparator_offset | 7 to 14 s each, 280 s in all | | | 30 seeds at tt |
+| power | 87 s | | | tt only |
+| whole run | 9 min 56 s wall, 45 min 18 s CPU | | | |
+
+`make test` takes about 1 s, and building the Verilator model about 15 s.
 
 ## Layout of the repository
 
