@@ -133,7 +133,8 @@ run uses one thread, so its CPU time is within a few percent of its wall time.
 | power | 87 s | | | tt only |
 | whole run | 9 min 56 s wall, 45 min 18 s CPU | | | |
 
-`make test` takes about 1 s, and building the Verilator model about 15 s.
+`make test` takes about 1 s, and building the Verilator model about 15 s. The whole of `.ci/run` on
+a clean clone took 11 min 2 s wall and 48 min 23 s CPU on 8 cores.
 
 ## Layout of the repository
 
