@@ -175,7 +175,7 @@ module sar_sequencer (
         data_next  = ~code_resolved;
         valid_next = 1'b1;
         // Return to mid code while the LSB node still floats, so that it comes back to its
-        // sampled level by charge conservation before the reset closes on it half a sample later.
+        // sampled level by charge conservation before the reset closes on it a clock later.
         code_next  = MID_CODE;
       end else begin
         code_next = code_resolved | (10'd1 << (bit_index - 4'd1));

@@ -212,3 +212,14 @@ def test_post_main_prints_its_figures(tmp_path, capsys):
     log.write_text("a = 2\n")
     assert measure.post_main("test_post", lambda lines: measure.read_figures(lines, ["a"]), [str(log)]) == 0
     assert capsys.readouterr().out == "a = 2\n"
+
+
+def test_adc_post_leaves_out_the_floated_group_when_the_trim_word_is_zero():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import adc_post
+    lines = [line if not line.startswith("trim_word") else "trim_word = 0"
+             for line in (CASES / "adc_run.log").read_text().splitlines()]
+    result = adc_post.figures(lines)
+    assert "floated_plate_max_v" not in result
+    assert result["kept_plate_max_v"] == pytest.approx(0.54)
+    assert result["kept_plate_min_v"] == pytest.approx(0.06)

@@ -26,19 +26,19 @@ def figures(lines):
     kept = [k for k in range(5) if not trim >> k & 1]
 
     def extreme(bits, edge, pick):
-        values = [plates[f"cal{side}_{edge}_{k}"] for side in "pn" for k in bits]
-        return pick(values) if values else float("nan")
+        return pick(plates[f"cal{side}_{edge}_{k}"] for side in "pn" for k in bits)
 
-    return {
+    result = {
         "code_error_lsb": measure.endpoint_error_lsb(inputs, clean),
         "ripple_shift_lsb": measure.ripple_shift_lsb(clean, ripple),
         "range_margin_lsb": measure.range_margin_lsb(values["code_full_low"], values["code_full_high"]),
-        "floated_plate_max_v": extreme(floated, "high", max),
-        "floated_plate_min_v": extreme(floated, "low", min),
-        "kept_plate_max_v": extreme(kept, "high", max),
-        "kept_plate_min_v": extreme(kept, "low", min),
     }
-
+    # a trim word of 0 floats no plate and one of 31 keeps none, so that group prints no figure
+    for group, bits in (("floated", floated), ("kept", kept)):
+        if bits:
+            result[f"{group}_plate_max_v"] = extreme(bits, "high", max)
+            result[f"{group}_plate_min_v"] = extreme(bits, "low", min)
+    return result
 
 def main():
     return measure.post_main("adc_post", figures)
