@@ -1,6 +1,7 @@
 # badger-trim build, tests and design runs
 
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/badger_trim.toml
 BUILD    := build
@@ -8,7 +9,7 @@ COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
 RTL      := rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
 CORNER   ?= tt
 
-.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plots clean
+.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
 
 all: cosim
 
@@ -53,13 +54,31 @@ gate-charge: cosim
 headroom:
 	$(SIGNOFF) sim benches/design_runs.toml comparator_headroom --corner ss_cold
 
+# floated cal plates over 1,001 conversions at ff_hot, with and without the re-drive at clock 0
+plate-leak:
+	$(SIGNOFF) sim benches/design_runs.toml plate_leak --corner ff_hot
+
 trim-wire: cosim
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_minus --corner tt
 
+# capacitor arrays from the kit's cap_cmim generator, into build/layout/
+layout:
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/arrays.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
 # datasheet plots from the DAC figures and the adc run at tt of the last signoff run
 plots:
 	$(PYTHON) scripts/plots.py --adc-log $(BUILD)/signoff/badger_trim/spec/adc/tt/run.log
+
+# layout pictures for the datasheet, from the GDS of make layout
+layout-plots: layout
+	klayout -zz -r scripts/layout_png.py
+
+# latch-up LU.b and wide-line spacing on the drawn arrays, measured with KLayout's Python
+rules:
+	$(PYTHON_EXE) scripts/rule_check.py $(BUILD)/layout/main_dac.gds $(BUILD)/layout/cal_dac.gds
 
 clean:
 	rm -rf $(BUILD)

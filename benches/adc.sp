@@ -18,6 +18,7 @@ badger-trim adc: start-up trim, 8 DC inputs, both full-scale ends, then the 8 in
 .param d0 = -0.7 d1 = -0.5 d2 = -0.3 d3 = -0.1 d4 = 0.1 d5 = 0.3 d6 = 0.5 d7 = 0.7
 .param tedge = 20n
 .csparam tstop = {tstop}
+.csparam tclk = {tclk}
 .csparam tend = {tstop - 20n}
 .csparam tfloated = {tc0 + 2*tclk}
 .csparam d0 = {d0}
@@ -81,12 +82,14 @@ save v(valid) v(cal_done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) 
 + v(cal_b0) v(cal_b1) v(cal_b2) v(cal_b3) v(cal_b4)
 + v(xadc.calp0) v(xadc.calp1) v(xadc.calp2) v(xadc.calp3) v(xadc.calp4)
 + v(xadc.caln0) v(xadc.caln1) v(xadc.caln2) v(xadc.caln3) v(xadc.caln4)
++ v(xadc.cmp_p) v(xadc.cmp_n)
 tran 10n $&tstop
 
 * readout bits are 0 or 1 V
 let code = v(data0) + 2*v(data1) + 4*v(data2) + 8*v(data3) + 16*v(data4) + 32*v(data5) + 64*v(data6) + 128*v(data7) + 256*v(data8) + 512*v(data9)
 let trimcode = v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4)
 let codea = v(cal_a0) + 2*v(cal_a1) + 4*v(cal_a2) + 8*v(cal_a3) + 16*v(cal_a4)
+let vcmp = v(xadc.cmp_p) - v(xadc.cmp_n)
 let codeb = v(cal_b0) + 2*v(cal_b1) + 4*v(cal_b2) + 8*v(cal_b3) + 16*v(cal_b4)
 meas tran tdone when v(cal_done)=0.5 rise=1
 meas tran trim_word find trimcode at=$&tend
@@ -103,7 +106,9 @@ while k < 5
   let k = k + 1
 end
 
-* code of conversion j is read 50 ns after its valid rises
+* code of conversion j is read 50 ns after its valid rises. The comparator input is read 15 ns
+* before the decisions on b1 (clock 13) and b0 (clock 14), half a clock and a clock and a half
+* before valid, for the residue of each code.
 echo "vin_0 = $&d0"
 echo "vin_1 = $&d1"
 echo "vin_2 = $&d2"
@@ -118,19 +123,32 @@ while j <= 18
   meas tran tvalid when v(valid)=0.5 rise=$&r
   let tread = tvalid + 50e-9
   meas tran c find code at=$&tread
+  let t14 = tvalid - 0.5*$&tclk - 15e-9
+  let t13 = t14 - $&tclk
+  meas tran r14 find vcmp at=$&t14
+  meas tran r13 find vcmp at=$&t13
+  let step0 = r14 - r13
   if j <= 8
     let k = j - 1
     echo "code_clean_$&k = $&c"
+    echo "residue_clean_$&k = $&r14"
+    echo "step_clean_$&k = $&step0"
   end
   if j = 9
     echo "code_full_high = $&c"
+    echo "residue_full_high = $&r14"
+    echo "step_full_high = $&step0"
   end
   if j = 10
     echo "code_full_low = $&c"
+    echo "residue_full_low = $&r14"
+    echo "step_full_low = $&step0"
   end
   if j >= 11
     let k = j - 11
     echo "code_ripple_$&k = $&c"
+    echo "residue_ripple_$&k = $&r14"
+    echo "step_ripple_$&k = $&step0"
   end
   let j = j + 1
 end

@@ -3,6 +3,7 @@ DAC weights: bridge error, trim removal weights, cal step and attenuation
 * high towards vrefn, so a P bit at vrefp has its control low.
 
 .option method=gear reltol=1e-5 vntol=1e-7
+.include spice/sar_adc.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -139,6 +140,11 @@ xdac top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n 0 main_dac
 xcal lsb_p lsb_n calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 cal_dac
 
+* route loads outside the arrays, as in sar_adc
+xroutes top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n
++ calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 array_routes
+
 * bottom-plate drivers
 xdrp0 g_dp0 bp0 vrefp vrefn vdd 0 ref_driver
 xdrp1 g_dp1 bp1 vrefp vrefn vdd 0 ref_driver
@@ -237,9 +243,68 @@ meas tran a2 find dv at=350n
 meas tran a3 find dv at=395n
 meas tran a4 find dv at=650n
 let alpha = ((a4 - a3) - (a2 - a1)) / 1.6
-let settle_lsb = abs(a3 - a2) / $lsb_volts
 echo "alpha = $&alpha"
-echo "settle_lsb = $&settle_lsb"
+
+* trial settling at the decision instant, 250 ns after the step, against the level at 1.6 us
+* Cases 1 and 2 step far out of balance (b8..b6 up, 448 LSB, and b9 down, 512 LSB) and stay
+* there, which saturates the preamplifier and slews its common source. Cases 3 and 4 take the
+* same steps at 100 ns and return at 400 ns to 4 LSB from balance (cal4 up), the case that
+* decides a code. Only the near-balance cases are held to the 0.1 LSB budget.
+alterparam m5 = 63
+alterparam ml = 63
+alterparam mcu0 = 63
+alterparam mcd0 = 63
+alterparam mrd = 3
+set settle_large = 0
+set settle_near = 0
+foreach case 1 2 3 4
+  if $case = 1
+    alterparam m9 = 0
+    alterparam m86 = 7
+  end
+  if $case = 2
+    alterparam m9 = 56
+    alterparam m86 = 63
+  end
+  if $case = 3
+    alterparam m9 = 0
+    alterparam m86 = 55
+  end
+  if $case = 4
+    alterparam m9 = 8
+    alterparam m86 = 63
+  end
+  if $case > 2
+    alterparam mcu4 = 15
+    alterparam mcd4 = 15
+    set decision = 650n
+  else
+    alterparam mcu4 = 63
+    alterparam mcd4 = 63
+    set decision = 350n
+  end
+  reset
+  tran 1n 1610n
+  let dv = v(cmp_p) - v(cmp_n)
+  meas tran s_decision find dv at=$decision
+  meas tran s_late find dv at=1600n
+  let error = abs(s_decision - s_late) / $lsb_volts
+  let offset = s_late / $lsb_volts
+  echo "settling case $case: $&error LSB at the decision, ending $&offset LSB from balance"
+  if $case > 2
+    if $&error > $settle_near
+      set settle_near = "$&error"
+    end
+  else
+    if $&error > $settle_large
+      set settle_large = "$&error"
+    end
+  end
+end
+echo "settle_lsb = $settle_near"
+echo "settle_large_lsb = $settle_large"
+alterparam mcu4 = 63
+alterparam mcd4 = 63
 
 * forced trim words, swapped in the conversion direction
 * The P LSB node is reset to vrefn and the LSB side rises, as in conversion, so floated plates

@@ -1,10 +1,12 @@
-* gate-charge bench controls: track, sample at 1.5 us, hold off at 1.8 us and iso on at 2.1 us,
+* gate-charge bench controls: sample off for 100 ns, track, sample at 1.5 us, hold off at 1.8 us and iso on at 2.1 us,
 * the DAC moves to code d9..d0 at 2.4 us and b5 steps at 3.0 us to scale the residue in LSB.
 * Cal bits 2 and 3 float at 100 ns (trim word 12), so the bridge error stays near 0.1 LSB.
 
 * switches
-vg_sample sample 0 pwl(0 {vdd} 1500n {vdd} 1500.2n {0})
-vg_sample_b sample_b 0 pwl(0 {0} 1500n {0} 1500.2n {vdd})
+* Sample starts off, as in the hold clocks of a conversion, so that the input gate's boost
+* capacitor is charged before tracking.
+vg_sample sample 0 pwl(0 {0} 100n {0} 100.2n {vdd} 1500n {vdd} 1500.2n {0})
+vg_sample_b sample_b 0 pwl(0 {vdd} 100n {vdd} 100.2n {0} 1500n {0} 1500.2n {vdd})
 vg_cm cm 0 {0}
 vg_cm_b cm_b 0 {vdd}
 vg_hold hold 0 pwl(0 {vdd} 1800n {vdd} 1800.2n {0})

@@ -3,9 +3,9 @@ badger-trim datasheet
 
 badger-trim is a 10-bit, 100 kS/s differential SAR ADC hard block on IHP SG13G2 for a wearable
 biopotential monitor. It samples on the top plates of a 5+5-bit split-capacitor DAC and trims the
-bridge capacitor of both arrays once after reset. Every figure below is from schematic simulation
-(transistors with estimated wire loads) in ngspice; no layout is drawn yet. Each table names the
-run that made its figures.
+bridge capacitor of both arrays once after reset. Every figure below is from ngspice with the two
+capacitor arrays extracted from their layout (capacitance only) and every other block as its
+schematic with estimated wire loads. Each table names the run that made its figures.
 
 Operating conditions
 --------------------
@@ -99,8 +99,10 @@ Start-up trim
 The bridge error E is the weight of the whole LSB side (b4..b0 and the termination) against one
 MSB-side unit, in LSB. After reset the sequencer measures it twice with opposite swap polarity and a
 5-bit search of the cal array in 0.25 LSB steps, then looks up the trim word from the sum of the two
-codes. The word floats the cal capacitors it removes until the next reset. For the nominal die at
-tt the two searches give 15 and 16, the word is 11, and E falls from -2.30 LSB to -0.16 LSB.
+codes. The word floats the cal capacitors it removes, which are driven again for one clock at the
+start of every conversion, until the next reset. For the nominal die at tt the two searches give 16
+and 15 and the word is 11 (sign-off run), and ``make dac-weights`` gives E = -1.55 LSB at the
+search and -0.08 LSB at word 11.
 
 .. image:: plots/bridge_error.png
 
@@ -116,39 +118,49 @@ Electrical characteristics
      - ff_hot
      - limit
    * - code error after endpoint fit, 8 inputs (LSB)
-     - 0.86
      - 0.43
      - 0.57
+     - 0.00
      - at most 1
+   * - code plus residue after endpoint fit, 8 inputs (LSB)
+     - 0.080
+     - 0.033
+     - 0.065
+     -
    * - code shift under 30 mV ripple at 370 kHz (LSB)
      - 0
      - 0
      - 0
      - at most 1
    * - codes left at +/-0.8 V (LSB)
-     - 15
-     - 17
      - 14
+     - 17
+     - 11
      - at least 1
    * - gain (codes a volt)
      - 621
      -
      -
      -
+   * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
+     - -104.9
+     - -107.2
+     - -99.3
+     - at most -66
    * - bridge error untrimmed, nominal (LSB)
-     - -2.30
-     - -2.26
-     - -2.36
+     - -1.55
+     - -1.41
+     - -1.76
      -
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.22
+     - 0.166
      -
      -
      - at most 0.5
    * - comparator noise, .noise estimate (mV rms)
-     - 0.139
-     - 0.138
-     - 0.153
+     - 0.249
+     - 0.243
+     - 0.275
      - at most 0.4
    * - comparator offset sigma, 30 seeds (mV)
      - 0.96
@@ -156,14 +168,14 @@ Electrical characteristics
      -
      - at most 2 (stretch)
    * - analog power at 100 kS/s (uW)
-     - 4.02
+     - 4.24
      -
      -
      - at most 20 with logic
    * - array attenuation alpha
-     - 0.920
-     - 0.938
-     - 0.893
+     - 0.889
+     - 0.909
+     - 0.861
      -
 
 Code error, ripple, range and power come from ``signoff run signoff/badger_trim.toml``, the

@@ -100,3 +100,95 @@ DAC range at about +/-0.77 V and +/-0.8 V would clip. The top plate's own parasi
 junctions, the bridge branch) sample the input but never switch. Two of the sixteen b9 units were
 moved behind iso, where they switch with b9 but never sample. The gain fell to 621 codes a volt and
 +/-0.8 V gives codes 16 and 1008 at tt.
+
+Floated cal plates drift over a long hold
+-----------------------------------------
+The first cut drove the removed cal capacitors once, at clock 0 of the first conversion, and then
+left them floating until the next reset. At ff_hot an N plate floated at vrefp leaks about 14 pA
+through its off ref_tristate, whose NMOS is off by only 0.1 V. Over 1,000 conversions the 1-unit
+plate fell from 0.93 V to 0.29 V, and a full LSB field then pushed the plates to -0.19 V, where the
+NMOS conducts and the removed capacitor is partly back on the LSB node. The sequencer now drives
+the removed plates again at clock 0 of every conversion and floats them at clock 1, both under the
+LSB-node reset (``make plate-leak``).
+
+Plate-leak deck ran for eight minutes
+-------------------------------------
+With ``tran 20n`` over 10 ms ngspice took 500,000 steps for a deck of a few devices. The PWL
+sources already give every edge as a breakpoint, so the deck now asks for 200 ns steps and runs
+in under four minutes. Its first version also lost its labels, because ngspice expands
+``$prefix""n0`` literally and its ``if`` does not compare strings. The loops now index the copies
+by number.
+
+Trim table out of step with the drawn array
+-------------------------------------------
+Extraction added about 75 fF to ground on each LSB node, beyond the estimate, and the floated cal
+plates keep their extracted bottom-line wiring in series. With the 6.19 um bridge E at the search
+fell from -2.30 to -3.44 LSB, the whole trim range shrank from 7.1 to 5.5 LSB, and the nominal null
+moved to word 22, next to the 0.49 LSB step from word 23 to 24. A 6.41 um bridge raises E by
+1.9 LSB (0.43 LSB a fF) and puts the null between words 11 and 12 again, where the steps are 0.12 to
+0.25 LSB. The table was generated again from the extracted figures.
+
+Behavioural array out of step with the trim table
+-------------------------------------------------
+The sequencer testbench's array model removed 0.25/1.3 LSB for every floated cal unit, a binary
+scale. Once the table came from the extracted array, whose removal weights are far from binary,
+the model kept 0.85 LSB after a trim at E = -3 LSB and three codes missed the ideal ones. The model
+now reads E(t) - E(0) for every trim word from the same figures that the table is generated from.
+
+Full scale clipped with the arrays extracted
+--------------------------------------------
+The drawn top plates carry about 57 fF to ground, against the 30 fF estimate, and the wider
+sampling gate adds its junctions. All of it samples the input and never switches, so the gain rose
+from 621 to 641 codes a volt at tt and +0.8 V gave code 1023 (range margin 0). A third b9 unit now
+sits behind iso, moved from the top plate to the comparator node. It switches with b9 but never
+samples, and the layout moves it from the column next to the centre into the comparator column,
+so b9 keeps its place in the array.
+
+Stale cells drawn over in the layout
+------------------------------------
+Magic's ``load`` read the .mag of an earlier run, so the new geometry was painted over the old and
+LVS found top_p shorted to top_n and bp9 to bp8. The script now deletes the .mag files in
+build/layout before it draws.
+
+Cal bottom-plate lines too heavy
+--------------------------------
+With bit lines at 0.6 um pitch and full-width buses, calp4 carried 82 fF and calp0 22 fF. A floated
+cal capacitor keeps that in series, so removal0 fell to 0.067 LSB and the trim range to 5.2 LSB. A
+1.0 um line pitch, a 2.0 um bus pitch and buses that span only their own lines brought these to
+55 fF and 6.7 fF.
+
+Top plates over their wire estimate
+-----------------------------------
+Full-width TopMetal1 buses, each between vss shields 1.64 um away, gave top_p 126 fF, 82 fF of it to
+vss. Short buses spaced 4 um apart, with the top-plate buses nearest the array, brought it to
+85 fF in all and 57 fF to ground.
+
+Bridge grown into its bottom-plate tap
+--------------------------------------
+The 6.41 um bridge broke TopMetal1 space (TM1.b, 1.64 um) to the strap of its own bottom-plate
+tap, which was placed for a 6.19 um plate. Moving the tap down broke the same rule against the
+buses below it. The bridge now moves up by its growth, and the taps stay where they were.
+
+Noise deck without an operating point
+-------------------------------------
+With sample, cm and hold off, the top plate of the noise deck had no DC path, gmin and source
+stepping failed and the top plate sat at 0.15 V. A 100 MOhm resistor to vcm now holds it there. At
+1 GOhm switch leakage left it 28 mV off vcm at ff_hot. Its pole is near 1 kHz and its share of the
+noise is 0.012 mV.
+
+Per-device noise totals of the kit's compiled models
+----------------------------------------------------
+For the kit's OSDI devices ngspice's per-device totals are not the power sum of their sources (1.3
+to 1.4 times too high), and their sum gave 2.0 mV against a 1.53 mV output total. The noise post
+script sums the individual sources and checks them against the total within 1%.
+
+Latch noise band too narrow
+---------------------------
+The latch's drain nodes have a pole near 9 GHz, so integrating to 10 GHz missed about half of the
+latch's noise power. Both noise runs now integrate to 100 GHz, which raised the preamplifier part
+by only 1.5%.
+
+Wide-line spacing hidden by shielding
+-------------------------------------
+KLayout's separation check with shielding on found no space between two wide lines, because a
+line's own edges shield it. The project's rule check runs it with shielding off.

@@ -19,8 +19,10 @@
 //   | 15    | r    | bit 0 resolved into data, valid on, iso off, D back to mid code |
 //   | 15    | f    | hold on                                                      |
 //
-// In the first conversion after trim every cal capacitor is driven to the kept level at
-// k = 0, and those with a trim bit set are floated at k = 1, both under the LSB-node reset.
+// In every conversion each cal capacitor is driven to the kept level at k = 0, and those with
+// a trim bit set are floated again at k = 1, both under the LSB-node reset. A floated plate
+// leaks through its off tristate (about 14 pA at ff_hot), so it must never float for longer
+// than one conversion.
 //
 // Trim, clocks 1 to 14 after reset (pass A 1..7, pass B 8..14), then one hand-over clock
 //
@@ -79,7 +81,6 @@ module sar_sequencer (
   logic [9:0] code, code_next;
   logic [4:0] cal_code, cal_code_next;
   logic [4:0] cal_trial, cal_trial_next;
-  logic       parked, parked_next;
 
   // Registered controls
   logic       sample_next, iso_next;
@@ -199,7 +200,6 @@ module sar_sequencer (
     latch_enable_next = (mode_next == TRIM && step_next >= 4'd2) ||
                         (mode_next == CONVERT && count_next >= 4'd5 && count_next <= 4'd14);
     cal_done_next     = cal_done || mode_next == HANDOVER;
-    parked_next       = parked || (mode == CONVERT && count == 4'd0);
 
     // Pass A pre-charges the LSB side high and b5 low, pass B the reverse.
     lsb_side_high = pass_b_next == (step_next != 4'd0);
@@ -217,7 +217,7 @@ module sar_sequencer (
       CONVERT: begin
         drvp_b_next    = ~{1'b0, code_next};
         calp_up_b_next = 5'b11111;
-        calp_down_next = parked_next ? ~trim : 5'b11111;
+        calp_down_next = count_next == 4'd0 ? 5'b11111 : ~trim;
       end
       default: ;
     endcase
@@ -230,7 +230,6 @@ module sar_sequencer (
       code         <= MID_CODE;
       cal_code     <= CAL_MID;
       cal_trial    <= CAL_MID;
-      parked       <= 1'b0;
       sample       <= 1'b1;
       iso          <= 1'b0;
       hold_rise    <= 1'b1;
@@ -254,7 +253,6 @@ module sar_sequencer (
       code         <= code_next;
       cal_code     <= cal_code_next;
       cal_trial    <= cal_trial_next;
-      parked       <= parked_next;
       sample       <= sample_next;
       iso          <= iso_next;
       hold_rise    <= hold_rise_next;

@@ -71,20 +71,4 @@ xun1_0 lsb_n caln1 cap_cmim w={u_side} l={u_side}
 xun1_1 lsb_n caln1 cap_cmim w={u_side} l={u_side}
 xun0_0 lsb_n caln0 cap_cmim w={u_side} l={u_side}
 
-* wire loads
-* LSB-node share of the cal array route, about 8 fF a side
-clsbc_p lsb_p vss 8f
-clsbc_n lsb_n vss 8f
-* Bottom plates: 1 fF of line plus 0.1 fF per unit. A floated capacitor keeps this load in
-* series, so the removal weights are a little short of binary.
-ccp4 calp4 vss 2.6f
-ccp3 calp3 vss 1.8f
-ccp2 calp2 vss 1.4f
-ccp1 calp1 vss 1.2f
-ccp0 calp0 vss 1.1f
-ccn4 caln4 vss 2.6f
-ccn3 caln3 vss 1.8f
-ccn2 caln2 vss 1.4f
-ccn1 caln1 vss 1.2f
-ccn0 caln0 vss 1.1f
 .ends cal_dac

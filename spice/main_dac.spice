@@ -2,11 +2,12 @@
 .subckt main_dac top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n vss
 
-* Cu is 5.6 um square, about 48 fF at 1.5 fF/um2 with its perimeter term. The bridge leaves
-* the nominal die at E = -2.3 LSB with every cal capacitor on the LSB node, which trim word 12
-* removes, so the trim stays clear of the 15 to 16 carry.
+* Cu is 5.6 um square, about 48 fF at 1.5 fF/um2 with its perimeter term. With both arrays
+* extracted the bridge leaves the nominal die at E = -1.55 LSB with every cal capacitor on the
+* LSB node, which trim word 11 removes, so the trim stays clear of the 15 to 16 carry. The drawn
+* LSB node carries about 75 fF more to ground than the first estimate, hence 6.41 um, not 6.19.
 .param cu_side=5.6u
-.param cb_side=6.19u
+.param cb_side=6.41u
 
 * Every MIM has its top plate (PLUS) on the top plate or LSB node, so the Metal5 bottom plate
 * and its substrate parasitic sit on a driven line. The bridge puts its bottom plate on the
@@ -26,9 +27,9 @@ xcp9_9 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_10 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_11 top_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_12 top_p bp9 cap_cmim w={cu_side} l={cu_side}
-xcp9_13 top_p bp9 cap_cmim w={cu_side} l={cu_side}
-* two b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
+* three b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
 * range covers the top plate's own parasitics and reaches past +/-0.8 V
+xcp9_13 cmp_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_14 cmp_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp9_15 cmp_p bp9 cap_cmim w={cu_side} l={cu_side}
 xcp8_0 top_p bp8 cap_cmim w={cu_side} l={cu_side}
@@ -97,9 +98,9 @@ xcn9_9 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_10 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_11 top_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_12 top_n bn9 cap_cmim w={cu_side} l={cu_side}
-xcn9_13 top_n bn9 cap_cmim w={cu_side} l={cu_side}
-* two b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
+* three b9 units sit behind iso: they switch with b9 but never sample the input, so the DAC
 * range covers the top plate's own parasitics and reaches past +/-0.8 V
+xcn9_13 cmp_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_14 cmp_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn9_15 cmp_n bn9 cap_cmim w={cu_side} l={cu_side}
 xcn8_0 top_n bn8 cap_cmim w={cu_side} l={cu_side}
@@ -154,39 +155,4 @@ xcn1_1 lsb_n bn1 cap_cmim w={cu_side} l={cu_side}
 xcn0_0 lsb_n bn0 cap_cmim w={cu_side} l={cu_side}
 xctn lsb_n term_n cap_cmim w={cu_side} l={cu_side}
 
-* wire loads, P side
-* top plate: shielded route across the array plus the bridge and switch taps, about 30 fF
-ctop_p top_p vss 30f
-* LSB node: route to the cal array and reset plus the bridge bottom plate, about 15 fF
-clsb_p lsb_p vss 15f
-* comparator side: the two b9 units behind iso and their route to the comparator, about 5 fF
-ccmp_p cmp_p vss 5f
-* bottom plates: 1 fF of line to the driver plus 0.3 fF per unit of Metal5 plate
-cbp9 bp9 vss 5.8f
-cbp8 bp8 vss 3.4f
-cbp7 bp7 vss 2.2f
-cbp6 bp6 vss 1.6f
-cbp5 bp5 vss 1.3f
-cbp4 bp4 vss 5.8f
-cbp3 bp3 vss 3.4f
-cbp2 bp2 vss 2.2f
-cbp1 bp1 vss 1.6f
-cbp0 bp0 vss 1.3f
-cbtp term_p vss 1.3f
-
-* wire loads, N side
-ctop_n top_n vss 30f
-clsb_n lsb_n vss 15f
-ccmp_n cmp_n vss 5f
-cbn9 bn9 vss 5.8f
-cbn8 bn8 vss 3.4f
-cbn7 bn7 vss 2.2f
-cbn6 bn6 vss 1.6f
-cbn5 bn5 vss 1.3f
-cbn4 bn4 vss 5.8f
-cbn3 bn3 vss 3.4f
-cbn2 bn2 vss 2.2f
-cbn1 bn1 vss 1.6f
-cbn0 bn0 vss 1.3f
-cbtn term_n vss 1.3f
 .ends main_dac

@@ -82,6 +82,11 @@ xdac top_p top_n cmp_p cmp_n lsb_p lsb_n
 + term_p term_n vss main_dac
 xcal lsb_p lsb_n calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 vss cal_dac
 
+* route loads outside the drawn arrays
+xroutes top_p top_n cmp_p cmp_n lsb_p lsb_n
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n
++ calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 vss array_routes
+
 * bottom-plate drivers, P side
 xdp0  drvp_d0  bp0    vrefp vrefn vdd vss ref_driver
 xdp1  drvp_d1  bp1    vrefp vrefn vdd vss ref_driver
@@ -127,3 +132,53 @@ xrn lsbn_ud lsbn_dd lsb_n vrefp vrefn vdd vss ref_tristate
 * comparator
 xcmp cmp_p cmp_n latch_d comp vdd vss comparator
 .ends sar_adc
+
+* Estimated route loads outside the drawn arrays, whose own wiring comes from extraction. The
+* DAC and sampler benches, which drive the arrays without sar_adc, place this cell too.
+.subckt array_routes top_p top_n cmp_p cmp_n lsb_p lsb_n
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n
++ calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 vss
+* TopMetal1 at 2 um is about 0.086 fF/um, a Metal4 line with its vias about 0.07 fF/um.
+* top plates: about 60 um of TopMetal1 from the array's bus to the sampling switch
+ctop_p top_p vss 5f
+ctop_n top_n vss 5f
+* comparator side: about 40 um of TopMetal1 to the comparator and the iso and hold switches
+ccmp_p cmp_p vss 3.5f
+ccmp_n cmp_n vss 3.5f
+* LSB nodes: about 70 um of TopMetal1 between the two arrays' buses and to the LSB-node reset
+clsb_p lsb_p vss 6f
+clsb_n lsb_n vss 6f
+* bottom plates: about 15 um of Metal4 from the array's bus to each driver or tristate
+cbp9 bp9 vss 1f
+cbp8 bp8 vss 1f
+cbp7 bp7 vss 1f
+cbp6 bp6 vss 1f
+cbp5 bp5 vss 1f
+cbp4 bp4 vss 1f
+cbp3 bp3 vss 1f
+cbp2 bp2 vss 1f
+cbp1 bp1 vss 1f
+cbp0 bp0 vss 1f
+cbtp term_p vss 1f
+cbn9 bn9 vss 1f
+cbn8 bn8 vss 1f
+cbn7 bn7 vss 1f
+cbn6 bn6 vss 1f
+cbn5 bn5 vss 1f
+cbn4 bn4 vss 1f
+cbn3 bn3 vss 1f
+cbn2 bn2 vss 1f
+cbn1 bn1 vss 1f
+cbn0 bn0 vss 1f
+cbtn term_n vss 1f
+ccp4 calp4 vss 1f
+ccp3 calp3 vss 1f
+ccp2 calp2 vss 1f
+ccp1 calp1 vss 1f
+ccp0 calp0 vss 1f
+ccn4 caln4 vss 1f
+ccn3 caln3 vss 1f
+ccn2 caln2 vss 1f
+ccn1 caln1 vss 1f
+ccn0 caln0 vss 1f
+.ends array_routes

@@ -161,6 +161,9 @@ def test_adc_post_from_a_log():
     assert result["kept_plate_max_v"] == pytest.approx(0.54)
     assert result["kept_plate_min_v"] == pytest.approx(0.06)
     assert result["range_margin_lsb"] == 13
+    # the codes lie on a line, but the residues put input -0.1 V a quarter LSB off it
+    assert result["fractional_error_lsb"] == pytest.approx(0.25, abs=1e-6)
+    assert result["b0_step_mv"] == pytest.approx(1.4)
 
 
 def test_range_margin_is_the_nearer_end_in_either_order():
@@ -223,3 +226,56 @@ def test_adc_post_leaves_out_the_floated_group_when_the_trim_word_is_zero():
     assert "floated_plate_max_v" not in result
     assert result["kept_plate_max_v"] == pytest.approx(0.54)
     assert result["kept_plate_min_v"] == pytest.approx(0.06)
+
+
+def ideal_conversion(x, step=1.4e-3):
+    """Code, b0 residue and clock-14 step of an ideal converter whose unquantised code is x."""
+    code = int(x)
+    residue = step * (x - (code - (code & 1)) - 1)
+    return code, residue, step if not code >> 1 & 1 else -step
+
+
+def test_fractional_codes_follow_the_input_of_an_ideal_converter():
+    xs = [64.1, 190.93, 317.5, 447.02, 576.77, 702.31, 831.64, 957.2]
+    codes, residues, steps = zip(*(ideal_conversion(x) for x in xs))
+    step = measure.b0_step_v(codes, steps)
+    assert step == pytest.approx(1.4e-3)
+    fractional = measure.fractional_codes(codes, residues, step)
+    assert fractional == pytest.approx([x - 1 for x in xs], abs=1e-9)
+    assert measure.endpoint_error_lsb(INPUTS, fractional) == pytest.approx(measure.endpoint_error_lsb(INPUTS, xs))
+
+
+def test_fractional_codes_catch_a_swapped_residue_sign_and_a_doubled_step():
+    xs = [64.1, 190.93, 317.5, 447.02, 576.77, 702.31, 831.64, 957.2]
+    codes, residues, steps = zip(*(ideal_conversion(x) for x in xs))
+    swapped = measure.fractional_codes(codes, [-r for r in residues], 1.4e-3)
+    doubled = measure.fractional_codes(codes, residues, 2.8e-3)
+    assert measure.endpoint_error_lsb(INPUTS, swapped) > 0.5
+    assert measure.endpoint_error_lsb(INPUTS, doubled) > 0.25
+
+
+def test_b0_step_uses_only_conversions_with_b1_at_zero():
+    # codes 4 and 8 have b1 at 0; 6 and 7 have it at 1, whose clock-14 step also takes b1 away
+    assert measure.b0_step_v([6, 4, 7, 8], [-1.0e-3, 1.5e-3, -2.0e-3, 1.3e-3]) == pytest.approx(1.4e-3)
+    assert measure.b0_step_v([8, 7, 6, 4], [1.3e-3, -2.0e-3, -1.0e-3, 1.5e-3]) == pytest.approx(1.4e-3)
+    assert measure.b0_step_v([6, 4, 8, 12], [-1e-3, 1.1e-3, 1.5e-3, 1.2e-3]) == pytest.approx(1.2e-3)
+
+
+def test_b0_step_refuses_what_it_cannot_read():
+    with pytest.raises(measure.MeasurementError):
+        measure.b0_step_v([3, 7, 6], [1e-3, 1e-3, 1e-3])
+    with pytest.raises(measure.MeasurementError):
+        measure.b0_step_v([4, 8], [-1e-3, -1e-3])
+    with pytest.raises(measure.MeasurementError):
+        measure.b0_step_v([4, 8], [1e-3])
+    with pytest.raises(measure.MeasurementError):
+        measure.fractional_codes([4, 8], [1e-3, "x"], 1e-3)
+
+
+def test_adc_post_fails_without_a_residue():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import adc_post
+    lines = [line for line in (CASES / "adc_run.log").read_text().splitlines()
+             if not line.startswith("residue_clean_5")]
+    with pytest.raises(measure.MeasurementError, match="residue_clean_5"):
+        adc_post.figures(lines)

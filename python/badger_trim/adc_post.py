@@ -28,8 +28,18 @@ def figures(lines):
     def extreme(bits, edge, pick):
         return pick(plates[f"cal{side}_{edge}_{k}"] for side in "pn" for k in bits)
 
+    groups = [f"clean_{i}" for i in range(INPUTS)] + [f"ripple_{i}" for i in range(INPUTS)]
+    groups += ["full_high", "full_low"]
+    residues = measure.read_figures(lines, [f"{kind}_{group}" for kind in ("residue", "step")
+                                            for group in groups])
+    step = measure.b0_step_v([values[f"code_{group}"] for group in groups],
+                             [residues[f"step_{group}"] for group in groups])
+    fractional = measure.fractional_codes(clean, [residues[f"residue_clean_{i}"] for i in range(INPUTS)], step)
+
     result = {
         "code_error_lsb": measure.endpoint_error_lsb(inputs, clean),
+        "fractional_error_lsb": measure.endpoint_error_lsb(inputs, fractional),
+        "b0_step_mv": 1e3 * step,
         "ripple_shift_lsb": measure.ripple_shift_lsb(clean, ripple),
         "range_margin_lsb": measure.range_margin_lsb(values["code_full_low"], values["code_full_high"]),
     }

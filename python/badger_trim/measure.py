@@ -109,6 +109,41 @@ def range_margin_lsb(code_at_low_end, code_at_high_end, bits=10):
     return min(low, top - high)
 
 
+def b0_step_v(codes, steps_v):
+    """Comparator-input step of the b0 trial alone, the median over conversions whose output b1 is 0.
+
+    An output b1 of 0 means that bit's trial stayed in place, so the clock that sets the b0 trial
+    moves the comparator input by the b0 weight alone. Elsewhere that clock also takes b1 away."""
+    if len(codes) != len(steps_v):
+        raise MeasurementError("codes and steps differ in length")
+    picked = sorted(_finite(step, "b0 step") for code, step in zip(codes, steps_v)
+                    if not int(round(_finite(code, "code"))) >> 1 & 1)
+    if not picked:
+        raise MeasurementError("no conversion with b1 at 0 gives the b0 step")
+    middle = len(picked) // 2
+    step = picked[middle] if len(picked) % 2 else (picked[middle - 1] + picked[middle]) / 2
+    if step <= 0:
+        raise MeasurementError("the b0 trial step is not positive")
+    return step
+
+
+def fractional_codes(codes, residues_v, b0_step):
+    """Each code with its residue: D - b0 + r / s0, one LSB under the unquantised code.
+
+    r is the comparator input during the b0 trial, which tests the threshold D - b0 + 1, and s0 is
+    the b0 step at that node, so r / s0 is the input's distance from that threshold in LSB."""
+    if len(codes) != len(residues_v):
+        raise MeasurementError("codes and residues differ in length")
+    step = _finite(b0_step, "b0 step")
+    if step <= 0:
+        raise MeasurementError("the b0 trial step is not positive")
+    result = []
+    for code, residue in zip(codes, residues_v):
+        whole = int(round(_finite(code, "code")))
+        result.append(whole - (whole & 1) + _finite(residue, "residue") / step)
+    return result
+
+
 def bridge_error_lsb(swap_step_v, b5_step_v):
     """E = W(LSB side) - W(b5) from the top-plate step of the swap, in units where b5 alone is 32 LSB.
 

@@ -19,7 +19,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 SEARCH_DECK = """badger-trim trim: reset and the two trim passes
 .include {header}
 .include {netlist}
-.include {root}/spice/sar_adc.spice
+.include {sar_adc}
 {sequencer_io}
 .include {root}/benches/adc_fixture.inc
 .param tclk = 625n
@@ -60,7 +60,7 @@ meas tran pass_b_b4_move when v(xadc.bp4)=0.5 cross=1 td={b2}
 FORCED_DECK = """badger-trim trim: bridge error with the trim word forced
 .include {header}
 .include {netlist}
-.include {root}/spice/sar_adc.spice
+.include {sar_adc}
 .include {root}/benches/adc_fixture.inc
 .include {root}/benches/trim_forced.inc
 .param tclk = 625n
@@ -116,16 +116,16 @@ def run(deck_text, name, folder):
     return log.splitlines()
 
 
-def moved_wire_netlist(netlist, folder, delta_f):
-    """A copy of the cells with the LSB-node wire estimate of both sides moved by delta_f farads."""
-    text = Path(netlist).read_text()
+def moved_wire_level(folder, delta_f):
+    """A copy of sar_adc.spice with the LSB-node route estimate of both sides moved by delta_f farads."""
+    text = (ROOT / "spice/sar_adc.spice").read_text()
     wires = re.findall(r"^(clsb_[pn] lsb_[pn] vss )(\S+)$", text, re.MULTILINE)
     if len(wires) != 2:
-        raise measure.MeasurementError("main_dac has no LSB-node wire estimate to move")
+        raise measure.MeasurementError("sar_adc has no LSB-node route estimate to move")
     for prefix, value in wires:
         farads = float(value.replace("f", "e-15"))
         text = text.replace(prefix + value, f"{prefix}{farads + delta_f:.4g}")
-    copy = folder / "cells_moved_wire.spice"
+    copy = folder / "sar_adc_moved_wire.spice"
     copy.write_text(text)
     return str(copy)
 
@@ -145,17 +145,18 @@ def wider_bridge_netlist(netlist, folder, area_ratio):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lsb-wire-delta", type=float, default=0.0,
-                        help="design run: move the LSB-node wire estimate by this many farads")
+                        help="design run: move the LSB-node route estimate by this many farads")
     parser.add_argument("--bridge-area", type=float, default=1.0,
-                        help="design run: scale the bridge capacitor's area by this ratio")
+                        help="design run on the schematic: scale the bridge capacitor's area by this ratio")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
+    sar_adc = ROOT / "spice/sar_adc.spice"
     if args.lsb_wire_delta:
-        netlist = moved_wire_netlist(netlist, folder, args.lsb_wire_delta)
+        sar_adc = moved_wire_level(folder, args.lsb_wire_delta)
     if args.bridge_area != 1.0:
         netlist = wider_bridge_netlist(netlist, folder, args.bridge_area)
-    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "root": ROOT}
+    common = {"header": os.environ["SIGNOFF_HEADER"], "netlist": netlist, "root": ROOT, "sar_adc": sar_adc}
     sequencer_io = (ROOT / "benches/sequencer_io.inc").read_text().replace("$ROOT", str(ROOT))
     tstop = 18.5 * TCLK
     # pass A clock 1 starts 3 clocks after time zero, pass B 7 clocks later; plate windows open just before clock 2

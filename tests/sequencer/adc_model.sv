@@ -24,7 +24,6 @@ module adc_model (
   real vin          = 0.0;
   real bridge_error = 0.0;
   real offset       = 0.0;
-  real cb_over_cu   = 1.3;
   localparam real CAL_STEP = 0.25;
 
   // Plate levels (1 at vrefp, 0 at vrefn) when each node was last held
@@ -48,16 +47,38 @@ module adc_model (
     return 0.5;
   endfunction
 
-  function automatic int removed_units();
-    int units = 0;
+  // E(t) - E(0) for every trim word t, from the DAC bench's figures that the trim table is
+  // generated from, so that the model's floated capacitors remove what the drawn array does
+  real removal [32];
+
+  initial begin
+    int    file, word, found;
+    real   value;
+    string line;
+    found = 0;
+    file = $fopen("data/dac_weights_tt.txt", "r");
+    if (file == 0) $fatal(1, "adc_model: data/dac_weights_tt.txt not found");
+    while ($fgets(line, file)) begin
+      if ($sscanf(line, "e_t%d = %f", word, value) == 2 && word >= 0 && word < 32) begin
+        removal[word] = value;
+        found++;
+      end
+    end
+    $fclose(file);
+    if (found != 32) $fatal(1, "adc_model: %0d of 32 trim words in data/dac_weights_tt.txt", found);
+    for (int t = 31; t >= 0; t--) removal[t] -= removal[0];
+  end
+
+  function automatic int removed_word();
+    int word = 0;
     for (int i = 0; i < 5; i++)
-      if (tristate_level(calp_up_b[i], calp_down[i]) < 0.0) units += 1 << i;
-    return units;
+      if (tristate_level(calp_up_b[i], calp_down[i]) < 0.0) word += 1 << i;
+    return word;
   endfunction
 
   function automatic real top_difference();
     real scale, weight, difference, p, n;
-    scale = (32.0 + bridge_error + removed_units() * CAL_STEP / cb_over_cu) / 32.0;
+    scale = (32.0 + bridge_error + removal[removed_word()]) / 32.0;
     difference = base;
     for (int k = 0; k < 11; k++) begin
       if (k == 10) weight = scale;
@@ -80,7 +101,7 @@ module adc_model (
   function automatic int exact_code();
     real scale, dac;
     int  highest = 0;
-    scale = (32.0 + bridge_error + removed_units() * CAL_STEP / cb_over_cu) / 32.0;
+    scale = (32.0 + bridge_error + removal[removed_word()]) / 32.0;
     for (int code = 0; code < 1024; code++) begin
       dac = 0.0;
       for (int k = 0; k < 10; k++)

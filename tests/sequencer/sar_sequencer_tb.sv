@@ -28,6 +28,7 @@ module sar_sequencer_tb;
   int  failures = 0;
   int  edge_checks = 0;
   int  floating_moves = 0;
+  int  redrives = 0;
   real min_margin = 1.0e9;
 
   task automatic fail(input string message);
@@ -177,6 +178,18 @@ module sar_sequencer_tb;
       @(posedge clk) #1;
       clocks = 1;
       if (valid) fail("valid longer than one clock");
+
+      // F1: every conversion drives the removed plates again at clock 0 and floats them at
+      // clock 1, both while the LSB-node reset holds the node
+      if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == 5'h1f)) begin
+        fail("cal capacitors not driven again at clock 0");
+      end else begin
+        redrives++;
+      end
+      @(posedge clk) #1;
+      clocks++;
+      if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == ~trim))
+        fail("removed cal capacitors not floated again at clock 1");
     end
   endtask
 
@@ -196,6 +209,8 @@ module sar_sequencer_tb;
     check_trim(-0.5, -0.8);
 
     if (floating_moves < 100) fail("plate-move check saw too few moves");
+    if (redrives != 24) fail($sformatf("%0d conversions drove the cal plates again, not 24", redrives));
+    $display("redrives = %0d", redrives);
     $display("edge_checks = %0d", edge_checks);
     $display("floating_moves = %0d", floating_moves);
     $display("r7_min_margin_ns = %0.1f", min_margin);

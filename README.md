@@ -7,52 +7,65 @@ successive-approximation searches of a 5-bit calibration array in opposite polar
 comparator offset cancels, and a generated table turns the two codes into the trim word. One
 SystemVerilog sequencer runs the trim and the conversions, 16 clocks of 1.6 MHz a sample.
 
-This is a first cut. Every analog block is in transistors and the whole ADC converts at every
-corner, but nothing is drawn yet, and the real-number model and the sequencer's own flow are not
-built (see `signoff/pending`).
+Every analog block is in transistors, the capacitor arrays (main_dac and cal_dac) are drawn and
+signed off as layout, and the whole ADC converts at every corner with the arrays extracted. The
+real-number model, the sequencer's own benches and its OpenROAD flow are not built yet (see
+`signoff/pending`).
 
 ## Block diagram
 
 ```
  vinp -[sample_switch]- top_p -+- main_dac P: b9..b5 (16..1 Cu) -- Cb -- lsb_p -- b4..b0, Ct, cal_dac P
-                               +- iso -- cmp_p (+ 2 Cu of b9) --+
+                               +- iso -- cmp_p (+ 3 Cu of b9) --+
                                                                 |   +------------+
                                                                 +-->| comparator |-- comp --+
                                                                 |   +------------+          |
-                               +- iso -- cmp_n (+ 2 Cu of b9) --+         ^ latch           v
+                               +- iso -- cmp_n (+ 3 Cu of b9) --+         ^ latch           v
  vinn -[sample_switch]- top_n -+- main_dac N (mirror)                     |        +---------------+
          ^ sample cm iso hold          ^ bottom plates, cal, LSB reset    +--------| sar_sequencer |<- clk, rst_n
          +-----------------------------+-- ref_driver / ref_tristate <-- buffers --|  (d_cosim)    |-> data[9:0], valid,
                                            (from vrefp 0.9 V, vrefn 0.1 V)         +---------------+   trim[4:0], cal_done
 ```
 
+The input gate of each sample_switch is a bootstrapped NMOS. main_dac and cal_dac are drawn
+(below); every other block is simulated from its schematic with estimated wire loads.
+
 ## Results
 
-Every figure comes from the schematic (transistors with estimated wire loads; nothing is
-extracted yet), from the `signoff run signoff/badger_trim.toml` run recorded under "Run times".
-A row marked pending is listed in `signoff/pending` with its reason.
+Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` recorded under "Run
+times", with main_dac and cal_dac extracted from their layout (capacitance only) and every other
+block as its schematic. A row marked pending is listed in `signoff/pending` with its reason.
 
-| row | limit | tt | ss_cold | ff_hot | bench | source |
-|---|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.86 | | | adc | schematic |
-| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.43 | 0.57 | adc | schematic |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | schematic |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.22 (worst seed) | | | trim | schematic (arrays not extracted yet, pending) |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.139 | 0.138 | 0.153 | comparator_noise | schematic |
-| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.02 | | | power | schematic |
-| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset | schematic |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 15 | 17 | 14 | adc | schematic |
-| power_logic, goal power_total_uw | at most 20 uW | pending | | | flow | not built |
-| sndr, model_agreement, dnl (stretch) | 56 dB, 1 LSB, 0.5 LSB | pending | | | model | not built |
-| logic_bench, logic_reset | 0 | pending | | | logic | not built |
-| route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | pending | | | flow | not built |
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.43 | | | adc |
+| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.57 | 0.00 | adc |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.166 (worst seed) | | | trim |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.243 | 0.275 | comparator_noise |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.24 | | | power |
+| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 17 | 11 | adc |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -104.9 | -107.2 | -99.3 | sampler |
+| power_logic, goal power_total_uw | at most 20 uW | pending | | | flow |
+| sndr, model_agreement, dnl (stretch) | 56 dB, 1 LSB, 0.5 LSB | pending | | | model |
+| logic_bench, logic_reset | 0 | pending | | | logic |
+| route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | pending | | | flow |
 
-Other figures of the same run: the trim finds 15 and 16 at tt (word 11), 16 and 15 at ss_cold
-(word 11) and 15 and 15 at ff_hot (word 12). The power bench draws 0.43 uA from vrefp, and vdd
-alone takes 3.67 uW.
+The drawn cells have their own configurations, each ending SIGNOFF PASS with zero DRC errors and an
+LVS match (`signoff run signoff/main_dac.toml`, `signoff run signoff/cal_dac.toml`, extracted at
+each corner):
 
-The trim bench gives the residual bridge error with the trim word forced after a real trim run,
-over 10 fixed mismatch seeds at tt. The offset row is a stretch row, over 30 fixed seeds.
+| cell | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| main_dac | bridge_reach: untrimmed E of the array alone | 2.4 to 8.1 LSB | 6.57 | 6.72 | 6.40 |
+| cal_dac | cal_step: largest code-step error of the search | at most 1 step | 0.0025 | 0.0025 | 0.0030 |
+
+Other figures of the same run: the fractional code error (code plus its residue, after the
+endpoint fit) is 0.080, 0.033 and 0.065 LSB at tt, ss_cold and ff_hot. The trim finds 16 and 15 at
+tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 13). Over the 10 seeds
+the search codes run from 9 to 21 and the untrimmed bridge error from -1.64 to -1.44 LSB. The power
+bench draws 0.59 uA from vrefp, and vdd alone takes 3.77 uW.
 
 ![bridge error against trim word](doc/plots/bridge_error.png)
 ![codes against input](doc/plots/transfer.png)
@@ -63,40 +76,60 @@ run at tt of the last `make signoff`.
 ## Set-up and use
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with
-d_cosim, Verilator, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 PDK in `$PDK_ROOT`.
-`.ci/run` installs what a fresh machine lacks and runs everything below.
+d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Python 3
+with pytest, and the IHP SG13G2 PDK in `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and
+runs everything below.
 
 | command | what it does |
 |---|---|
-| `make adc` | main job: builds the sequencer's Verilator model and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs |
-| `make test` | the tests: the measurement code, the trim-table script, the sequencer's testbench and its Icarus reset test |
-| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 10 minutes on 8 cores) |
+| `make adc` | main job: builds the sequencer's Verilator model and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs (needs `make layout` first) |
+| `make test` | the tests: the measurement code, the trim-table script, the rule check, the sequencer's testbench and its Icarus reset test |
+| `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
+| `make rules` | the project's own check of the kit rules LU.b and wide-line spacing on the drawn arrays |
+| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 13 minutes on 8 cores) |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
-Only a last line of `SIGNOFF PASS` is signed off. This first cut ends in `SIGNOFF OPEN`, with the
-open items in `signoff/pending`.
+Only a last line of `SIGNOFF PASS` is signed off. badger_trim ends in `SIGNOFF OPEN`, with the open
+items in `signoff/pending`; main_dac and cal_dac end in `SIGNOFF PASS`.
 
 Design runs outside CI, recorded in `doc/design_review.rst`: `make dac-weights` (E for every trim
-word, Cb/Cu, the search step, removal weights and alpha), `make trim-table` (regenerates
-`rtl/trim_table.svh` from `data/dac_weights_tt.txt`), `make gate-charge` (comparator gate charge
-against input) and `make headroom` (preamplifier tail at ss_cold, 1.05 V, bias resistor low).
+word, Cb/Cu, the search step, removal weights, alpha and trial settling, with the arrays
+extracted), `make trim-table` (regenerates `rtl/trim_table.svh` from `data/dac_weights_tt.txt`),
+`make gate-charge` (comparator gate charge against input), `make headroom` (preamplifier tail at
+ss_cold, 1.05 V, bias resistor low), `make plate-leak` (floated cal plates over 1,001 conversions
+at ff_hot) and `make layout-plots` (the layout pictures below). `benches/crossings.toml` holds the
+three crossing corners outside CI.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| sample_switch | spice/sample_switch.spice | transmission gates vin to top (sample), vcm to top (cm), top to comparator (iso), vcm to comparator (hold) |
-| main_dac | spice/main_dac.spice | both arrays: b9..b5 on the top plate (14 Cu of b9 there, 2 Cu behind iso), bridge Cb = 1.22 Cu, b4..b0 and Ct on the LSB node, Cu = 47.9 fF |
-| cal_dac | spice/cal_dac.spice | 16, 8, 4, 2, 1 u on each LSB node, u = 12.9 fF (0.25 LSB a step) |
+| sample_switch | spice/sample_switch.spice | bootstrapped NMOS input gate with a 100 fF boost capacitor (vin to top), and transmission gates vcm to top (cm), top to comparator (iso), vcm to comparator (hold) |
+| main_dac | spice/main_dac.spice | both arrays: b9..b5 on the top plate (13 Cu of b9 there, 3 Cu behind iso), bridge Cb = 1.31 Cu (6.41 um), b4..b0 and Ct on the LSB node, Cu = 47.9 fF; drawn |
+| cal_dac | spice/cal_dac.spice | 16, 8, 4, 2, 1 u on each LSB node, u = 12.9 fF (0.26 LSB a search step); drawn |
 | ref_driver | spice/ref_driver.spice | bottom-plate inverter from vrefp to vrefn |
 | ref_tristate | spice/ref_tristate.spice | separately gated pull-up to vrefp and pull-down to vrefn |
 | comparator | spice/comparator.spice | PMOS-input preamplifier (gain 8.6), StrongARM latch, NOR output latch |
-| sar_adc | spice/sar_adc.spice | the level above: both arrays, 22 drivers, 12 tristates, the comparator and a kit buffer on each of the 55 controls |
+| sar_adc | spice/sar_adc.spice | the level above: both arrays, 22 drivers, 12 tristates, the comparator, a kit buffer on each of the 55 controls, and the estimated route loads outside the arrays (array_routes) |
 | sar_sequencer | rtl/sar_sequencer.sv | trim, trim map (rtl/trim_table.svh, generated), SAR conversion, output register |
 
 The sequencer reaches the circuit in ngspice through d_cosim. Its wrapper
 (`rtl/sar_sequencer_cosim.sv`) has one input vector and three output words of at most 32 bits, and
 `benches/sequencer_io.inc` bridges them to the buffers of `sar_adc`.
+
+## Layout
+
+`layout/arrays.tcl` places every unit as its own instance of one cap_cmim cell from the kit's
+generator, with P and N columns interleaved so that every bit of two or more units has its
+centroid at the array's centre, and a ring of dummies whose plates are tied to vss. Each column's
+top plates share one TopMetal2 strap to the top-plate buses in the north, and each unit's bottom
+plate drops into the channel beside its column and runs south to the bottom-plate buses, between
+vss lines, so top-plate and bottom-plate lines never cross. The unit and bridge sizes are read
+from the schematics. Extracted at tt, each top plate carries about 57 fF to ground and 3 fF to its
+own LSB node besides the bridge.
+
+![main_dac layout](doc/plots/main_dac_layout.png)
+![cal_dac layout](doc/plots/cal_dac_layout.png)
 
 ## Operation
 
@@ -109,32 +142,37 @@ conversion balanced. Ten decisions follow, one a clock on the falling edge, and 
 After reset the trim takes 14 clocks in two passes of seven. Each pass pre-charges the top plates
 to vcm and the LSB node to a reference, opens cm and the LSB reset on the falling edge of its first
 clock, swaps b5 against the LSB side on the rising edge of the second, and searches the cal array
-for five clocks from mid code. The cal array is pre-charged at code 25 so that the nominal null sits
-at mid code. Pass B mirrors the swap, the cal drive and the decision sense, so pass A finds E - Vos
+for five clocks from mid code. The cal array is pre-charged at code 22 (PREBIAS) so that the
+nominal null sits at mid code. Pass B mirrors the swap, the cal drive and the decision sense, so pass A finds E - Vos
 and pass B E + Vos. The trim word is the table entry for the sum of the two codes. It floats the cal
-capacitors that it removes, and holds until the next reset. At tt the nominal die finds 15 and 16
-and trims with word 11, taking the bridge error from -2.30 LSB to -0.16 LSB.
+capacitors that it removes, drives them again at clock 0 of every conversion and floats them at
+clock 1, so that a long hold cannot leak them past the rails, and holds until the next reset. At
+tt the nominal die finds 16 and 15 and trims with word 11. In `make dac-weights` at tt, with the arrays extracted, that word takes
+the bridge error from -1.55 LSB at the search to -0.08 LSB.
 
-Two of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
-DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 15
-and 1007 at -0.8 V and +0.8 V at tt).
+Three of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
+DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 14
+and 1008 at -0.8 V and +0.8 V at tt).
 
 ## Run times
 
-Wall time of each run in `signoff run signoff/badger_trim.toml -j 8` on 8 cores. Every ngspice
-run uses one thread, so its CPU time is within a few percent of its wall time.
+Wall time of each run in `signoff run signoff/badger_trim.toml` on 8 cores, with every run of the
+configuration sharing the cores. Every ngspice run uses one thread, so its CPU time is within a few
+percent of its wall time.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 589 s | 595 s | 575 s | one per corner |
-| trim | 47 to 73 s each, 583 s in all | | | 10 seeds at tt |
-| comparator_noise | 7 s | 5 s | 4 s | one per corner |
-| comparator_offset | 7 to 14 s each, 280 s in all | | | 30 seeds at tt |
-| power | 87 s | | | tt only |
-| whole run | 9 min 56 s wall, 45 min 18 s CPU | | | |
+| adc | 713 s | 728 s | 705 s | one per corner |
+| trim | about 56 s of CPU each | | | 10 seeds at tt |
+| comparator_noise | 15 s | 15 s | 13 s | one per corner |
+| comparator_offset | 8 to 18 s each | | | 30 seeds at tt |
+| power | 135 s | | | tt only |
+| sampler | 36 s | 36 s | 39 s | one per corner |
+| fault boost_capacitor_small | 34 s in all | | | the sampler at every corner |
+| whole run | 12 min 43 s wall, 57 min 32 s CPU | | | |
 
-`make test` takes about 1 s, and building the Verilator model about 15 s. The whole of `.ci/run` on
-a clean clone took 11 min 2 s wall and 48 min 23 s CPU on 8 cores.
+`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about 7 s, `make layout`
+under a second and building the Verilator model about 15 s. CI_TIME
 
 ## Layout of the repository
 
@@ -144,8 +182,9 @@ a clean clone took 11 min 2 s wall and 48 min 23 s CPU on 8 cores.
 | rtl/ | the sequencer, its d_cosim wrapper and the generated trim table |
 | benches/ | ngspice decks of the benches and design runs, and their shared includes |
 | python/badger_trim/ | measurements (code error, ripple shift, bridge error, power) and the trim bench |
-| scripts/ | trim-table generator, DAC figure extraction, datasheet plots |
+| scripts/ | trim-table generator, DAC figure extraction, the kit-rule check, datasheet and layout plots |
+| layout/ | the Magic script that draws main_dac and cal_dac |
 | data/ | DAC figures that the trim table is generated from |
-| tests/ | unit tests, the sequencer testbenches (tests/sequencer/) and test inputs (tests/cases/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, the sequencer testbenches (tests/sequencer/), test inputs (tests/cases/) and planted faults (tests/faults/) |
+| signoff/ | the sign-off configurations (badger_trim, main_dac, cal_dac), the locked limits and the pending list |
 | doc/ | design review record, failure log, plots |
