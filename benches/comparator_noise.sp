@@ -31,15 +31,17 @@ vsup vdd 0 {vdd}
 xswp vinp top_p cmp_p vcm g_smp g_smpb g_cm g_cmb g_iso g_isob g_hld g_hldb vdd 0 sample_switch
 xswn vinn top_n cmp_n vcm g_smp g_smpb g_cm g_cmb g_iso g_isob g_hld g_hldb vdd 0 sample_switch
 
-* sampled array on the top plates, two b9 units behind iso, bottom plates on a driven line
+* sampled array on the top plates, three b9 units behind iso, bottom plates on a driven line
 vbotp botp 0 0 ac 1
 vbotn botn 0 0
 xcarp top_p botp cap_cmim w=32u l=32u
 xcarn top_n botn cap_cmim w=32u l=32u
 xcisp0 cmp_p botp cap_cmim w=5.6u l=5.6u
 xcisp1 cmp_p botp cap_cmim w=5.6u l=5.6u
+xcisp2 cmp_p botp cap_cmim w=5.6u l=5.6u
 xcisn0 cmp_n botn cap_cmim w=5.6u l=5.6u
 xcisn1 cmp_n botn cap_cmim w=5.6u l=5.6u
+xcisn2 cmp_n botn cap_cmim w=5.6u l=5.6u
 
 * A floating top plate has no operating point, so 100 MOhm to vcm holds it within a few mV of
 * the sampled level against the switches' leakage. With the array it makes a pole near 1 kHz,

@@ -21,7 +21,7 @@ rlc_n cmp_n vcm 1e12
 rll_p lsb_p vrefn 1e12
 rll_n lsb_n vrefp 1e12
 
-* iso closed: the two b9 units behind it join the top plate through its on resistance
+* iso closed: the three b9 units behind it join the top plate through its on resistance
 riso_p top_p cmp_p 2k
 riso_n top_n cmp_n 2k
 

@@ -149,8 +149,8 @@ Electrical characteristics
      - at most -66
    * - bridge error untrimmed, nominal (LSB)
      - -1.55
-     - -1.41
-     - -1.76
+     - -1.40
+     - -1.74
      -
    * - bridge error trimmed, worst of 10 seeds (LSB)
      - 0.166
@@ -159,8 +159,8 @@ Electrical characteristics
      - at most 0.5
    * - comparator noise, .noise estimate (mV rms)
      - 0.249
-     - 0.243
-     - 0.275
+     - 0.242
+     - 0.276
      - at most 0.4
    * - comparator offset sigma, 30 seeds (mV)
      - 0.96

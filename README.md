@@ -42,7 +42,7 @@ block as its schematic. A row marked pending is listed in `signoff/pending` with
 | function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.57 | 0.00 | adc |
 | supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc |
 | bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.166 (worst seed) | | | trim |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.243 | 0.275 | comparator_noise |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise |
 | power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.24 | | | power |
 | comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset |
 | full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 17 | 11 | adc |
