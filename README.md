@@ -172,7 +172,8 @@ percent of its wall time.
 | whole run | 12 min 43 s wall, 57 min 32 s CPU | | | |
 
 `signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about 7 s, `make layout`
-under a second and building the Verilator model about 15 s. CI_TIME
+under a second and building the Verilator model about 15 s. The whole of `.ci/run` on a clean clone
+took 11 min 34 s wall and 50 min 7 s CPU on 8 cores.
 
 ## Layout of the repository
 
