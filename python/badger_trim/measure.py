@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -16,7 +17,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def _finite(value, what):
+def finite(value, what):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -32,7 +33,7 @@ def read_figures(lines, names):
     for line in lines:
         match = _FIGURE.match(line)
         if match and match.group(1) in names:
-            found[match.group(1)] = _finite(match.group(2), match.group(1))
+            found[match.group(1)] = finite(match.group(2), match.group(1))
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasurementError("missing figures: " + ", ".join(missing))
@@ -45,7 +46,7 @@ def endpoint_residual(xs, ys):
         raise MeasurementError("inputs and outputs differ in length")
     if len(ys) < 3:
         raise MeasurementError("an endpoint fit needs at least three points")
-    points = sorted((_finite(x, "input"), _finite(y, "output")) for x, y in zip(xs, ys))
+    points = sorted((finite(x, "input"), finite(y, "output")) for x, y in zip(xs, ys))
     (x_low, y_low), (x_high, y_high) = points[0], points[-1]
     if x_high == x_low:
         raise MeasurementError("end points have the same input")
@@ -59,8 +60,8 @@ def plane_fit_residual(xs, ds, ys):
         raise MeasurementError("inputs differ in length")
     if len(ys) < 4:
         raise MeasurementError("a plane fit needs at least four points")
-    rows = [(1.0, _finite(x, "input"), _finite(d, "code")) for x, d in zip(xs, ds)]
-    values = [_finite(y, "output") for y in ys]
+    rows = [(1.0, finite(x, "input"), finite(d, "code")) for x, d in zip(xs, ds)]
+    values = [finite(y, "output") for y in ys]
     normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
     right = [sum(r[i] * y for r, y in zip(rows, values)) for i in range(3)]
 
@@ -94,13 +95,13 @@ def ripple_shift_lsb(clean_codes, ripple_codes):
     """Largest shift of a code under supply ripple against the ripple-free code of the same input."""
     if len(clean_codes) != len(ripple_codes) or not clean_codes:
         raise MeasurementError("clean and ripple codes must pair up")
-    return max(abs(_finite(r, "ripple code") - _finite(c, "clean code"))
+    return max(abs(finite(r, "ripple code") - finite(c, "clean code"))
                for c, r in zip(clean_codes, ripple_codes))
 
 
 def range_margin_lsb(code_at_low_end, code_at_high_end, bits=10):
     """Codes left between the full-scale inputs' codes and the end codes; 0 means a clipped end."""
-    low, high = _finite(code_at_low_end, "low-end code"), _finite(code_at_high_end, "high-end code")
+    low, high = finite(code_at_low_end, "low-end code"), finite(code_at_high_end, "high-end code")
     top = 2 ** bits - 1
     if not (0 <= low <= top and 0 <= high <= top):
         raise MeasurementError("code outside the converter's range")
@@ -116,12 +117,11 @@ def b0_step_v(codes, steps_v):
     moves the comparator input by the b0 weight alone. Elsewhere that clock also takes b1 away."""
     if len(codes) != len(steps_v):
         raise MeasurementError("codes and steps differ in length")
-    picked = sorted(_finite(step, "b0 step") for code, step in zip(codes, steps_v)
-                    if not int(round(_finite(code, "code"))) >> 1 & 1)
+    picked = [finite(step, "b0 step") for code, step in zip(codes, steps_v)
+              if not int(round(finite(code, "code"))) >> 1 & 1]
     if not picked:
         raise MeasurementError("no conversion with b1 at 0 gives the b0 step")
-    middle = len(picked) // 2
-    step = picked[middle] if len(picked) % 2 else (picked[middle - 1] + picked[middle]) / 2
+    step = statistics.median(picked)
     if step <= 0:
         raise MeasurementError("the b0 trial step is not positive")
     return step
@@ -134,13 +134,13 @@ def fractional_codes(codes, residues_v, b0_step):
     the b0 step at that node, so r / s0 is the input's distance from that threshold in LSB."""
     if len(codes) != len(residues_v):
         raise MeasurementError("codes and residues differ in length")
-    step = _finite(b0_step, "b0 step")
+    step = finite(b0_step, "b0 step")
     if step <= 0:
         raise MeasurementError("the b0 trial step is not positive")
     result = []
     for code, residue in zip(codes, residues_v):
-        whole = int(round(_finite(code, "code")))
-        result.append(whole - (whole & 1) + _finite(residue, "residue") / step)
+        whole = int(round(finite(code, "code")))
+        result.append(whole - (whole & 1) + finite(residue, "residue") / step)
     return result
 
 
@@ -148,20 +148,20 @@ def bridge_error_lsb(swap_step_v, b5_step_v):
     """E = W(LSB side) - W(b5) from the top-plate step of the swap, in units where b5 alone is 32 LSB.
 
     The swap raises b5 and lowers the whole LSB side, so the top plate moves by -E."""
-    b5 = _finite(b5_step_v, "b5 step")
+    b5 = finite(b5_step_v, "b5 step")
     if b5 == 0:
         raise MeasurementError("b5 step is zero")
-    return -SEGMENT_LSB * _finite(swap_step_v, "swap step") / b5
+    return -SEGMENT_LSB * finite(swap_step_v, "swap step") / b5
 
 
 def average_power_uw(sources, period_s):
     """Average power in uW delivered by sources given as (volts, charge drawn in coulombs over the period)."""
-    period = _finite(period_s, "period")
+    period = finite(period_s, "period")
     if period <= 0:
         raise MeasurementError("period must be positive")
     if not sources:
         raise MeasurementError("no sources")
-    return 1e6 * sum(_finite(v, "volts") * _finite(q, "charge") for v, q in sources) / period
+    return 1e6 * sum(finite(v, "volts") * finite(q, "charge") for v, q in sources) / period
 
 
 def post_main(name, figures, argv=None):

@@ -26,16 +26,6 @@ LISTED = 8
 LOG_FIGURES = ["preamp_gain", "latch_gain", "top_offset_mv", "latch_pair_vsd_v", "latch_pair_vdsat_v"]
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{what}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{what}: not finite: {text!r}")
-    return value
-
-
 def read_raw(text, what):
     """(name, value) of every vector in a one-point ASCII raw file, duplicates kept, v() removed."""
     lines = text.splitlines()
@@ -72,7 +62,7 @@ def read_raw(text, what):
         fields = line.split()
         if (len(values) == 0 and len(fields) != 2) or (len(values) > 0 and len(fields) != 1):
             raise MeasurementError(f"{what}: unreadable value line {line!r}")
-        values.append(_number(fields[-1], f"{what} value {len(values)}"))
+        values.append(measure.finite(fields[-1], f"{what} value {len(values)}"))
     if len(names) != count or len(values) != count:
         raise MeasurementError(f"{what}: {count} vectors declared, {len(names)} named, {len(values)} values")
     return list(zip(names, values))

@@ -75,7 +75,12 @@ def harmonics(values, cycles):
 
 def distortion(times, values, fin):
     count, cycles = whole_cycles(times, fin)
-    amplitudes = harmonics(values[:count], cycles)
+    return record_distortion(values[:count], cycles)
+
+
+def record_distortion(values, cycles):
+    """Fundamental, HD2 to HD5 and THD of a record that holds exactly this many cycles."""
+    amplitudes = harmonics(values, cycles)
     fundamental = amplitudes[0]
     if fundamental <= 0:
         raise measure.MeasurementError("no fundamental")
@@ -90,9 +95,10 @@ def distortion(times, values, fin):
 def figures(lines, wave_path):
     printed = measure.read_figures(lines, ["fin_hz", "record_cycles", "amplitude_v"])
     times, values = read_wave(wave_path)
-    result = distortion(times, values, printed["fin_hz"])
-    if whole_cycles(times, printed["fin_hz"])[1] != round(printed["record_cycles"]):
+    count, cycles = whole_cycles(times, printed["fin_hz"])
+    if cycles != round(printed["record_cycles"]):
         raise measure.MeasurementError("the record holds a different number of cycles than the deck ran")
+    result = record_distortion(values[:count], cycles)
     if abs(result["fundamental_v"] - printed["amplitude_v"]) > 0.2 * printed["amplitude_v"]:
         raise measure.MeasurementError(
             f"fundamental {result['fundamental_v']:.4g} V is far from the source's {printed['amplitude_v']:.4g} V")
