@@ -192,3 +192,30 @@ Wide-line spacing hidden by shielding
 -------------------------------------
 KLayout's separation check with shielding on found no space between two wide lines, because a
 line's own edges shield it. The project's rule check runs it with shielding off.
+
+Wide transmission gate for the sampler
+--------------------------------------
+A 16 um transmission gate in two fingers tracked at -73 dB at ss_cold (-69 dB at 1.05 V), but it
+leaked 920 pA at ff_hot into an input at 0.1 V, about 3 LSB differential over one conversion. Its
+charge injection left 0.156 LSB after a line fit and it slowed the buffer edges 5 to 9 times. In
+the kit model two fingers also leak 1.8 times as much per um as one. The input gate became a
+bootstrapped 1 um NMOS.
+
+Bootstrap lost its boost while tracking
+---------------------------------------
+The first bootstrapped gate lost about 3 nA from its boost capacitor at ff_hot, mostly through the
+recharge and pass pull-up devices at 0.13 um. Over the sampler bench's 90 us of continuous tracking
+the boost fell to 0.73 V and THD rose to -84 dB. Both devices are now 0.4 um long (-99 dB). A longer
+gate discharge device made it worse (-48.8 dB), so it stays at 0.13 um.
+
+Sampler record one sample short
+-------------------------------
+The sampler post script's coherence tolerance of 1e-3 cycles was wider than one time step (1/2048
+of a cycle), so a record one sample short passed. The tolerance is now 1% of a time step, with a
+test.
+
+Gate-charge bench never charged the boost capacitor
+---------------------------------------------------
+The gate-charge bench turned sample on at time zero, so the bootstrapped gate's boost capacitor
+never charged and ss_cold read 194.6 LSB. Sample now starts off for 100 ns, as in the hold clocks
+of a conversion, and the figure is 0.176 LSB.
