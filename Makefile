@@ -7,11 +7,13 @@ CONFIG   := signoff/badger_trim.toml
 BUILD    := build
 COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
 RTL      := rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
+MODEL    := $(BUILD)/model/model_tb
+MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
 CORNER   ?= tt
 
-.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
+.PHONY: all cosim model test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
 
-all: cosim
+all: cosim model
 
 # Verilator model of the sequencer for d_cosim
 cosim: $(COSIM)
@@ -23,6 +25,15 @@ $(COSIM): $(RTL)
 	    ../../rtl/sar_sequencer_cosim.sv ../../rtl/sar_sequencer.sv > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# real-number model with the sequencer, for the model bench's long records
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SV) $(RTL)
+	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module model_tb \
+	    -Mdir $(BUILD)/model/obj --build-jobs 2 -o ../model_tb $(MODEL_SV) rtl/sar_sequencer.sv \
+	    > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # unit tests of the measurements and the sequencer testbenches
 test: cosim

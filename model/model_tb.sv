@@ -1,0 +1,132 @@
+// Model runs: the sequencer and the real-number model, one mode per run (+mode=dc, sine, ramp, dies)
+`timescale 1ns/10ps
+
+module model_tb;
+
+  localparam real HALF = 312.5;
+  localparam real SAMPLE_PERIOD_S = 10e-6;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        comp;
+  logic        sample, sample_b, cm, cm_b, iso, iso_b, hold, hold_b, latch;
+  logic [10:0] drvp_b, drvn_b;
+  logic [4:0]  calp_up_b, calp_down, caln_up_b, caln_down;
+  logic        lsbp_up_b, lsbp_down, lsbn_up_b, lsbn_down;
+  logic [9:0]  data;
+  logic        valid, cal_done;
+  logic [4:0]  trim, cal_a, cal_b;
+
+  sar_sequencer dut (.*);
+  sar_adc_model model (.*);
+
+  always #(HALF) clk = ~clk;
+
+  string parameters, mode, out_name;
+  int    out, samples, cycles, count, seed, noise;
+  real   amplitude;
+
+  task automatic start_up();
+    @(posedge clk);
+    #10 rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #10 rst_n = 1'b1;
+    @(posedge cal_done);
+  endtask
+
+  task automatic next_code(output int code);
+    @(posedge valid);
+    code = data;
+  endtask
+
+  // DC inputs, one per line of +inputs, each converted twice and the second code kept
+  task automatic run_dc();
+    string inputs_name, line;
+    int    file, code;
+    real   volts;
+    if (!$value$plusargs("inputs=%s", inputs_name)) $fatal(1, "model_tb: +inputs missing");
+    file = $fopen(inputs_name, "r");
+    if (file == 0) $fatal(1, "model_tb: %s not found", inputs_name);
+    start_up();
+    $fdisplay(out, "trim %0d %0d %0d", trim, cal_a, cal_b);
+    while ($fgets(line, file)) begin
+      if ($sscanf(line, "%f", volts) != 1) continue;
+      @(posedge valid);
+      model.dc_v = volts;
+      next_code(code);
+      next_code(code);
+      $fdisplay(out, "code %.6f %0d", volts, code);
+    end
+    $fclose(file);
+  endtask
+
+  // Coherent sine: cycles periods in samples conversions
+  task automatic run_sine();
+    int code;
+    start_up();
+    $fdisplay(out, "trim %0d %0d %0d", trim, cal_a, cal_b);
+    model.amplitude_v = amplitude;
+    model.frequency_hz = cycles / (samples * SAMPLE_PERIOD_S);
+    repeat (2) next_code(code);
+    for (int i = 0; i < samples; i++) begin
+      next_code(code);
+      $fdisplay(out, "code %0d %0d", i, code);
+    end
+  endtask
+
+  // Ramp from -amplitude to +amplitude over samples conversions
+  task automatic run_ramp();
+    int code;
+    start_up();
+    $fdisplay(out, "trim %0d %0d %0d", trim, cal_a, cal_b);
+    repeat (2) next_code(code);
+    @(posedge valid);
+    model.start_s = $realtime * 1e-9;
+    model.ramp_start_v = -amplitude;
+    model.ramp_rate = 2.0 * amplitude / (samples * SAMPLE_PERIOD_S);
+    for (int i = 0; i < samples; i++) begin
+      next_code(code);
+      $fdisplay(out, "code %0d %0d", i, code);
+    end
+  endtask
+
+  // Dies drawn from the capacitor and offset mismatch, each trimmed once
+  task automatic run_dies();
+    for (int die = 0; die < count; die++) begin
+      model.draw_die(seed + die);
+      start_up();
+      $fdisplay(out, "die %0d %0d %0d %0d %.6f %.6f", die, trim, cal_a, cal_b,
+                model.bridge_error_lsb(trim), model.bridge_error_lsb(5'd0));
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model_tb: +parameters missing");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: +mode missing");
+    if (!$value$plusargs("out=%s", out_name)) $fatal(1, "model_tb: +out missing");
+    if (!$value$plusargs("samples=%d", samples)) samples = 4096;
+    if (!$value$plusargs("cycles=%d", cycles)) cycles = 2039;
+    if (!$value$plusargs("count=%d", count)) count = 1000;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("noise=%d", noise)) noise = 0;
+    if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.713;
+
+    model.load(parameters);
+    model.noise_on = noise != 0;
+    model.noise_seed = seed;
+    out = $fopen(out_name, "w");
+    if (out == 0) $fatal(1, "model_tb: cannot write %s", out_name);
+
+    if (mode == "dc") run_dc();
+    else if (mode == "sine") run_sine();
+    else if (mode == "ramp") run_ramp();
+    else if (mode == "dies") run_dies();
+    else $fatal(1, "model_tb: unknown mode %s", mode);
+
+    if (model.shorted_tristates != 0) $fatal(1, "model_tb: %0d tristate pairs both on", model.shorted_tristates);
+    $fdisplay(out, "end %0d", model.decisions);
+    $fclose(out);
+    $finish;
+  end
+
+endmodule
