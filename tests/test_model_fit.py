@@ -46,6 +46,7 @@ def cells_text():
     add("lsb_p", "term_p", 1, 5.6)
     add("top_p", "lsb_p", 1, 6.41)
     add("vss", "vss", 4, 5.6)
+    add("vss", "vss", 2, 2.88)
     lines.append("Cw0 top_p bp9 1.2e-15")
     lines += [".ends", ".subckt cal_dac lsb_p lsb_n vss"]
     for k in range(5):
@@ -104,7 +105,7 @@ def measured_figures():
     figures["step_lsb_side"] = swing * top_response(side)
     for k in range(5):
         figures[f"step_lsb_side_float{k}"] = swing * top_response(side, floated=(k,))
-    figures["input_gain"] = top_response({}, sampled=1.0)
+    figures["alpha"] = top_response({}, sampled=1.0)
     figures.update(offset_v=0.4e-3, offset_sigma_v=0.9e-3, noise_v=0.25e-3, sampler_hd3=-3e-5,
                    sampler_amplitude_v=0.713, sampler_frequency_hz=48.8e3)
     return figures

@@ -16,7 +16,7 @@ CAL = range(0, 5)
 
 STEPS = ([f"step_b{k}" for k in range(10)] + ["step_term"] + [f"step_cal{k}" for k in CAL]
          + ["step_lsb_side"] + [f"step_lsb_side_float{k}" for k in CAL])
-FIGURES = STEPS + ["input_gain", "offset_v", "offset_sigma_v", "noise_v",
+FIGURES = STEPS + ["alpha", "offset_v", "offset_sigma_v", "noise_v",
                    "sampler_hd3", "sampler_amplitude_v", "sampler_frequency_hz"]
 
 
@@ -38,6 +38,8 @@ def array_units(cells_text):
             except (KeyError, ValueError):
                 raise measure.MeasurementError(f"unreadable capacitor: {line.strip()}")
             key = (fields[1], fields[2])
+            if key[0] == key[1]:
+                continue
             count, w0, l0 = units.get(key, (0, w, l))
             if (w0, l0) != (w, l):
                 raise measure.MeasurementError(f"capacitors of two sizes on {key}")
@@ -58,7 +60,7 @@ def fit(measured, cells_text, temperature_c=27.0, vrefp=0.9, vrefn=0.1, vcm=0.5)
     With iso on and the top plate, comparator input and LSB node floating, a 1 V move of a plate
     on the top plate gives C_k Y_L / D, one on the LSB node C_j Cb / D, where D = Y_T Y_L - Cb^2 and
     Y_T, Y_L are the total capacitances on the two nodes. The input, sampled on the top plate with
-    the LSB node held, reaches the comparator as (C_sampled Y_L - Cb^2) / D. A floated cal
+    the LSB node held, reaches the comparator as alpha = (C_sampled Y_L - Cb^2) / D. A floated cal
     capacitor leaves C_cal Cp / (C_cal + Cp) on the LSB node. The steps fix every ratio, and the
     scale comes from the bridge and the drawn totals of both sides, so coupling that moves weight
     from one bit to another is kept."""
@@ -106,7 +108,7 @@ def fit(measured, cells_text, temperature_c=27.0, vrefp=0.9, vrefn=0.1, vcm=0.5)
     parameters["cap_bridge"] = bridge
 
     # node parasitics: whatever the totals hold beyond the capacitors
-    sampled = (values["input_gain"] * determinant + bridge ** 2) / y_lsb
+    sampled = (values["alpha"] * determinant + bridge ** 2) / y_lsb
     top_caps = sum(parameters[f"cap_msb{k}"] for k in MSB) + bridge
     lsb_caps = (sum(parameters[f"cap_lsb{k}"] for k in LSB) + parameters["cap_term"] + bridge
                 + sum(parameters[f"cap_cal{k}"] for k in CAL))
