@@ -11,13 +11,16 @@ badger-trim adc: start-up trim, 8 DC inputs, both full-scale ends, then the 8 in
 .param tswitch = {tc0 - tclk + 100n}
 .param tripple = {tc0 + 11*tconv - tclk}
 .param ripple = 0.03
-.param tstop = {tc0 + 19*tconv + 2*tclk}
+* conversions after the dummy: 8 clean, 2 at full scale and 8 with ripple (the model bench stops after the clean 8)
+.param conversions = 18
+.param tstop = {tc0 + (conversions + 1)*tconv + 2*tclk}
 
 * inputs, differential volts
 .param full = 0.8
 .param d0 = -0.7 d1 = -0.5 d2 = -0.3 d3 = -0.1 d4 = 0.1 d5 = 0.3 d6 = 0.5 d7 = 0.7
 .param tedge = 20n
 .csparam tstop = {tstop}
+.csparam conversions = {conversions}
 .csparam tclk = {tclk}
 .csparam tend = {tstop - 20n}
 .csparam tfloated = {tc0 + 2*tclk}
@@ -118,7 +121,7 @@ echo "vin_5 = $&d5"
 echo "vin_6 = $&d6"
 echo "vin_7 = $&d7"
 let j = 1
-while j <= 18
+while j <= conversions
   let r = j + 1
   meas tran tvalid when v(valid)=0.5 rise=$&r
   let tread = tvalid + 50e-9

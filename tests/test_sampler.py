@@ -143,3 +143,47 @@ def test_record_one_step_short_of_whole_cycles_fails():
     times, values = record(4, end_point=False)
     with pytest.raises(measure.MeasurementError, match="coherent"):
         sampler_post.distortion(times[:-1], values[:-1], FIN)
+
+
+def cubic_record(coefficient, order=3, cycles=4):
+    times, x = record(cycles, end_point=False)
+    return x + coefficient * x ** order, cycles
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_third_harmonic_keeps_the_sign_of_the_cubic(sign):
+    # x + c x^3 of a sine of amplitude A has a third harmonic of c A^3 / 4
+    coefficient = sign * 0.02
+    values, cycles = cubic_record(coefficient)
+    phasors = sampler_post.phasors(values, cycles)
+    fundamental = AMPLITUDE + 0.75 * coefficient * AMPLITUDE ** 3
+    expected = coefficient * AMPLITUDE ** 3 / 4 / fundamental
+    assert sampler_post.signed_ratio(phasors, 3) == pytest.approx(expected, rel=1e-3)
+    assert abs(sampler_post.relative_phase(phasors, 3)) == pytest.approx(0 if sign > 0 else math.pi, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_second_harmonic_keeps_the_sign_of_the_square(sign):
+    # x + c x^2 has a second harmonic of c A^2 / 2
+    coefficient = sign * 0.01
+    values, cycles = cubic_record(coefficient, order=2)
+    phasors = sampler_post.phasors(values, cycles)
+    expected = coefficient * AMPLITUDE / 2
+    assert sampler_post.signed_ratio(phasors, 2) == pytest.approx(expected, rel=1e-3)
+
+
+def test_harmonic_phase_does_not_depend_on_the_time_origin():
+    times, values = record(4, [(3, -60, 1.0)], end_point=False)
+    first = sampler_post.phasors(values, 4)
+    shifted = sampler_post.phasors(np.roll(values, 300), 4)
+    assert sampler_post.relative_phase(shifted, 3) == pytest.approx(sampler_post.relative_phase(first, 3), abs=1e-9)
+    assert sampler_post.signed_ratio(first, 3) == pytest.approx(sampler_post.signed_ratio(shifted, 3), abs=1e-12)
+
+
+def test_record_keeps_whole_cycles(tmp_path):
+    wave = tmp_path / sampler_post.WAVE_FILE
+    write_wave(wave, *record(4, [(3, -60, 0.3)]))
+    printed, values, cycles = sampler_post.record(deck_log(), wave)
+    assert cycles == 4
+    assert len(values) == round(4 / (FIN * STEP))
+    assert printed["amplitude_v"] == AMPLITUDE

@@ -64,13 +64,35 @@ def whole_cycles(times, fin):
     raise measure.MeasurementError(f"record of {len(times) * step * fin:.4f} cycles is not coherent")
 
 
-def harmonics(values, cycles):
-    """Peak amplitude of the fundamental and of harmonics 2 to HARMONICS, from one coherent record."""
+def phasors(values, cycles):
+    """Complex peak amplitude of the fundamental and of harmonics 2 to HARMONICS, from one coherent record."""
     count = len(values)
     if HARMONICS * cycles >= count / 2:
         raise measure.MeasurementError("time step too coarse for the harmonics")
     spectrum = np.fft.rfft(values - np.mean(values))
-    return [2 * abs(spectrum[k * cycles]) / count for k in range(1, HARMONICS + 1)]
+    return [2 * spectrum[k * cycles] / count for k in range(1, HARMONICS + 1)]
+
+
+def harmonics(values, cycles):
+    """Peak amplitude of the fundamental and of harmonics 2 to HARMONICS, from one coherent record."""
+    return [abs(phasor) for phasor in phasors(values, cycles)]
+
+
+def relative_phase(harmonic_phasors, order):
+    """Phase of a harmonic against the fundamental's, in radians from -pi to pi.
+
+    It is the phase of X_k / X_1^k, which a shift of the record's time origin leaves alone. It
+    is zero when the harmonic comes from a positive coefficient of x^k."""
+    fundamental = harmonic_phasors[0]
+    if abs(fundamental) == 0:
+        raise measure.MeasurementError("no fundamental")
+    return float(np.angle(harmonic_phasors[order - 1] / fundamental ** order))
+
+
+def signed_ratio(harmonic_phasors, order):
+    """Amplitude of a harmonic over the fundamental's, negative when it is more out of phase than in."""
+    ratio = abs(harmonic_phasors[order - 1]) / abs(harmonic_phasors[0])
+    return ratio if math.cos(relative_phase(harmonic_phasors, order)) >= 0 else -ratio
 
 
 def distortion(times, values, fin):
@@ -92,13 +114,19 @@ def record_distortion(values, cycles):
     return result
 
 
-def figures(lines, wave_path):
+def record(lines, wave_path):
+    """The deck's printed figures, and its record cut to whole cycles with their number."""
     printed = measure.read_figures(lines, ["fin_hz", "record_cycles", "amplitude_v"])
     times, values = read_wave(wave_path)
     count, cycles = whole_cycles(times, printed["fin_hz"])
     if cycles != round(printed["record_cycles"]):
         raise measure.MeasurementError("the record holds a different number of cycles than the deck ran")
-    result = record_distortion(values[:count], cycles)
+    return printed, values[:count], cycles
+
+
+def figures(lines, wave_path):
+    printed, values, cycles = record(lines, wave_path)
+    result = record_distortion(values, cycles)
     if abs(result["fundamental_v"] - printed["amplitude_v"]) > 0.2 * printed["amplitude_v"]:
         raise measure.MeasurementError(
             f"fundamental {result['fundamental_v']:.4g} V is far from the source's {printed['amplitude_v']:.4g} V")

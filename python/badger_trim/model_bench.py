@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the model fitted to them, and the transistor ADC on the 8 inputs."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+from badger_trim import measure, model_post, model_weights, noise_post, sampler_post  # noqa: E402
+from badger_trim.measure import MeasurementError  # noqa: E402
+from badger_trim.trim_bench import ERROR  # noqa: E402
+
+INPUTS = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
+OFFSET_SEEDS = range(1, 9)
+CLEAN_CONVERSIONS = 8
+
+# -1 dBFS at 1999/4096 of the sample rate, 48.8 kHz
+SINE_SAMPLES = 4096
+SINE_CYCLES = 1999
+SINE_AMPLITUDE_V = 0.8 * 10 ** (-1 / 20)
+# about 1,000 codes between -0.8 V and +0.8 V, so some 140 hits a code
+RAMP_SAMPLES = 150_000
+DIES = 1000
+MODEL_SEED = 1
+
+MEASURED = (["alpha"] + [f"step_b{k}" for k in range(9, -1, -1)] + ["step_term"]
+            + [f"step_cal{k}" for k in range(4, -1, -1)] + ["step_lsb_side"]
+            + [f"step_lsb_side_float{k}" for k in range(4, -1, -1)]
+            + ["offset_v", "offset_sigma_v", "noise_v",
+               "sampler_hd3", "sampler_hd2", "sampler_amplitude_v", "sampler_frequency_hz"])
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+LIB = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Timer:
+    """CPU seconds of this process and its finished children, part by part."""
+
+    def __init__(self):
+        self.parts = []
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def start(self):
+        self.mark = self.now()
+
+    def stop(self, name):
+        self.parts.append((name, self.now() - self.mark))
+
+    def add(self, name, seconds):
+        self.parts.append((name, seconds))
+
+
+# decks
+
+def with_models(text, header, netlist, edits=()):
+    """A plain deck with the corner's header and cells after its title, its includes made absolute.
+
+    An included file that names $ROOT is copied in with the project's root put in its place,
+    because ngspice does not expand it."""
+    lines = text.splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            path = ROOT / match.group(1)
+            included = path.read_text()
+            if "$ROOT" in included:
+                body.append(included.replace("$ROOT", str(ROOT)))
+            else:
+                body.append(f".include {path}")
+        else:
+            body.append(line)
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise BenchError(f"deck edit: {old!r} is not in the deck exactly once")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def mismatch_header(header_text, seed):
+    """The corner's header with every model section that has one swapped for its _mismatch variant."""
+    lines = []
+    swapped = 0
+    for line in header_text.splitlines():
+        match = LIB.match(line)
+        if match:
+            path, section = match.groups()
+            sections = re.findall(r"^\.lib\s+(\S+)", Path(path).read_text(), re.IGNORECASE | re.MULTILINE)
+            if f"{section}_mismatch".lower() in (name.lower() for name in sections):
+                line = f".lib {path} {section}_mismatch"
+                swapped += 1
+        lines.append(line)
+    if not swapped:
+        raise BenchError("the header has no model section with a _mismatch variant")
+    text = "\n".join(lines) + "\n"
+    text, seeds = re.subn(r"\bseed=\d+", f"seed={seed}", text)
+    if seeds == 0:
+        text += f".option seed={seed}\n"
+    return text
+
+
+class Run:
+    """One ngspice run in its own folder."""
+
+    def __init__(self, deck_text, name, folder):
+        self.name = name
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log = self.folder / f"{name}.log"
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder,
+                                            stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self):
+        """Wait for the run, and return its log lines and its CPU seconds."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        lines = self.log.read_text().splitlines()
+        bad = [line for line in lines if ERROR.search(line)]
+        if self.process.returncode != 0 or bad:
+            raise BenchError(f"{self.name}: ngspice failed (exit {self.process.returncode}): " + "; ".join(bad[:5]))
+        return lines, usage.ru_utime + usage.ru_stime
+
+    def stop(self):
+        if self.process.returncode is None and self.process.poll() is None:
+            self.process.terminate()
+            self.process.wait()
+
+
+def simulate(deck_text, name, folder):
+    return Run(deck_text, name, folder).finish()[0]
+
+
+# block runs
+
+def weights_figures(context):
+    deck = model_weights.deck(context["header"], context["netlist"], ROOT / "spice/sar_adc.spice", ROOT)
+    lines = simulate(deck, "weights", context["folder"] / "weights")
+    readings = measure.read_figures(lines, model_weights.read_names())
+    return model_post.dac_steps(readings, model_weights.ALPHA_INPUT_V,
+                                (model_weights.ALPHA_CODE_HIGH, model_weights.ALPHA_CODE_LOW))
+
+
+def offset_figures(context):
+    text = (ROOT / "benches/comparator_offset.sp").read_text()
+    folder = context["folder"] / "offset"
+    lines = simulate(with_models(text, context["header"], context["netlist"]), "nominal", folder)
+    nominal = measure.read_figures(lines, ["offset_mv"])["offset_mv"]
+    header_text = Path(context["header"]).read_text()
+    offsets = []
+    for seed in OFFSET_SEEDS:
+        header = folder / f"header_seed{seed}.spice"
+        header.write_text(mismatch_header(header_text, seed))
+        lines = simulate(with_models(text, header, context["netlist"]), f"seed{seed}", folder)
+        offsets.append(measure.read_figures(lines, ["offset_mv"])["offset_mv"])
+        print(f"comparator offset, seed {seed}: {offsets[-1]:.4g} mV")
+    return {"offset_v": 1e-3 * nominal, "offset_sigma_v": 1e-3 * model_post.sigma(offsets, "offset")}
+
+
+def noise_figures(context):
+    text = (ROOT / "benches/comparator_noise.sp").read_text()
+    folder = context["folder"] / "noise"
+    lines = simulate(with_models(text, context["header"], context["netlist"]), "run", folder)
+    preamp = noise_post.read_raw((folder / noise_post.PREAMP_RAW).read_text(), noise_post.PREAMP_RAW)
+    latch = noise_post.read_raw((folder / noise_post.LATCH_RAW).read_text(), noise_post.LATCH_RAW)
+    result, _ = noise_post.figures(lines, preamp, latch)
+    return {"noise_v": 1e-3 * result["noise_mv"]}
+
+
+def sampler_figures(context):
+    text = (ROOT / "benches/sampler.sp").read_text()
+    folder = context["folder"] / "sampler"
+    lines = simulate(with_models(text, context["header"], context["netlist"]), "run", folder)
+    wave = folder / sampler_post.WAVE_FILE
+    distortion = sampler_post.figures(lines, wave)
+    printed, values, cycles = sampler_post.record(lines, wave)
+    phasors = sampler_post.phasors(values, cycles)
+    print(f"sampler: THD {distortion['thd_db']:.4g} dB, HD3 {distortion['hd3_dbc']:.4g} dBc at "
+          f"{sampler_post.relative_phase(phasors, 3) * 180 / 3.141592653589793:.1f} degrees to the fundamental")
+    return {"sampler_hd3": sampler_post.signed_ratio(phasors, 3),
+            "sampler_hd2": sampler_post.signed_ratio(phasors, 2),
+            "sampler_amplitude_v": printed["amplitude_v"],
+            "sampler_frequency_hz": printed["fin_hz"]}
+
+
+def start_adc(context):
+    """The adc bench's deck, stopped after its clean conversions."""
+    text = (ROOT / "benches/adc.sp").read_text()
+    edits = [(".param conversions = 18", f".param conversions = {CLEAN_CONVERSIONS}")]
+    deck = with_models(text, context["header"], context["netlist"], edits)
+    return Run(deck, "adc", context["folder"] / "adc")
+
+
+def adc_figures(lines):
+    names = ["trim_word", "cal_a", "cal_b"] + [f"vin_{k}" for k in range(len(INPUTS))]
+    names += [f"code_clean_{k}" for k in range(len(INPUTS))]
+    values = measure.read_figures(lines, names)
+    inputs = [values[f"vin_{k}"] for k in range(len(INPUTS))]
+    if any(abs(a - b) > 1e-9 for a, b in zip(inputs, INPUTS)):
+        raise BenchError(f"the adc deck converts {inputs}, the bench expects {INPUTS}")
+    return {"codes": [int(round(values[f"code_clean_{k}"])) for k in range(len(INPUTS))],
+            "trim_word": int(round(values["trim_word"])),
+            "cal_a": int(round(values["cal_a"])), "cal_b": int(round(values["cal_b"]))}
+
+
+# model
+
+def model_figures(measured, context, timer):
+    from badger_trim import model_fit, model_run
+
+    folder = context["folder"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    timer.start()
+    parameters = model_fit.fit(dict(measured), Path(context["netlist"]).read_text())
+    parameter_file = folder / "model_parameters.txt"
+    model_fit.write(parameter_file, parameters)
+
+    dc = model_run.run(parameter_file, "dc", folder / "dc", inputs=INPUTS)
+    timer.stop("model dc")
+    timer.start()
+    sine = model_run.run(parameter_file, "sine", folder / "sine", samples=SINE_SAMPLES, cycles=SINE_CYCLES,
+                         amplitude_v=SINE_AMPLITUDE_V, noise=True, seed=MODEL_SEED)
+    timer.stop("model sine")
+    timer.start()
+    ramp = model_run.run(parameter_file, "ramp", folder / "ramp", samples=RAMP_SAMPLES, noise=True, seed=MODEL_SEED)
+    timer.stop("model ramp")
+    timer.start()
+    dies = model_run.run(parameter_file, "dies", folder / "dies", count=DIES, seed=MODEL_SEED)
+    timer.stop("model dies")
+
+    codes = dc_codes(dc)
+    result = {"sndr_db": model_post.sndr_db(record_codes(sine, SINE_SAMPLES, "sine"), SINE_CYCLES)}
+    ramp_dnl = model_post.dnl(record_codes(ramp, RAMP_SAMPLES, "ramp"))
+    result["dnl_lsb"] = ramp_dnl["dnl_lsb"]
+    print(f"model DNL: worst {ramp_dnl['dnl_signed_lsb']:+.3f} LSB at code {ramp_dnl['dnl_code']}, "
+          f"{ramp_dnl['hits_per_code']:.0f} hits a code")
+    words, residuals = die_records(dies)
+    result.update(model_post.residual_figures(residuals))
+    return result, codes, words
+
+
+def dc_codes(records):
+    codes = [int(code) for code in records["codes"]]
+    if len(codes) != len(INPUTS):
+        raise BenchError(f"model dc run returned {len(codes)} codes for {len(INPUTS)} inputs")
+    return {"codes": codes, "trim_word": int(records["trim_word"])}
+
+
+def record_codes(records, count, what):
+    codes = list(records["codes"])
+    if len(codes) != count:
+        raise BenchError(f"model {what} run returned {len(codes)} codes, not {count}")
+    return codes
+
+
+def die_records(records):
+    dies = list(records)
+    if len(dies) != DIES:
+        raise BenchError(f"model dies run returned {len(dies)} dies, not {DIES}")
+    return [int(die["trim_word"]) for die in dies], [die["residual_lsb"] for die in dies]
+
+
+# main
+
+def write_measured(path, measured):
+    lines = [f"{name} = {measured[name]:.8g}" for name in MEASURED]
+    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    context = {"folder": folder, "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    timer = Timer()
+    started = time.time()
+    adc = None
+    try:
+        adc = start_adc(context)
+        measured = {}
+        for name, part in (("weights", weights_figures), ("offset", offset_figures),
+                           ("noise", noise_figures), ("sampler", sampler_figures)):
+            timer.start()
+            measured.update(part(context))
+            timer.stop(name)
+        for line in write_measured(folder / "measured.txt", measured):
+            print(line)
+        for name in ("balance_b6", "balance_b7", "balance_b8", "balance_b9"):
+            print(f"{name}_v = {measured[name]:.6g}")
+
+        figures, model, words = model_figures(measured, context, timer)
+        adc_lines, adc_seconds = adc.finish()
+        timer.add("adc", adc_seconds)
+        transistor = adc_figures(adc_lines)
+        figures["agreement_lsb"] = model_post.agreement_lsb(model["codes"], transistor["codes"])
+    except (OSError, KeyError, TypeError, ValueError, MeasurementError, BenchError) as error:
+        print(f"model_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if adc is not None:
+            adc.stop()
+
+    print("inputs, V:        " + " ".join(f"{v:+.1f}" for v in INPUTS))
+    print("model codes:      " + " ".join(f"{c:4d}" for c in model["codes"]))
+    print("transistor codes: " + " ".join(f"{c:4d}" for c in transistor["codes"]))
+    for k, (m, t) in enumerate(zip(model["codes"], transistor["codes"])):
+        print(f"model_code_{k} = {m}")
+        print(f"transistor_code_{k} = {t}")
+    print(f"model_trim_word = {model['trim_word']}")
+    print(f"transistor_trim_word = {transistor['trim_word']}")
+    print(f"transistor_cal_a = {transistor['cal_a']}")
+    print(f"transistor_cal_b = {transistor['cal_b']}")
+    histogram = {}
+    for word in words:
+        histogram[word] = histogram.get(word, 0) + 1
+    print("model trim words over the dies: " + ", ".join(f"{w}: {n}" for w, n in sorted(histogram.items())))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for name, seconds in timer.parts:
+        print(f"CPU time, {name}: {seconds:.1f} s")
+    print(f"wall time: {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

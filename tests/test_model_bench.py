@@ -1,0 +1,72 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from badger_trim import model_bench, model_weights  # noqa: E402
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+HEADER = f"""* tt
+.lib {MODELS}/cornerMOSlv.lib mos_tt
+.lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+"""
+
+
+@pytest.mark.skipif(not MODELS.is_dir(), reason="needs the IHP SG13G2 models")
+def test_mismatch_header_swaps_the_sections_that_have_a_variant():
+    text = model_bench.mismatch_header(HEADER, 7)
+    assert f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert f".lib {MODELS}/cornerCAP.lib cap_typ_mismatch" in text
+    assert f".lib {MODELS}/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=7 method=gear reltol=1e-4" in text
+    assert "seed=1" not in text
+
+
+@pytest.mark.skipif(not MODELS.is_dir(), reason="needs the IHP SG13G2 models")
+def test_mismatch_header_without_a_variant_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mismatch_header(f".lib {MODELS}/cornerDIO.lib dio_tt\n", 3)
+
+
+def test_deck_gets_models_after_its_title_and_absolute_includes():
+    text = "my deck\n.include spice/sar_adc.spice\n.include benches/sequencer_io.inc\n.param conversions = 18\n.end\n"
+    deck = model_bench.with_models(text, "/h.spice", "/c.spice", [(".param conversions = 18", ".param conversions = 8")])
+    lines = deck.splitlines()
+    assert lines[:3] == ["my deck", ".include /h.spice", ".include /c.spice"]
+    assert f".include {model_bench.ROOT}/spice/sar_adc.spice" in lines
+    assert "$ROOT" not in deck
+    assert f'simulation="{model_bench.ROOT}/build/cosim/sar_sequencer_cosim.so"' in deck
+    assert ".param conversions = 8" in lines
+
+
+def test_deck_edit_that_does_not_match_fails():
+    with pytest.raises(model_bench.BenchError, match="exactly once"):
+        model_bench.with_models("t\n.param a = 1\n", "/h", "/c", [(".param b = 1", ".param b = 2")])
+
+
+def test_adc_deck_stops_after_the_clean_conversions():
+    text = (model_bench.ROOT / "benches/adc.sp").read_text()
+    deck = model_bench.with_models(text, "/h", "/c", [(".param conversions = 18", ".param conversions = 8")])
+    assert ".param conversions = 8" in deck
+
+
+def test_weights_schedule_never_goes_back_in_time():
+    timeline = model_weights.timeline()
+    times = [t for t, _ in timeline.states]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    for line in timeline.pwl_sources() + timeline.input_sources():
+        points = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()[::2]]
+        assert points == sorted(points)
+    assert timeline.time < 5e-6
+
+
+def test_weights_deck_reads_every_step_once():
+    names = model_weights.read_names()
+    assert len(names) == len(set(names))
+    for name in model_bench.model_post.DIRECT_STEPS:
+        assert f"{name}_before" in names and f"{name}_after" in names
