@@ -70,3 +70,39 @@ def test_weights_deck_reads_every_step_once():
     assert len(names) == len(set(names))
     for name in model_bench.model_post.DIRECT_STEPS:
         assert f"{name}_before" in names and f"{name}_after" in names
+
+
+def dc_records(inputs=model_bench.INPUTS, codes=(77, 201, 325, 449, 574, 698, 822, 946)):
+    return {"inputs": list(inputs), "codes": list(codes), "trim": 11, "cal_a": 16, "cal_b": 15}
+
+
+def test_model_dc_records_pair_with_the_inputs():
+    result = model_bench.dc_codes(dc_records())
+    assert result["codes"][0] == 77 and result["trim_word"] == 11
+
+
+def test_model_dc_records_of_other_inputs_or_length_fail():
+    with pytest.raises(model_bench.BenchError, match="converted"):
+        model_bench.dc_codes(dc_records(inputs=[-v for v in model_bench.INPUTS]))
+    with pytest.raises(model_bench.BenchError, match="returned 7"):
+        model_bench.dc_codes(dc_records(codes=(1, 2, 3, 4, 5, 6, 7)))
+    with pytest.raises(KeyError):
+        model_bench.dc_codes({"codes": [1] * 8})
+
+
+def test_model_die_records_must_hold_every_die():
+    dies = {"dies": [{"trim": 11, "residual_lsb": 0.1}] * model_bench.DIES}
+    words, residuals = model_bench.die_records(dies)
+    assert len(words) == model_bench.DIES and residuals[0] == 0.1
+    with pytest.raises(model_bench.BenchError, match="dies"):
+        model_bench.die_records({"dies": dies["dies"][:-1]})
+
+
+def test_adc_codes_are_read_from_the_log():
+    lines = [f"vin_{k} = {v}" for k, v in enumerate(model_bench.INPUTS)]
+    lines += [f"code_clean_{k} = {100 + k}" for k in range(8)]
+    lines += ["trim_word           =  1.100000e+01", "cal_a = 16", "cal_b = 15"]
+    result = model_bench.adc_figures(lines)
+    assert result["codes"] == list(range(100, 108)) and result["trim_word"] == 11
+    with pytest.raises(model_bench.MeasurementError, match="code_clean_7"):
+        model_bench.adc_figures(lines[:15] + lines[16:])

@@ -23,8 +23,9 @@ CLEAN_CONVERSIONS = 8
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1999
 SINE_AMPLITUDE_V = 0.8 * 10 ** (-1 / 20)
-# about 1,000 codes between -0.8 V and +0.8 V, so some 140 hits a code
+# -0.85 V to +0.85 V, some 1,060 codes wide, so about 140 hits a code
 RAMP_SAMPLES = 150_000
+RAMP_AMPLITUDE_V = 0.85
 DIES = 1000
 MODEL_SEED = 1
 
@@ -226,9 +227,12 @@ def model_figures(measured, context, timer):
     from badger_trim import model_fit, model_run
 
     folder = context["folder"] / "model"
-    folder.mkdir(parents=True, exist_ok=True)
+    for mode in ("dc", "sine", "ramp", "dies"):
+        (folder / mode).mkdir(parents=True, exist_ok=True)
     timer.start()
-    parameters = model_fit.fit(dict(measured), Path(context["netlist"]).read_text())
+    # the fit reads the input's attenuation to the comparator as input_gain
+    fitted = dict(measured, input_gain=measured["alpha"])
+    parameters = model_fit.fit(fitted, Path(context["netlist"]).read_text(), **context["levels"])
     parameter_file = folder / "model_parameters.txt"
     model_fit.write(parameter_file, parameters)
 
@@ -239,13 +243,13 @@ def model_figures(measured, context, timer):
                          amplitude_v=SINE_AMPLITUDE_V, noise=True, seed=MODEL_SEED)
     timer.stop("model sine")
     timer.start()
-    ramp = model_run.run(parameter_file, "ramp", folder / "ramp", samples=RAMP_SAMPLES, noise=True, seed=MODEL_SEED)
+    ramp = model_run.run(parameter_file, "ramp", folder / "ramp", samples=RAMP_SAMPLES,
+                         amplitude_v=RAMP_AMPLITUDE_V, noise=True, seed=MODEL_SEED)
     timer.stop("model ramp")
     timer.start()
-    dies = model_run.run(parameter_file, "dies", folder / "dies", count=DIES, seed=MODEL_SEED)
+    dies = model_run.run(parameter_file, "dies", folder / "dies", count=DIES, seed=MODEL_SEED, noise=True)
     timer.stop("model dies")
 
-    codes = dc_codes(dc)
     result = {"sndr_db": model_post.sndr_db(record_codes(sine, SINE_SAMPLES, "sine"), SINE_CYCLES)}
     ramp_dnl = model_post.dnl(record_codes(ramp, RAMP_SAMPLES, "ramp"))
     result["dnl_lsb"] = ramp_dnl["dnl_lsb"]
@@ -253,14 +257,15 @@ def model_figures(measured, context, timer):
           f"{ramp_dnl['hits_per_code']:.0f} hits a code")
     words, residuals = die_records(dies)
     result.update(model_post.residual_figures(residuals))
-    return result, codes, words
+    return result, dc_codes(dc), words
 
 
 def dc_codes(records):
-    codes = [int(code) for code in records["codes"]]
-    if len(codes) != len(INPUTS):
-        raise BenchError(f"model dc run returned {len(codes)} codes for {len(INPUTS)} inputs")
-    return {"codes": codes, "trim_word": int(records["trim_word"])}
+    codes = record_codes(records, len(INPUTS), "dc")
+    if any(abs(a - b) > 1e-6 for a, b in zip(records["inputs"], INPUTS)):
+        raise BenchError(f"model dc run converted {records['inputs']}, not {INPUTS}")
+    return {"codes": [int(code) for code in codes], "trim_word": int(records["trim"]),
+            "cal_a": int(records["cal_a"]), "cal_b": int(records["cal_b"])}
 
 
 def record_codes(records, count, what):
@@ -271,10 +276,10 @@ def record_codes(records, count, what):
 
 
 def die_records(records):
-    dies = list(records)
+    dies = list(records["dies"])
     if len(dies) != DIES:
         raise BenchError(f"model dies run returned {len(dies)} dies, not {DIES}")
-    return [int(die["trim_word"]) for die in dies], [die["residual_lsb"] for die in dies]
+    return [int(die["trim"]) for die in dies], [die["residual_lsb"] for die in dies]
 
 
 # main
@@ -288,6 +293,13 @@ def write_measured(path, measured):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     context = {"folder": folder, "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
+    try:
+        context["levels"] = {name: measure.finite(os.environ[f"SIGNOFF_{key}"], key)
+                             for name, key in (("temperature_c", "TEMP"), ("vrefp", "VREFP"),
+                                               ("vrefn", "VREFN"), ("vcm", "VCM"))}
+    except (KeyError, MeasurementError) as error:
+        print(f"model_bench: corner setting missing or garbled: {error}", file=sys.stderr)
+        return 1
     timer = Timer()
     started = time.time()
     adc = None
@@ -323,6 +335,8 @@ def main():
         print(f"model_code_{k} = {m}")
         print(f"transistor_code_{k} = {t}")
     print(f"model_trim_word = {model['trim_word']}")
+    print(f"model_cal_a = {model['cal_a']}")
+    print(f"model_cal_b = {model['cal_b']}")
     print(f"transistor_trim_word = {transistor['trim_word']}")
     print(f"transistor_cal_a = {transistor['cal_a']}")
     print(f"transistor_cal_b = {transistor['cal_b']}")
