@@ -11,7 +11,7 @@ MODEL    := $(BUILD)/model/model_tb
 MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
 CORNER   ?= tt
 
-.PHONY: all cosim model test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
+.PHONY: all cosim model model-die test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
 
 all: cosim model
 
@@ -55,6 +55,12 @@ dac-weights:
 	$(SIGNOFF) sim benches/design_runs.toml dac_weights --corner $(CORNER)
 	$(PYTHON) scripts/dac_figures.py --corner $(CORNER) \
 	    $(BUILD)/signoff/design_runs.sim.dac_weights/spec/dac_weights/$(CORNER)/run.log data/dac_weights_$(CORNER).txt
+
+# the die of the sequencer's testbenches, fitted to the model bench's block runs at tt
+model-die:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) python/badger_trim/model_fit.py $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/measured.txt \
+	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/cells.spice tests/cases/model_die_tt.txt
 
 trim-table:
 	$(PYTHON) scripts/trim_table.py --figures data/dac_weights_tt.txt rtl/trim_table.svh

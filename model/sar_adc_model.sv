@@ -355,7 +355,10 @@ module sar_adc_model (
     count = 0;
     for (int n = 0; n < NODES; n++) begin
       unknown[n] = -1;
-      if (!hold_now[n] && !(iso && n == CMP)) unknown[n] = count++;
+      if (!hold_now[n] && !(iso && n == CMP)) begin
+        unknown[n] = count;
+        count = count + 1;
+      end
     end
     if (iso && !hold_now[CMP]) unknown[CMP] = unknown[TOP];
     for (int n = 0; n < NODES; n++) if (hold_now[n]) volts[n] = source[n];
@@ -407,24 +410,83 @@ module sar_adc_model (
     return 32.0 * (lsb_side - b5) / b5;
   endfunction
 
+  // Code of an exact search on the weights that prepare_exact found, for the testbench. Each
+  // trial raises the P plate and keeps it only while the comparator input stays at or below
+  // zero, so the data word (the complement of the plate code) is the smallest one whose level
+  // is at or below zero.
+  real code_weight [10];
+  real code_input_gain;
+
+  function automatic void prepare_exact(logic [4:0] floated);
+    for (int k = 0; k < 10; k++) begin
+      code_weight[k] = 0.0;
+      for (int side = 0; side < 2; side++) code_weight[k] += (vrefp - vrefn) * step_response(side, 11'd1 << k, floated);
+    end
+    code_input_gain = 0.5 * (input_response(P, floated) + input_response(N, floated));
+  endfunction
+
+  function automatic int exact_code(real vin);
+    real base;
+    int  low, high, middle;
+    base = vin * code_input_gain - die_offset_v - offset_extra_v;
+    low = 0;
+    high = 1023;
+    while (low < high) begin
+      middle = (low + high) / 2;
+      if (search_level(middle, base) <= 0.0) high = middle;
+      else low = middle + 1;
+    end
+    return low;
+  endfunction
+
+  // Comparator input with data word d, from the mid-code start: P plate k moves by
+  // (1 - d[k]) - mid[k] steps of vrefp - vrefn, and its N partner the other way
+  function automatic real search_level(int data_word, real base);
+    real level = base;
+    for (int k = 0; k < 10; k++) level += code_weight[k] * ((1 - ((data_word >> k) & 1)) - (k == 9 ? 1 : 0));
+    return level;
+  endfunction
+
+  // Top-plate step for a 1 V sampled input on this side, with the LSB node held while sampling
+  function automatic real input_response(int side, logic [4:0] floated);
+    real on_top;
+    on_top = 0.0;
+    for (int b = 0; b < BRANCHES; b++)
+      if (branch_node[b] == TOP) on_top += branch_cap[side][b];
+    for (int k = 0; k < 11; k++) plates[k] = 0.0;
+    setup_static(side, floated);
+    rhs[unknown[TOP]] += on_top;
+    rhs[unknown[LSB]] -= branch_cap[side][12];
+    solve_nodes();
+    return x[unknown[TOP]];
+  endfunction
+
   // Top-plate step for a 1 V rise of the plates in mask, with the top plate, comparator input and
   // LSB node floating, kept cal plates held and floated ones floating
   function automatic real step_response(int side, logic [10:0] mask, logic [4:0] floated);
     for (int k = 0; k < 11; k++) plates[k] = mask[k] ? 1.0 : 0.0;
+    setup_static(side, floated);
+    solve_nodes();
+    return x[unknown[TOP]];
+  endfunction
+
+  function automatic void setup_static(int side, logic [4:0] floated);
     for (int n = 0; n < NODES; n++) volts[n] = 0.0;
-    count = 0;
     for (int n = 0; n < NODES; n++) unknown[n] = -1;
-    unknown[TOP] = count++;
-    unknown[CMP] = unknown[TOP];
-    unknown[LSB] = count++;
-    for (int k = 0; k < 5; k++) if (floated[k]) unknown[PLATE + k] = count++;
+    unknown[TOP] = 0;
+    unknown[CMP] = 0;
+    unknown[LSB] = 1;
+    count = 2;
+    for (int k = 0; k < 5; k++)
+      if (floated[k]) begin
+        unknown[PLATE + k] = count;
+        count = count + 1;
+      end
     for (int g = 0; g < NODES; g++) begin
       rhs[g] = 0.0;
       for (int h = 0; h < NODES; h++) a[g][h] = 0.0;
     end
     add_branches(side);
-    solve_nodes();
-    return x[unknown[TOP]];
   endfunction
 
 endmodule

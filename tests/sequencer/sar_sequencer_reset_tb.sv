@@ -17,7 +17,7 @@ module sar_sequencer_reset_tb;
   logic [4:0]  trim, cal_a, cal_b;
 
   sar_sequencer dut (.*);
-  adc_model model (.*);
+  sar_adc_model model (.*);
 
   wire [81:0] outputs = {cal_b, cal_a, trim, cal_done, valid, data, lsbn_down, lsbn_up_b,
                          lsbp_down, lsbp_up_b, caln_down, caln_up_b, calp_down, calp_up_b,
@@ -34,6 +34,7 @@ module sar_sequencer_reset_tb;
   // Reset is asserted at time zero, before the clock has ever toggled.
   initial begin
     rst_n = 1'b0;
+    model.load("tests/cases/model_die_tt.txt");
     #1 look();
     repeat (8) begin
       #(HALF) clk = ~clk;

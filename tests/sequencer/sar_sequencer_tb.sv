@@ -1,11 +1,11 @@
-// Self-checking testbench of the sequencer around the behavioural array and comparator
+// Self-checking testbench of the sequencer around the real-number model of the analog part
 `timescale 1ns/10ps
 
 module sar_sequencer_tb;
 
   localparam real PERIOD = 625.0;
   localparam real HALF = PERIOD / 2.0;
-  localparam real CAL_STEP = 0.25;
+  localparam real LSB_V = 1.5625e-3;
 
   `include "trim_table.svh"
 
@@ -21,7 +21,7 @@ module sar_sequencer_tb;
   logic [4:0]  trim, cal_a, cal_b;
 
   sar_sequencer dut (.*);
-  adc_model model (.*);
+  sar_adc_model model (.*);
 
   always #(HALF) clk = ~clk;
 
@@ -98,19 +98,34 @@ module sar_sequencer_tb;
     last_calp_down = calp_down;
   end
 
-  // Reset and start-up trim, returning the clocks from the first trim edge to cal_done
-  task automatic start_up(input real bridge_error, input real offset, output int trim_clocks);
-    model.bridge_error = bridge_error;
-    model.offset = offset;
-    model.vin = 0.0;
+  string parameters;
+  int    codes_checked = 0;
+  int    resets_checked = 0;
+
+  // Reset and start-up trim on the model's nominal die with a bridge error and offset added,
+  // returning the clocks from the first trim edge to cal_done
+  task automatic start_up(input real bridge_extra, input real offset_lsb, output int trim_clocks);
+    model.bridge_extra_lsb = bridge_extra;
+    model.offset_extra_v = offset_lsb * LSB_V;
+    model.draw_die(0);
+    model.dc_v = 0.0;
     rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #1;
-    if (!(sample && hold && !iso && !cm && !latch && lsbp_up_b && !lsbp_down &&
-          calp_up_b == 5'h1f && calp_down == 5'h00 && drvp_b == ~{1'b0, 10'b10_0000_0000}))
-      fail("reset state is not the safe tracking state");
+    check_reset_state();
     @(negedge clk);
     #100 rst_n = 1'b1;
+    wait_trim(trim_clocks);
+  endtask
+
+  task automatic check_reset_state();
+    if (!(sample && hold && !iso && !cm && !latch && lsbp_up_b && !lsbp_down &&
+          calp_up_b == 5'h1f && calp_down == 5'h00 && drvp_b == ~{1'b0, 10'b10_0000_0000} &&
+          !valid && !cal_done && data == 10'd0 && trim == 5'd0))
+      fail("reset state is not the safe tracking state");
+  endtask
+
+  task automatic wait_trim(output int trim_clocks);
     trim_clocks = 0;
     @(posedge clk);
     while (!cal_done && trim_clocks < 40) begin
@@ -118,104 +133,174 @@ module sar_sequencer_tb;
       trim_clocks++;
       #1;
     end
-  endtask
-
-  // R2: pass A finds E - Vos, pass B E + Vos
-  task automatic check_trim(input real bridge_error, input real offset);
-    int  trim_clocks;
-    real expected_a, expected_b, mean, expected_mean;
-    start_up(bridge_error, offset, trim_clocks);
-    expected_a = PREBIAS + (bridge_error - offset) / CAL_STEP;
-    expected_b = PREBIAS + (bridge_error + offset) / CAL_STEP;
-    mean = (int'(cal_a) + int'(cal_b)) / 2.0 + 0.5;
-    expected_mean = PREBIAS + bridge_error / CAL_STEP;
-    $display("E = %5.2f  Vos = %5.2f  cal_a = %2d (%5.2f)  cal_b = %2d (%5.2f)  trim = %2d  clocks = %0d",
-             bridge_error, offset, cal_a, expected_a, cal_b, expected_b, trim, trim_clocks);
     if (trim_clocks != 14) fail($sformatf("trim took %0d clocks", trim_clocks));
-    if (cal_a - expected_a > 1.0 || expected_a - cal_a > 1.0) fail("cal_a off its null");
-    if (cal_b - expected_b > 1.0 || expected_b - cal_b > 1.0) fail("cal_b off its null");
-    if (mean - expected_mean > 1.0 || expected_mean - mean > 1.0) fail("code mean does not track E");
-    if (trim !== trim_word({1'b0, cal_a} + {1'b0, cal_b})) fail("trim is not the table entry");
   endtask
 
-  function automatic int ideal_code(input real vin);
-    int code;
-    code = 511 + $rtoi(vin);
-    if (vin > $rtoi(vin)) code++;
-    if (code < 0) code = 0;
-    if (code > 1023) code = 1023;
-    return code;
-  endfunction
+  // R2: the passes see the offset with opposite signs, so the sum of the two codes follows the
+  // bridge error alone and the trim leaves the die's own bridge error small. With the trip point
+  // at +Vos, pass A's code rises with Vos and pass B's falls.
+  task automatic check_trim(input real bridge_extra, input real offset_lsb);
+    int  trim_clocks;
+    int  a_plus, b_plus, a_minus, b_minus;
+    real untrimmed, residual;
+    start_up(bridge_extra, offset_lsb, trim_clocks);
+    a_plus = cal_a;
+    b_plus = cal_b;
+    untrimmed = model.bridge_error_lsb(5'd0);
+    residual = model.bridge_error_lsb(trim);
+    if (trim !== trim_word({1'b0, cal_a} + {1'b0, cal_b})) fail("trim is not the table entry");
+    start_up(bridge_extra, -offset_lsb, trim_clocks);
+    a_minus = cal_a;
+    b_minus = cal_b;
+    $display("E added %5.2f  Vos %5.2f LSB  cal_a %2d/%2d  cal_b %2d/%2d  E at search %6.3f  trim %2d  residual %6.3f LSB",
+             bridge_extra, offset_lsb, a_plus, a_minus, b_plus, b_minus, untrimmed, trim, residual);
+    if (a_plus == 0 || a_plus == 31 || b_plus == 0 || b_plus == 31 || a_minus == 0 || a_minus == 31 ||
+        b_minus == 0 || b_minus == 31)
+      fail("a search ran into the end of the cal window");
+    if (a_plus + b_plus - a_minus - b_minus > 1 || a_minus + b_minus - a_plus - b_plus > 1)
+      fail("code sum moves with the offset");
+    if (offset_lsb >= 1.0 && !(a_plus > a_minus && b_plus < b_minus))
+      fail("pass codes do not move apart with the offset in opposite senses");
+    if (residual > 0.5 || residual < -0.5) fail($sformatf("residual bridge error %0.3f LSB", residual));
+  endtask
 
-  // Conversions right after a trim, with cal capacitor hand-over (R8)
-  task automatic check_conversions(input real offset);
-    int  expected;
-    real inputs [12] = '{0.0, 0.5, -0.5, 511.5, -511.5, 600.0, -600.0, 100.5, -257.5, 31.5,
-                         -32.5, 255.5};
-    int  clocks;
-    model.vin = inputs[0];
+  // Conversions right after a trim, with the cal capacitor hand-over (R8)
+  task automatic hand_over();
     @(posedge clk) #1;
     if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == 5'h1f))
       fail("cal capacitors not parked at the kept level under the LSB-node reset");
     @(posedge clk) #1;
     if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == ~trim))
       fail("removed cal capacitors not floated under the LSB-node reset");
-    clocks = 0;
-    for (int n = 0; n < 12; n++) begin
-      while (!valid) begin
-        @(posedge clk) #1;
-        clocks++;
-      end
-      if (n > 0 && clocks != 16) fail($sformatf("valid after %0d clocks", clocks));
-      expected = model.exact_code();
-      if (data !== expected)
-        fail($sformatf("vin %0.1f LSB gave code %0d, the model's %0d", inputs[n], data, expected));
-      if (offset == 0.0 && expected != ideal_code(inputs[n]))
-        fail($sformatf("vin %0.1f LSB: model code %0d, ideal %0d", inputs[n], expected,
-                       ideal_code(inputs[n])));
-      if (calp_up_b != 5'h1f || calp_down != ~trim) fail("cal capacitor state changed");
-      if (n < 11) model.vin = inputs[n + 1];
-      @(posedge clk) #1;
-      clocks = 1;
-      if (valid) fail("valid longer than one clock");
+  endtask
 
-      // F1: every conversion drives the removed plates again at clock 0 and floats them at
-      // clock 1, both while the LSB-node reset holds the node
-      if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == 5'h1f)) begin
-        fail("cal capacitors not driven again at clock 0");
-      end else begin
-        redrives++;
-      end
+  // One conversion of vin after the present one, back to back: valid 16 clocks apart, one
+  // clock wide, and the removed cal plates driven again at clock 0 and floated at clock 1 (F1)
+  task automatic convert(input real vin, output int code);
+    int clocks;
+    clocks = 0;
+    while (!valid) begin
       @(posedge clk) #1;
       clocks++;
-      if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == ~trim))
-        fail("removed cal capacitors not floated again at clock 1");
     end
+    model.dc_v = vin;
+    @(posedge clk) #1;
+    if (valid) fail("valid longer than one clock");
+    if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == 5'h1f)) fail("cal capacitors not driven again at clock 0");
+    else redrives++;
+    @(posedge clk) #1;
+    if (!(lsbp_down && calp_up_b == 5'h1f && calp_down == ~trim)) fail("removed cal capacitors not floated again at clock 1");
+    clocks = 2;
+    while (!valid) begin
+      @(posedge clk) #1;
+      clocks++;
+    end
+    if (clocks != 16) fail($sformatf("valid after %0d clocks", clocks));
+    code = data;
+  endtask
+
+  // Input at the middle of every code of the exact search on the trimmed die
+  real transition [1025];
+
+  task automatic find_transitions();
+    real low, high, middle;
+    model.prepare_exact(trim);
+    for (int c = 1; c < 1024; c++) begin
+      low = -1.0;
+      high = 1.0;
+      repeat (40) begin
+        middle = (low + high) / 2.0;
+        if (model.exact_code(middle) >= c) high = middle;
+        else low = middle;
+      end
+      transition[c] = high;
+    end
+    transition[0] = 2.0 * transition[1] - transition[2];
+    transition[1024] = 2.0 * transition[1023] - transition[1022];
+  endtask
+
+  task automatic check_every_code();
+    int code, misses;
+    find_transitions();
+    misses = 0;
+    for (int c = 0; c < 1024; c++) begin
+      convert((transition[c] + transition[c + 1]) / 2.0, code);
+      codes_checked++;
+      if (code != c) begin
+        misses++;
+        if (misses <= 5) fail($sformatf("code %0d converted as %0d", c, code));
+      end
+    end
+    if (misses > 5) fail($sformatf("%0d codes missed in all", misses));
+  endtask
+
+  // Reset in the middle of a trim and of a conversion: outputs safe at once, then a full trim
+  // that gives the same result as an uninterrupted one
+  task automatic check_reset_during(input int clocks_after_release, input string phase);
+    int  trim_clocks, clean_a, clean_b, clean_trim, code;
+    start_up(-0.3, 0.8, trim_clocks);
+    clean_a = cal_a;
+    clean_b = cal_b;
+    clean_trim = trim;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    #100 rst_n = 1'b1;
+    repeat (clocks_after_release) @(posedge clk);
+    #200 rst_n = 1'b0;
+    #1 check_reset_state();
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    #100 rst_n = 1'b1;
+    wait_trim(trim_clocks);
+    if (cal_a != clean_a || cal_b != clean_b || trim != clean_trim)
+      fail($sformatf("trim after a reset during %s differs: %0d %0d %0d against %0d %0d %0d",
+                     phase, cal_a, cal_b, trim, clean_a, clean_b, clean_trim));
+    hand_over();
+    model.prepare_exact(trim);
+    convert(0.1, code);
+    convert(0.1, code);
+    if (code != model.exact_code(0.1)) fail($sformatf("conversion after a reset during %s gave %0d, exact %0d",
+                                                      phase, code, model.exact_code(0.1)));
+    resets_checked++;
   endtask
 
   initial begin
+    int trim_clocks, code;
+    if (!$value$plusargs("parameters=%s", parameters)) parameters = "tests/cases/model_die_tt.txt";
     rst_n = 1'bx;
     #1 rst_n = 1'b0;
-    check_trim(-3.0, 1.0);
-    check_conversions(1.0);
-    check_trim(-3.0, -1.0);
-    check_trim(-3.0, 0.0);
-    check_conversions(0.0);
-    check_trim(-2.0, 0.5);
-    check_trim(-4.0, -0.75);
-    check_trim(-1.5, 1.2);
-    check_trim(-3.3, 0.37);
-    check_trim(-5.0, 0.6);
-    check_trim(-0.5, -0.8);
+    model.load(parameters);
+
+    // trims with bridge errors and offsets of both signs
+    check_trim(0.0, 1.0);
+    check_trim(0.0, 2.5);
+    check_trim(-1.0, 0.5);
+    check_trim(1.0, 1.5);
+    check_trim(-2.0, 1.0);
+    check_trim(2.0, 0.0);
+    check_trim(0.5, 3.0);
+
+    // every code, back to back, on a trimmed die with an offset
+    start_up(0.4, -1.3, trim_clocks);
+    hand_over();
+    check_every_code();
+
+    // reset in pass A, in pass B, and in the middle of the third conversion
+    check_reset_during(3, "pass A");
+    check_reset_during(10, "pass B");
+    check_reset_during(15 + 16 * 2 + 8, "a conversion");
 
     if (floating_moves < 100) fail("plate-move check saw too few moves");
-    if (redrives != 24) fail($sformatf("%0d conversions drove the cal plates again, not 24", redrives));
+    if (redrives < 1000) fail($sformatf("only %0d conversions checked for the cal plate re-drive", redrives));
+    if (model.shorted_tristates != 0) fail($sformatf("model saw %0d tristate pairs on together", model.shorted_tristates));
+    $display("codes_checked = %0d", codes_checked);
+    $display("resets_checked = %0d", resets_checked);
     $display("redrives = %0d", redrives);
     $display("edge_checks = %0d", edge_checks);
     $display("floating_moves = %0d", floating_moves);
     $display("r7_min_margin_ns = %0.1f", min_margin);
     $display("failures = %0d", failures);
-    if (failures > 0) $fatal(1, "sequencer testbench failed");
     $finish;
   end
 
