@@ -85,9 +85,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/arrays.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
-# datasheet plots from the DAC figures and the adc run at tt of the last signoff run
+# datasheet plots from the DAC figures and the runs of the last signoff run
 plots:
-	$(PYTHON) scripts/plots.py --adc-log $(BUILD)/signoff/badger_trim/spec/adc/tt/run.log
+	$(PYTHON) scripts/plots.py --run $(BUILD)/signoff/badger_trim/spec
 
 # layout pictures for the datasheet, from the GDS of make layout
 layout-plots: layout

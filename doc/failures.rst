@@ -219,3 +219,24 @@ Gate-charge bench never charged the boost capacitor
 The gate-charge bench turned sample on at time zero, so the bootstrapped gate's boost capacitor
 never charged and ss_cold read 194.6 LSB. Sample now starts off for 100 ns, as in the hold clocks
 of a conversion, and the figure is 0.176 LSB.
+
+Model branches shifted under Verilator
+--------------------------------------
+The first model build gave a different trim word in Verilator (0) than in Icarus (3) on the same
+parameter file. Its die draw filled the branch table with ``branch_cap[side][b++] = ...``, whose
+increment Verilator and Icarus order differently against the right-hand side, and a parameter
+``cap_lsb_par`` matched the pattern ``cap_lsb%d`` in Verilator's ``$sscanf``. The table is now
+filled by fixed index and every name is compared whole. Both simulators then give the same
+decisions to the microvolt.
+
+Model counted tristate shorts that never settle
+-----------------------------------------------
+The N-side tristate controls are mirrors of the P-side flops and change one delta cycle later, so
+the first model solved the network between the two and counted nine pairs of devices on together.
+The model now solves 10 ps after a control change, once every control of that edge has arrived.
+
+Model fit stopped on the dummy ring
+-----------------------------------
+The first fit read every capacitor of main_dac and cal_dac by its two nets and stopped on the
+dummies, which sit between vss and vss at two sizes in the extracted netlist. Capacitors with both
+ends on one net are now skipped.
