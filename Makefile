@@ -6,10 +6,10 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/badger_trim.toml
 BUILD    := build
 COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
-RTL      := rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
+RTL      := rtl/sar_sequencer.sv rtl/clock_gate.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
 CORNER   ?= tt
 
-.PHONY: all cosim test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
+.PHONY: all cosim test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
 
 all: cosim
 
@@ -20,7 +20,7 @@ cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice vlnggen -- -I../../rtl --top-module sar_sequencer_cosim \
-	    ../../rtl/sar_sequencer_cosim.sv ../../rtl/sar_sequencer.sv > vlnggen.log 2>&1 \
+	    ../../rtl/sar_sequencer_cosim.sv ../../rtl/sar_sequencer.sv ../../rtl/clock_gate.sv > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
@@ -38,6 +38,10 @@ sim: cosim
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# the sequencer through the kit's stock OpenROAD flow, into build/flow/
+flow:
+	scripts/flow.sh
 
 # design runs outside CI, recorded in the design review record
 dac-weights:

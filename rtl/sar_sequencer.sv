@@ -3,7 +3,27 @@
 // comparator, and the trim word is looked up from the sum of the two codes. Conversion then
 // repeats every 16 clocks, and each result is loaded into data with a one-clock valid.
 // Every output is a flop, a gate of signals that never change on the same edge, or the
-// inverse or mirror of such an output, so no output can glitch.
+// inverse or mirror of such an output, so no output can glitch. The one exception is the
+// comparator strobe, clk low gated by latch_enable, a decode that settles while clk is high.
+//
+// No state is held twice: the code lives in the drive register (drvp_b = ~{1'b0, code}), which
+// holds the trim pattern during the trim, the search code is read back from the cal drive, and
+// cal_done is the mode flag. Registers that sit idle for most of a sample run on clocks gated
+// by the kit's clock-gating cell, each enabled only before the edges that can change it.
+//
+//   | clock  | registers (f: on its falling edge)               | rising edges that pass, after     |
+//   |--------|--------------------------------------------------|-----------------------------------|
+//   | clk    | count                                            | every clock                       |
+//   | switch | sample, iso, track_reset, valid, hold_fall (f)   | k = 3, 4, 14, 15, idle, trim 14, hand-over |
+//   | trim   | converting (cal_done), precharge_a, precharge_b, | idle, trim 1, 7, 8, 14            |
+//   |        | cal_a, cal_b, trim, precharge_fall (f)           |                                   |
+//   | drive  | drvp_b[9:0]                                      | k = 5..15, idle, trim 1, 8, hand-over |
+//   | cal    | calp_up_b, calp_down, drvp_b[10]                 | k = 15, 0, idle, every trim clock, hand-over |
+//   | data   | data                                             | k = 14                            |
+//
+// Here k is the clock of a conversion and trim n the clock after reset, as in the tables
+// below, and idle is the clock between reset and trim 1. Every gate also passes while rst_n
+// is low. A falling-edge register sees the falling edge inside each clock that the gate passed.
 //
 // Conversion, clock k of 16 (r = rising edge that starts clock k, f = falling edge inside it)
 //
@@ -70,228 +90,248 @@ module sar_sequencer (
 
   `include "trim_table.svh"
 
-  localparam logic [9:0] MID_CODE = 10'b10_0000_0000;
-  localparam logic [4:0] CAL_MID = 5'b10000;
+  localparam logic [9:0] MID_CODE   = 10'b10_0000_0000;
+  localparam logic [4:0] CAL_MID    = 5'b10000;
+  localparam logic [3:0] IDLE_COUNT = 4'd15;
 
-  typedef enum logic [1:0] {IDLE, TRIM, HANDOVER, CONVERT} mode_t;
-
-  // State
-  mode_t      mode, mode_next;
+  // Sequence state. Count 15 before any conversion is the idle clock after reset, and count 15
+  // after the trim is the hand-over clock.
+  logic       converting, converting_next;
   logic [3:0] count, count_next;
-  logic [9:0] code, code_next;
-  logic [4:0] cal_code, cal_code_next;
-  logic [4:0] cal_trial, cal_trial_next;
+  logic       idle, trimming, handing_over;
 
-  // Registered controls
-  logic       sample_next, iso_next;
-  logic       hold_rise, hold_rise_next, hold_fall;
-  logic       precharge, precharge_next, precharge_fall;
-  logic       precharge_a, precharge_a_next;
-  logic       precharge_b, precharge_b_next;
-  logic       track_reset, track_reset_next;
-  logic       latch_enable, latch_enable_next;
-  logic [10:0] drvp_b_next;
-  logic [4:0] calp_up_b_next, calp_down_next;
-  logic [9:0] data_next;
-  logic       valid_next, cal_done_next;
-  logic [4:0] trim_next, cal_a_next, cal_b_next;
+  assign idle         = !converting && count == IDLE_COUNT;
+  assign trimming     = !converting && count != IDLE_COUNT;
+  assign handing_over = !converting && count == 4'd13;
+
+  assign converting_next = converting || handing_over;
+  assign count_next      = handing_over ? IDLE_COUNT : count + 4'd1;
 
   // Trim pass decode
   logic       pass_b, pass_b_next;
   logic [3:0] step, step_next;
-  logic [4:0] cal_resolved;
-  logic [9:0] code_resolved;
-  logic [3:0] bit_index;
-  logic       lsb_side_high;
-  logic [4:0] cal_drive;
 
   assign pass_b      = count >= 4'd7;
   assign step        = pass_b ? count - 4'd7 : count;
   assign pass_b_next = count_next >= 4'd7;
   assign step_next   = pass_b_next ? count_next - 4'd7 : count_next;
 
+  // Gated clocks. Each enable names the clocks whose closing edge can change its group. Every
+  // gate is also open while reset is asserted, so that a simulator that never sees rst_n fall
+  // (Verilator at time zero in d_cosim) still resets each register at the first clock edge.
+  logic switch_enable, trim_enable, drive_enable, cal_enable, data_enable;
+  logic switch_clk, trim_clk, drive_clk, cal_clk, data_clk;
+
+  assign switch_enable = !rst_n || handing_over ||
+                         count == 4'd3 || count == 4'd4 || count == 4'd14 || count == 4'd15;
+  assign trim_enable   = !rst_n || (!converting && (count == 4'd15 || count == 4'd0 ||
+                                                    count == 4'd6 || count == 4'd7 || count == 4'd13));
+  assign drive_enable  = !rst_n || (converting ? count >= 4'd5 :
+                                    count == 4'd15 || count == 4'd0 || count == 4'd7);
+  assign cal_enable    = !rst_n || !converting || count == 4'd15 || count == 4'd0;
+  assign data_enable   = !rst_n || (converting && count == 4'd14);
+
+  clock_gate switch_gate (.clk(clk), .enable(switch_enable), .gated_clk(switch_clk));
+  clock_gate trim_gate   (.clk(clk), .enable(trim_enable),   .gated_clk(trim_clk));
+  clock_gate drive_gate  (.clk(clk), .enable(drive_enable),  .gated_clk(drive_clk));
+  clock_gate cal_gate    (.clk(clk), .enable(cal_enable),    .gated_clk(cal_clk));
+  clock_gate data_gate   (.clk(clk), .enable(data_enable),   .gated_clk(data_clk));
+
+  // Cal search. During the search the cal drive holds the code, inverted in pass A.
+  logic [4:0] cal_code, cal_trial, cal_resolved, cal_drive;
+  logic [4:0] cal_a_next, cal_b_next, trim_next;
+
+  assign cal_code  = pass_b ? calp_down : ~calp_down;
+  assign cal_trial = CAL_MID >> (step - 4'd2);
+
   // Pass B clears the trial bit on comp = 0, the mirror of pass A.
   assign cal_resolved = (comp ^ pass_b) ? cal_code & ~cal_trial : cal_code;
 
+  always_comb begin
+    if (step_next < 4'd2)
+      cal_drive = PREBIAS;
+    else if (step_next == 4'd2)
+      cal_drive = CAL_MID;
+    else
+      cal_drive = cal_resolved | (cal_trial >> 1);
+  end
+
+  // Search results and trim word. The table sees pass B's code only in the last trim clock,
+  // so that it stays still for the rest of the time.
+  logic [4:0] table_code;
+
+  assign table_code = handing_over ? cal_resolved : 5'd0;
+
+  always_comb begin
+    cal_a_next = cal_a;
+    cal_b_next = cal_b;
+    trim_next  = trim;
+    if (trimming && count == 4'd6)
+      cal_a_next = cal_resolved;
+    if (handing_over) begin
+      cal_b_next = cal_resolved;
+      trim_next  = trim_word({1'b0, cal_a} + {1'b0, table_code});
+    end
+  end
+
+  // Conversion search on the code held in the drive register
+  logic [9:0] code, code_resolved;
+  logic [3:0] bit_index;
+
+  assign code          = ~drvp_b[9:0];
   assign bit_index     = 4'd14 - count;
   assign code_resolved = comp ? code & ~(10'd1 << bit_index) : code;
 
-  // Mode sequence
+  // Driver controls for the clock that starts at this edge
+  logic        lsb_side_high;
+  logic [10:0] drvp_b_next;
+  logic [4:0]  calp_up_b_next, calp_down_next;
+
   always_comb begin
-    mode_next  = mode;
-    count_next = count + 4'd1;
-    case (mode)
-      IDLE: begin
-        mode_next  = TRIM;
-        count_next = 4'd0;
-      end
-      TRIM:
-        if (count == 4'd13) begin
-          mode_next  = HANDOVER;
-          count_next = 4'd15;
-        end
-      HANDOVER: begin
-        mode_next  = CONVERT;
-        count_next = 4'd0;
-      end
-      default: ;
-    endcase
-  end
-
-  // Cal search and trim word
-  always_comb begin
-    cal_code_next  = cal_code;
-    cal_trial_next = cal_trial;
-    cal_a_next     = cal_a;
-    cal_b_next     = cal_b;
-    trim_next      = trim;
-
-    if (mode == TRIM && step >= 4'd2) begin
-      cal_code_next  = cal_resolved | (cal_trial >> 1);
-      cal_trial_next = cal_trial >> 1;
-      if (step == 4'd6) begin
-        if (pass_b) begin
-          cal_b_next = cal_resolved;
-          trim_next  = trim_word({1'b0, cal_a} + {1'b0, cal_resolved});
-        end else begin
-          cal_a_next = cal_resolved;
-        end
-      end
-    end
-
-    if (mode_next == TRIM && step_next == 4'd2) begin
-      cal_code_next  = CAL_MID;
-      cal_trial_next = CAL_MID;
-    end
-  end
-
-  // Conversion search and output register
-  always_comb begin
-    code_next  = code;
-    data_next  = data;
-    valid_next = 1'b0;
-
-    if (mode == CONVERT && count >= 4'd5 && count <= 4'd14) begin
-      if (count == 4'd14) begin
-        data_next  = ~code_resolved;
-        valid_next = 1'b1;
-        // Return to mid code while the LSB node still floats, so that it comes back to its
-        // sampled level by charge conservation before the reset closes on it a clock later.
-        code_next  = MID_CODE;
-      end else begin
-        code_next = code_resolved | (10'd1 << (bit_index - 4'd1));
-      end
-    end
-
-    if (mode_next == CONVERT && count_next == 4'd0)
-      code_next = MID_CODE;
-  end
-
-  // Switch and driver controls for the clock that starts at this edge
-  always_comb begin
-    sample_next       = mode_next == CONVERT && count_next <= 4'd3;
-    iso_next          = mode_next == TRIM ||
-                        (mode_next == CONVERT && count_next >= 4'd5 && count_next <= 4'd14);
-    hold_rise_next    = mode_next != TRIM;
-    precharge_next    = mode_next == TRIM && step_next == 4'd0;
-    precharge_a_next  = precharge_next && !pass_b_next;
-    precharge_b_next  = precharge_next && pass_b_next;
-    track_reset_next  = sample_next;
-    latch_enable_next = (mode_next == TRIM && step_next >= 4'd2) ||
-                        (mode_next == CONVERT && count_next >= 4'd5 && count_next <= 4'd14);
-    cal_done_next     = cal_done || mode_next == HANDOVER;
-
     // Pass A pre-charges the LSB side high and b5 low, pass B the reverse.
     lsb_side_high = pass_b_next == (step_next != 4'd0);
-    cal_drive     = step_next < 4'd2 ? PREBIAS : cal_code_next;
 
     drvp_b_next    = drvp_b;
     calp_up_b_next = calp_up_b;
     calp_down_next = calp_down;
-    case (mode_next)
-      TRIM: begin
-        drvp_b_next    = ~{lsb_side_high, MID_CODE[9:6], ~lsb_side_high, {5{lsb_side_high}}};
-        calp_up_b_next = pass_b_next ? cal_drive : ~cal_drive;
-        calp_down_next = calp_up_b_next;
-      end
-      CONVERT: begin
-        drvp_b_next    = ~{1'b0, code_next};
-        calp_up_b_next = 5'b11111;
-        calp_down_next = count_next == 4'd0 ? 5'b11111 : ~trim;
-      end
-      default: ;
-    endcase
+    if (!converting_next) begin
+      drvp_b_next    = ~{lsb_side_high, MID_CODE[9:6], ~lsb_side_high, {5{lsb_side_high}}};
+      calp_up_b_next = pass_b_next ? cal_drive : ~cal_drive;
+      calp_down_next = calp_up_b_next;
+    end else if (!handing_over) begin
+      // Return to mid code at clock 14 while the LSB node still floats, so that it comes back
+      // to its sampled level by charge conservation before the reset closes on it a clock later.
+      if (count >= 4'd5 && count <= 4'd13)
+        drvp_b_next = ~{1'b0, code_resolved | (10'd1 << (bit_index - 4'd1))};
+      else
+        drvp_b_next = ~{1'b0, MID_CODE};
+      calp_up_b_next = 5'b11111;
+      calp_down_next = count_next == 4'd0 ? 5'b11111 : ~trim;
+    end
   end
 
+  // Switch controls for the clock that starts at this edge
+  logic sample_next, iso_next, valid_next;
+  logic precharge_a, precharge_a_next, precharge_b, precharge_b_next;
+  logic track_reset, hold_fall, precharge_fall, latch_enable;
+
+  assign sample_next      = converting_next && count_next <= 4'd3;
+  assign iso_next         = !converting_next || (count_next >= 4'd5 && count_next <= 4'd14);
+  assign valid_next       = converting && count == 4'd14;
+  assign precharge_a_next = idle;
+  assign precharge_b_next = trimming && count == 4'd6;
+
+  // Every clock
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      count <= IDLE_COUNT;
+    else
+      count <= count_next;
+  end
+
+  // Switch clock
+  always_ff @(posedge switch_clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode         <= IDLE;
-      count        <= 4'd0;
-      code         <= MID_CODE;
-      cal_code     <= CAL_MID;
-      cal_trial    <= CAL_MID;
-      sample       <= 1'b1;
-      iso          <= 1'b0;
-      hold_rise    <= 1'b1;
-      precharge    <= 1'b0;
-      precharge_a  <= 1'b0;
-      precharge_b  <= 1'b0;
-      track_reset  <= 1'b0;
-      latch_enable <= 1'b0;
-      drvp_b       <= ~{1'b0, MID_CODE};
-      calp_up_b    <= 5'b11111;
-      calp_down    <= 5'b00000;
-      data         <= 10'd0;
-      valid        <= 1'b0;
-      cal_done     <= 1'b0;
-      trim         <= 5'd0;
-      cal_a        <= 5'd0;
-      cal_b        <= 5'd0;
+      sample      <= 1'b1;
+      iso         <= 1'b0;
+      track_reset <= 1'b0;
+      valid       <= 1'b0;
     end else begin
-      mode         <= mode_next;
-      count        <= count_next;
-      code         <= code_next;
-      cal_code     <= cal_code_next;
-      cal_trial    <= cal_trial_next;
-      sample       <= sample_next;
-      iso          <= iso_next;
-      hold_rise    <= hold_rise_next;
-      precharge    <= precharge_next;
-      precharge_a  <= precharge_a_next;
-      precharge_b  <= precharge_b_next;
-      track_reset  <= track_reset_next;
-      latch_enable <= latch_enable_next;
-      drvp_b       <= drvp_b_next;
-      calp_up_b    <= calp_up_b_next;
-      calp_down    <= calp_down_next;
-      data         <= data_next;
-      valid        <= valid_next;
-      cal_done     <= cal_done_next;
-      trim         <= trim_next;
-      cal_a        <= cal_a_next;
-      cal_b        <= cal_b_next;
+      sample      <= sample_next;
+      iso         <= iso_next;
+      track_reset <= sample_next;
+      valid       <= valid_next;
     end
+  end
+
+  // Trim clock
+  always_ff @(posedge trim_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      converting  <= 1'b0;
+      precharge_a <= 1'b0;
+      precharge_b <= 1'b0;
+      cal_a       <= 5'd0;
+      cal_b       <= 5'd0;
+      trim        <= 5'd0;
+    end else begin
+      converting  <= converting_next;
+      precharge_a <= precharge_a_next;
+      precharge_b <= precharge_b_next;
+      cal_a       <= cal_a_next;
+      cal_b       <= cal_b_next;
+      trim        <= trim_next;
+    end
+  end
+
+  // Drive clock
+  logic [9:0] bits_b;
+  logic       term_b;
+
+  always_ff @(posedge drive_clk or negedge rst_n) begin
+    if (!rst_n)
+      bits_b <= ~MID_CODE;
+    else
+      bits_b <= drvp_b_next[9:0];
+  end
+
+  // Cal clock
+  always_ff @(posedge cal_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      term_b    <= 1'b1;
+      calp_up_b <= 5'b11111;
+      calp_down <= 5'b00000;
+    end else begin
+      term_b    <= drvp_b_next[10];
+      calp_up_b <= calp_up_b_next;
+      calp_down <= calp_down_next;
+    end
+  end
+
+  // Data clock
+  always_ff @(posedge data_clk or negedge rst_n) begin
+    if (!rst_n)
+      data <= 10'd0;
+    else
+      data <= ~code_resolved;
   end
 
   // Falling-edge halves of hold, cm and the trim LSB-node reset
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hold_fall      <= 1'b1;
-      precharge_fall <= 1'b1;
-    end else begin
-      hold_fall      <= mode == IDLE || mode == HANDOVER ||
-                        (mode == CONVERT && (count == 4'd15 || count <= 4'd3));
-      precharge_fall <= !precharge;
-    end
+  always_ff @(negedge switch_clk or negedge rst_n) begin
+    if (!rst_n)
+      hold_fall <= 1'b1;
+    else
+      hold_fall <= count == IDLE_COUNT || (converting && count <= 4'd3);
   end
 
-  // Latch enable changes only on rising edges, while clk is high, so the gate cannot glitch.
-  assign latch = latch_enable & ~clk;
+  always_ff @(negedge trim_clk or negedge rst_n) begin
+    if (!rst_n)
+      precharge_fall <= 1'b1;
+    else
+      precharge_fall <= !(precharge_a || precharge_b);
+  end
 
-  assign hold      = hold_rise & hold_fall;
-  assign cm        = precharge & precharge_fall;
+  // The strobe is a gated clock, so its enable is a decode of rising-edge registers that
+  // settles while clk is high. In synthesis it is one kit cell, which the constraints name.
+  assign latch_enable = (trimming && step >= 4'd2) ||
+                        (converting && count >= 4'd5 && count <= 4'd14);
+
+`ifdef SYNTHESIS
+  sg13g2_nor2b_1 latch_gate (
+    .A   (clk),
+    .B_N (latch_enable),
+    .Y   (latch)
+  );
+`else
+  assign latch = latch_enable & ~clk;
+`endif
+
+  // Hold opens with iso in the trim and is always off while iso is on.
+  assign hold      = hold_fall & ~iso;
+  assign cm        = (precharge_a | precharge_b) & precharge_fall;
   assign lsbp_up_b = ~(precharge_a & precharge_fall);
   assign lsbp_down = (precharge_b & precharge_fall) | track_reset;
+  assign cal_done  = converting;
+  assign drvp_b    = {term_b, bits_b};
 
   // Complements and tristate mirrors
   assign sample_b  = ~sample;

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "sequencer"
-SOURCES = ["rtl/sar_sequencer.sv", "tests/sequencer/adc_model.sv"]
+SOURCES = ["rtl/sar_sequencer.sv", "rtl/clock_gate.sv", "tests/sequencer/adc_model.sv"]
 
 
 def run_bench(bench):

@@ -85,6 +85,7 @@ runs everything below.
 | `make adc` | main job: builds the sequencer's Verilator model and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs (needs `make layout` first) |
 | `make test` | the tests: the measurement code, the trim-table script, the rule check, the sequencer's testbench and its Icarus reset test |
 | `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
+| `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow/ (the `flow` bench also times it and takes its power) |
 | `make rules` | the project's own check of the kit rules LU.b and wide-line spacing on the drawn arrays |
 | `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 13 minutes on 8 cores) |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
