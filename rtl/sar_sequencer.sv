@@ -14,7 +14,7 @@
 //   | clock  | registers (f: on its falling edge)               | rising edges that pass, after     |
 //   |--------|--------------------------------------------------|-----------------------------------|
 //   | clk    | count                                            | every clock                       |
-//   | switch | sample, iso, track_reset, valid, hold_fall (f)   | k = 3, 4, 14, 15, idle, trim 14, hand-over |
+//   | switch | sample, iso, track_reset, valid, hold_fall (f)   | k = 3, 4, 14, 15, idle, trim 4, 5, 14, hand-over |
 //   | trim   | converting (cal_done), precharge_a, precharge_b, | idle, trim 1, 7, 8, 14            |
 //   |        | cal_a, cal_b, trim, precharge_fall (f)           |                                   |
 //   | drive  | drvp_b[9:0]                                      | k = 5..15, idle, trim 1, 8, hand-over |
@@ -23,7 +23,7 @@
 //
 // Here k is the clock of a conversion and trim n the clock after reset, as in the tables
 // below, and idle is the clock between reset and trim 1. Every gate also passes while rst_n
-// is low. A falling-edge register sees the falling edge inside each clock that the gate passed.
+// is low. A falling-edge register sees the falling edge that follows each rising edge passed.
 //
 // Conversion, clock k of 16 (r = rising edge that starts clock k, f = falling edge inside it)
 //
