@@ -6,12 +6,12 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/badger_trim.toml
 BUILD    := build
 COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
-RTL      := rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
+RTL      := rtl/sar_sequencer.sv rtl/clock_gate.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
 MODEL    := $(BUILD)/model/model_tb
 MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
 CORNER   ?= tt
 
-.PHONY: all cosim model model-die test adc signoff sim dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
+.PHONY: all cosim model model-die test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
 
 all: cosim model
 
@@ -22,7 +22,7 @@ cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && ngspice vlnggen -- -I../../rtl --top-module sar_sequencer_cosim \
-	    ../../rtl/sar_sequencer_cosim.sv ../../rtl/sar_sequencer.sv > vlnggen.log 2>&1 \
+	    ../../rtl/sar_sequencer_cosim.sv ../../rtl/sar_sequencer.sv ../../rtl/clock_gate.sv > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
@@ -32,7 +32,7 @@ model: $(MODEL)
 $(MODEL): $(MODEL_SV) $(RTL)
 	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module model_tb \
-	    -Mdir $(BUILD)/model/obj --build-jobs 2 -o ../model_tb $(MODEL_SV) rtl/sar_sequencer.sv \
+	    -Mdir $(BUILD)/model/obj --build-jobs 2 -o ../model_tb $(MODEL_SV) rtl/sar_sequencer.sv rtl/clock_gate.sv \
 	    > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # unit tests of the measurements and the sequencer testbenches
@@ -49,6 +49,10 @@ sim: cosim
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# the sequencer through the kit's stock OpenROAD flow, into build/flow/
+flow:
+	scripts/flow.sh
 
 # design runs outside CI, recorded in the design review record
 dac-weights:

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["model/sar_adc_model.sv", "rtl/sar_sequencer.sv"]
+SOURCES = ["model/sar_adc_model.sv", "rtl/sar_sequencer.sv", "rtl/clock_gate.sv"]
 BENCHES = {"sar_sequencer_tb": "failures", "sar_sequencer_reset_tb": "reset_unknowns"}
 
 
