@@ -240,3 +240,11 @@ Model fit stopped on the dummy ring
 The first fit read every capacitor of main_dac and cal_dac by its two nets and stopped on the
 dummies, which sit between vss and vss at two sizes in the extracted netlist. Capacitors with both
 ends on one net are now skipped.
+
+Model weights read before the DAC had settled
+---------------------------------------------
+The model bench's DAC deck first read each step 60 ns after the plates moved. At ss_cold that left
+b0 8% low, b9 1% high and alpha 0.5% high, so the model's codes jumped by 7 LSB at mid scale and
+missed the transistors' codes by up to 7 LSB (SNDR 44.6 dB), while tt and ff_hot agreed. Each
+reading now waits 280 ns, as long as a conversion's decision does, and a 500 ns wait changes no
+step by more than 0.05%. The model agrees within 1 LSB at every corner.

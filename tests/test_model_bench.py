@@ -62,7 +62,9 @@ def test_weights_schedule_never_goes_back_in_time():
     for line in timeline.pwl_sources() + timeline.input_sources():
         points = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()[::2]]
         assert points == sorted(points)
-    assert timeline.time < 5e-6
+    # every reading waits as long as a conversion's decision does, 280 ns, so the whole schedule
+    # stays under 16 us of transient
+    assert timeline.time < 16e-6
 
 
 def test_weights_deck_reads_every_step_once():

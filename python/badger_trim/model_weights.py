@@ -4,7 +4,7 @@ from dataclasses import dataclass, field, replace
 
 EDGE = 0.2e-9
 READ_LEAD = 1e-9
-SETTLE = 60e-9
+SETTLE = 280e-9
 CM_RESET = 80e-9
 TRACK = 200e-9
 SWITCH_GAP = 20e-9
@@ -105,8 +105,9 @@ class Timeline:
             raise ValueError("the input moves only while sample is off")
         self.inputs.append((self.time, volts))
 
-    def step(self, name, before, after, settle=SETTLE):
+    def step(self, name, before, after, settle=None):
         """Read the comparator input before and after one change, then undo the change."""
+        settle = SETTLE if settle is None else settle
         self.change(**before)
         self.wait(settle)
         self.read(f"{name}_before")
