@@ -3,9 +3,42 @@ badger-trim datasheet
 
 badger-trim is a 10-bit, 100 kS/s differential SAR ADC hard block on IHP SG13G2 for a wearable
 biopotential monitor. It samples on the top plates of a 5+5-bit split-capacitor DAC and trims the
-bridge capacitor of both arrays once after reset. Every figure below is from ngspice with the two
-capacitor arrays extracted from their layout (capacitance only) and every other block as its
-schematic with estimated wire loads. Each table names the run that made its figures.
+bridge capacitor of both arrays once after reset, with two searches of a 5-bit calibration array
+in opposite polarity so that the comparator offset cancels. One SystemVerilog sequencer runs the
+trim and the conversions.
+
+Features
+--------
+
+- 10 bits at 100 kS/s from a 1.6 MHz clock, 16 clocks a sample
+- 1.6 Vpp differential full scale at a 0.5 V common mode, references 0.9 V and 0.1 V
+- start-up bridge trim in 14 clocks, held until the next reset
+- 59.1 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz (model)
+- 8.0 uW at tt and 100 kS/s: 4.24 uW analog, 3.78 uW logic
+- bootstrapped sampling gate, PMOS-input preamplifier and StrongARM latch, no bias loop
+- common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
+
+Block diagram
+-------------
+
+::
+
+  vinp -[sample_switch]- top_p -+- main_dac P: b9..b5 (16..1 Cu) -- Cb -- lsb_p -- b4..b0, Ct, cal_dac P
+                                +- iso -- cmp_p (+ 3 Cu of b9) --+
+                                                                 |   +------------+
+                                                                 +-->| comparator |-- comp --+
+                                                                 |   +------------+          |
+                                +- iso -- cmp_n (+ 3 Cu of b9) --+         ^ latch           v
+  vinn -[sample_switch]- top_n -+- main_dac N (mirror)                     |        +---------------+
+          ^ sample cm iso hold          ^ bottom plates, cal, LSB reset    +--------| sar_sequencer |<- clk, rst_n
+          +-----------------------------+-- ref_driver / ref_tristate <-- buffers --|               |-> data[9:0], valid,
+                                            (from vrefp 0.9 V, vrefn 0.1 V)         +---------------+   trim[4:0], cal_done
+
+Unless a table says otherwise, figures come from ``signoff run signoff/badger_trim.toml`` (the
+sign-off run recorded in the README), with main_dac and cal_dac extracted from their layout
+(capacitance only) and every other analog block as its schematic with estimated wire loads. Model
+figures come from the real-number model, whose capacitances, offset, noise and sampler distortion
+are fitted to the model bench's own block runs at the same corner.
 
 Operating conditions
 --------------------
@@ -98,13 +131,28 @@ Start-up trim
 
 The bridge error E is the weight of the whole LSB side (b4..b0 and the termination) against one
 MSB-side unit, in LSB. After reset the sequencer measures it twice with opposite swap polarity and a
-5-bit search of the cal array in 0.25 LSB steps, then looks up the trim word from the sum of the two
-codes. The word floats the cal capacitors it removes, which are driven again for one clock at the
-start of every conversion, until the next reset. For the nominal die at tt the two searches give 16
-and 15 and the word is 11 (sign-off run), and ``make dac-weights`` gives E = -1.55 LSB at the
-search and -0.08 LSB at word 11.
+5-bit search of the cal array in steps of about 0.26 LSB, then looks up the trim word from the sum
+of the two codes. The word floats the cal capacitors it removes, which are driven again for one
+clock at the start of every conversion, until the next reset.
 
-.. image:: plots/bridge_error.png
+.. list-table::
+   :header-rows: 1
+
+   * - clock after reset release
+     - event
+   * - 1 (pass A) and 8 (pass B)
+     - top plates to vcm through cm, LSB node to vrefp (A) or vrefn (B), cal array at the pre-bias code
+   * - 1 and 8 (falling)
+     - cm and the LSB-node reset open
+   * - 2 and 9 (rising)
+     - b5 and the LSB side swap levels, so the top plates step by the bridge error
+   * - 3 to 7 and 10 to 14
+     - five decisions of the cal search from mid code
+   * - 15
+     - trim word loaded, cal_done high; the first sample starts on the next clock
+
+For the nominal die at tt the two searches give 16 and 15 and the word is 11, and
+``make dac-weights`` gives E = -1.55 LSB at the search and -0.08 LSB at word 11.
 
 Electrical characteristics
 --------------------------
@@ -117,72 +165,172 @@ Electrical characteristics
      - ss_cold
      - ff_hot
      - limit
+     - from
    * - code error after endpoint fit, 8 inputs (LSB)
      - 0.43
      - 0.57
      - 0.00
      - at most 1
+     - transistors
    * - code plus residue after endpoint fit, 8 inputs (LSB)
      - 0.080
      - 0.033
      - 0.065
      -
+     - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
      - 0
      - 0
      - 0
      - at most 1
+     - transistors
    * - codes left at +/-0.8 V (LSB)
      - 14
      - 17
      - 11
      - at least 1
-   * - gain (codes a volt)
-     - 621
-     -
-     -
-     -
+     - transistors
+   * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on (dB)
+     - 59.1
+     - 59.4
+     - 58.9
+     - at least 56
+     - model
+   * - DNL, every code (LSB)
+     - 0.18
+     - 0.19
+     - 0.30
+     - at most 0.5 (stretch)
+     - model
+   * - largest model code difference from the transistors, 8 inputs (LSB)
+     - 0
+     - 1
+     - 0
+     - at most 1
+     - model and transistors
    * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
      - -104.9
      - -107.2
      - -99.3
      - at most -66
+     - transistors
    * - bridge error untrimmed, nominal (LSB)
      - -1.55
      - -1.40
      - -1.74
      -
+     - transistors (make dac-weights)
    * - bridge error trimmed, worst of 10 seeds (LSB)
      - 0.166
      -
      -
      - at most 0.5
+     - transistors
+   * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile (LSB)
+     - 0.42, 0.28
+     - 0.53, 0.26
+     - 0.49, 0.43
+     -
+     - model
    * - comparator noise, .noise estimate (mV rms)
      - 0.249
      - 0.242
      - 0.276
      - at most 0.4
+     - transistors
    * - comparator offset sigma, 30 seeds (mV)
      - 0.96
      -
      -
      - at most 2 (stretch)
+     - transistors
    * - analog power at 100 kS/s (uW)
      - 4.24
      -
      -
-     - at most 20 with logic
+     -
+     - transistors
+   * - logic power at 1.6 MHz (uW)
+     - 3.78
+     -
+     -
+     -
+     - routed netlist, OpenSTA
+   * - total power (uW)
+     - 8.02
+     -
+     -
+     - at most 20
+     -
    * - array attenuation alpha
      - 0.889
      - 0.909
      - 0.861
      -
+     - transistors (make dac-weights)
 
-Code error, ripple, range and power come from ``signoff run signoff/badger_trim.toml``, the
-bridge error untrimmed and alpha from ``make dac-weights`` at each corner. Logic power is not
-measured yet, because the sequencer's flow is not built.
+The bridge error untrimmed and alpha come from ``make dac-weights`` at each corner. Logic power is
+OpenSTA's at typical on the routed netlist with its parasitics and the switching activity of a
+gate-level run of the logic bench (trims, every code and resets). One die in 1,000 at ss_cold
+ends just over 0.5 LSB after the trim, because comparator noise moves the searches, and at ff_hot
+the residuals centre on -0.21 LSB, because the trim table is generated from the tt figures.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - cells, flip-flops, clock gates (routed)
+     - 527, 59, 5
+   * - routing violations
+     - 0
+   * - worst setup or hold slack with 5% derate, slow and fast corners (ns)
+     - 0.315, 0.107
+   * - power at 1.6 MHz, of it clock tree (uW)
+     - 3.78, 0.96
+
+The comparator strobe ``latch = latch_enable & ~clk`` leaves the sequencer as a gated clock and is
+constrained as a generated clock on its gate. The trim registers, the cal drive, the switch
+controls, the driver register and the data register each sit behind a kit clock gate that opens
+only before the edges that can change them.
+
+Curves
+------
 
 .. image:: plots/transfer.png
 
-The transfer plot is the adc bench at tt of the sign-off run: the 8 test inputs and both full-scale ends, with
-the error of each code after an endpoint fit of offset and gain.
+The adc bench at tt: the 8 test inputs and both full-scale ends, with the error of each code after
+an endpoint fit of offset and gain (transistors, arrays extracted).
+
+.. image:: plots/dnl.png
+
+DNL from a ramp of 150,000 samples at tt with noise on (model).
+
+.. image:: plots/spectrum.png
+
+Spectra of a -1 dBFS 48.8 kHz sine, 4,096 samples, at each corner (model).
+
+.. image:: plots/bridge_error.png
+
+Left, E with the trim word forced at tt (make dac-weights, arrays extracted). Right, the bridge
+error after the trim on 1,000 dies with capacitor mismatch, offset, comparator noise and kT/C at
+tt (model).
+
+.. image:: plots/power.png
+
+Power by source at tt: supply, references, common mode and inputs from the power bench
+(transistors), and the sequencer from OpenSTA on the routed netlist. vrefn takes back a little
+charge, so its bar is below zero.
+
+Layout
+------
+
+.. image:: plots/main_dac_layout.png
+
+.. image:: plots/cal_dac_layout.png
+
+main_dac and cal_dac, drawn by layout/arrays.tcl (``make layout``, pictures by ``make
+layout-plots``). Both pass the kit's DRC with no error and match their schematics in LVS.

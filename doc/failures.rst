@@ -248,3 +248,18 @@ b0 8% low, b9 1% high and alpha 0.5% high, so the model's codes jumped by 7 LSB 
 missed the transistors' codes by up to 7 LSB (SNDR 44.6 dB), while tt and ff_hot agreed. Each
 reading now waits 280 ns, as long as a conversion's decision does, and a 500 ns wait changes no
 step by more than 0.05%. The model agrees within 1 LSB at every corner.
+
+Clock gates kept reset from the gated registers
+-----------------------------------------------
+With the register groups behind kit clock gates, the Verilator model in d_cosim left ``sample``
+unreset for one clock after start-up, because Verilator never sees ``rst_n`` fall at time zero and
+the gated registers only take their reset value on a clock edge that the closed gate held back.
+Every gate now also opens while ``rst_n`` is low.
+
+Sequencer too hungry for the power budget
+-----------------------------------------
+The first cut's sequencer (86 flip-flops, no clock gating) took 16.7 uW at 1.6 MHz in the stock
+flow with the logic bench's activity, against 20 uW for the whole ADC with 4.2 uW of analog power.
+Registers that held the same state twice were merged, five idle register groups were put behind
+the kit's clock gate, and the clock tree was built from small buffers without insertion delay:
+3.78 uW with 59 flip-flops.

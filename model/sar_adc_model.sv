@@ -1,10 +1,8 @@
-// Real-number model of the badger-trim analog part: sampling switches, both capacitor arrays,
-// bottom-plate drivers, tristates and comparator, driven by the sequencer's own outputs.
+// Real-number model of the badger-trim analog part, driven by the sequencer's own outputs.
 // Each side is a capacitor network whose floating nodes (top plate, comparator input, LSB node
-// and the five cal plates) keep their charge while no switch holds them. On every control change
-// the model solves Q = C V for the floating nodes, so bridge error, parasitics, the trim's floated
-// capacitors and mismatch enter exactly as in the circuit. kT/C is added when a switch opens, and
-// the comparator adds its offset and a seeded input-referred noise at each decision.
+// and the five cal plates) keep their charge while no switch holds them, and every control change
+// solves Q = C V for those nodes, so bridge error, parasitics, floated cal capacitors and mismatch
+// enter as in the circuit. kT/C is added as a switch opens, offset and seeded noise at each decision.
 `timescale 1ns/10ps
 
 module sar_adc_model (
@@ -79,7 +77,6 @@ module sar_adc_model (
   real held_v [2][NODES];  // its source
   int  shorted_tristates = 0;
   int  decisions = 0;
-  real last_input_v = 0.0;
   int  current_branch;
 
   // While sample is on the top plates follow the input, and their level is taken as it opens.
@@ -296,7 +293,6 @@ module sar_adc_model (
     t = $realtime * 1e-9;
     vd = input_value(t);
     taken = vd - tau3 * vd * vd * input_slope(t);
-    last_input_v = vd;
     return vcm + (side == P ? 0.5 : -0.5) * taken;
   endfunction
 

@@ -90,8 +90,7 @@ def power(power_log, logic_uw, clock_tree_uw, output):
     axis.barh(names, powers, color=["C0"] * 6 + ["C1"] * 2)
     axis.invert_yaxis()
     axis.set_xlabel("power at 100 kS/s (uW)")
-    axis.set_title(f"Power by source, tt: {sum(powers):.1f} uW in all (analog from transistors, "
-                   "logic from OpenSTA)", fontsize=9)
+    axis.set_title(f"Power by source at tt, {sum(powers):.1f} uW in all", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -130,7 +129,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     model = args.run / "model"
     try:
-        flow = measure.read_figures((args.run / "flow" / "tt" / "run.log").read_text().splitlines(),
+        flow = measure.read_figures((args.run / "flow" / "tt" / "command.log").read_text().splitlines(),
                                     ["logic_power_uw", "clock_tree_power_uw"])
         bridge_error(args.dac_figures, model / "tt" / "model" / "dies" / "model_dies.txt",
                      args.out / "bridge_error.png")

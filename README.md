@@ -8,9 +8,11 @@ comparator offset cancels, and a generated table turns the two codes into the tr
 SystemVerilog sequencer runs the trim and the conversions, 16 clocks of 1.6 MHz a sample.
 
 Every analog block is in transistors, the capacitor arrays (main_dac and cal_dac) are drawn and
-signed off as layout, and the whole ADC converts at every corner with the arrays extracted. The
-real-number model, the sequencer's own benches and its OpenROAD flow are not built yet (see
-`signoff/pending`).
+signed off as layout, and the whole ADC converts at every corner with the arrays extracted. A
+real-number SystemVerilog model of the analog part, driven by the same sequencer, carries the
+records too long for transistors (SNDR, DNL, the trim over 1,000 dies). The sequencer has its own
+self-checking testbench and reset test and goes through the kit's stock OpenROAD flow. The data
+sheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -34,23 +36,29 @@ The input gate of each sample_switch is a bootstrapped NMOS. main_dac and cal_da
 
 Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` recorded under "Run
 times", with main_dac and cal_dac extracted from their layout (capacitance only) and every other
-block as its schematic. A row marked pending is listed in `signoff/pending` with its reason.
+analog block as its schematic. Model rows come from the real-number model with its parameters
+fitted to the model bench's own block runs at the same corner. `signoff/pending` is empty.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.43 | | | adc |
-| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.57 | 0.00 | adc |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.166 (worst seed) | | | trim |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise |
-| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.24 | | | power |
-| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 17 | 11 | adc |
-| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -104.9 | -107.2 | -99.3 | sampler |
-| power_logic, goal power_total_uw | at most 20 uW | pending | | | flow |
-| sndr, model_agreement, dnl (stretch) | 56 dB, 1 LSB, 0.5 LSB | pending | | | model |
-| logic_bench, logic_reset | 0 | pending | | | logic |
-| route_violations, slack_slow, slack_fast | 0, 0 ns, 0 ns | pending | | | flow |
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.43 | | | adc | transistors |
+| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.57 | 0.00 | adc | transistors |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.166 (worst seed) | | | trim | transistors |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise | transistors |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.24 | | | power | transistors |
+| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.78 | | | flow | routed netlist |
+| goal power_total_uw: analog and logic | at most 20 uW | 8.02 | | | | |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on | at least 56 dB | 59.1 | 59.4 | 58.9 | model | model |
+| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 0 | 1 | 0 | model | model and transistors |
+| dnl (stretch): every code, ramp of 150,000 samples | at most 0.5 LSB | 0.18 | 0.19 | 0.30 | model | model |
+| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset | transistors |
+| logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
+| logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
+| route_violations | 0 | 0 | | | flow | routed layout |
+| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.315 (slow), 0.107 (fast) | | | flow | routed netlist |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 17 | 11 | adc | transistors |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -104.9 | -107.2 | -99.3 | sampler | transistors |
 
 The drawn cells have their own configurations, each ending SIGNOFF PASS with zero DRC errors and an
 LVS match (`signoff run signoff/main_dac.toml`, `signoff run signoff/cal_dac.toml`, extracted at
@@ -65,40 +73,49 @@ Other figures of the same run: the fractional code error (code plus its residue,
 endpoint fit) is 0.080, 0.033 and 0.065 LSB at tt, ss_cold and ff_hot. The trim finds 16 and 15 at
 tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 13). Over the 10 seeds
 the search codes run from 9 to 21 and the untrimmed bridge error from -1.64 to -1.44 LSB. The power
-bench draws 0.59 uA from vrefp, and vdd alone takes 3.77 uW.
+bench draws 0.59 uA from vrefp, and vdd alone takes 3.77 uW. The model trims 1,000 dies drawn from
+the kit's capacitor mismatch with offset, comparator noise and kT/C: the residual bridge error is
+at most 0.42, 0.53 and 0.49 LSB (99th percentile 0.28, 0.26 and 0.43 LSB) at tt, ss_cold and
+ff_hot. The routed sequencer has 527 cells, 59 flip-flops and 5 clock gates, and its clock tree
+takes 0.96 uW of the 3.78 uW.
 
-![bridge error against trim word](doc/plots/bridge_error.png)
+![bridge error against trim word, and the trim over 1,000 dies](doc/plots/bridge_error.png)
 ![codes against input](doc/plots/transfer.png)
 
-Both plots are made by `make plots` (scripts/plots.py) from `data/dac_weights_tt.txt` and the adc
-run at tt of the last `make signoff`.
+The plots of the datasheet are made by `make plots` (scripts/plots.py) from
+`data/dac_weights_tt.txt` and the runs of the last `make signoff`.
 
 ## Set-up and use
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with
-d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Python 3
-with pytest, and the IHP SG13G2 PDK in `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks and
-runs everything below.
+d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys and
+OpenROAD with the stock flow in `$FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, and the
+IHP SG13G2 PDK in `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks (the Python packages
+among them) and runs everything below.
 
 | command | what it does |
 |---|---|
 | `make adc` | main job: builds the sequencer's Verilator model and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs (needs `make layout` first) |
-| `make test` | the tests: the measurement code, the trim-table script, the rule check, the sequencer's testbench and its Icarus reset test |
+| `make test` | the tests: the measurement code, the model fit, the flow bench's report parsers, the trim-table script, the rule check, the sequencer's testbench around the model and its Icarus reset test |
+| `make model` | builds the real-number model with the sequencer in Verilator (build/model/model_tb), which the model bench runs |
 | `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow/ (the `flow` bench also times it and takes its power) |
 | `make rules` | the project's own check of the kit rules LU.b and wide-line spacing on the drawn arrays |
-| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 13 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about RUNTIME_MIN minutes on 8 cores) |
+| `make plots` | the datasheet's curves from the last `make signoff` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
-Only a last line of `SIGNOFF PASS` is signed off. badger_trim ends in `SIGNOFF OPEN`, with the open
-items in `signoff/pending`; main_dac and cal_dac end in `SIGNOFF PASS`.
+Only a last line of `SIGNOFF PASS` is signed off. badger_trim, main_dac and cal_dac all end in
+`SIGNOFF PASS`.
 
 Design runs outside CI, recorded in `doc/design_review.rst`: `make dac-weights` (E for every trim
 word, Cb/Cu, the search step, removal weights, alpha and trial settling, with the arrays
 extracted), `make trim-table` (regenerates `rtl/trim_table.svh` from `data/dac_weights_tt.txt`),
 `make gate-charge` (comparator gate charge against input), `make headroom` (preamplifier tail at
 ss_cold, 1.05 V, bias resistor low), `make plate-leak` (floated cal plates over 1,001 conversions
-at ff_hot) and `make layout-plots` (the layout pictures below). `benches/crossings.toml` holds the
+at ff_hot), `make model-die` (fits the die of the sequencer's testbenches,
+tests/cases/model_die_tt.txt, to the model bench at tt) and `make layout-plots` (the layout
+pictures below). `benches/crossings.toml` holds the
 three crossing corners outside CI.
 
 ## Blocks
@@ -112,7 +129,8 @@ three crossing corners outside CI.
 | ref_tristate | spice/ref_tristate.spice | separately gated pull-up to vrefp and pull-down to vrefn |
 | comparator | spice/comparator.spice | PMOS-input preamplifier (gain 8.6), StrongARM latch, NOR output latch |
 | sar_adc | spice/sar_adc.spice | the level above: both arrays, 22 drivers, 12 tristates, the comparator, a kit buffer on each of the 55 controls, and the estimated route loads outside the arrays (array_routes) |
-| sar_sequencer | rtl/sar_sequencer.sv | trim, trim map (rtl/trim_table.svh, generated), SAR conversion, output register |
+| sar_sequencer | rtl/sar_sequencer.sv | trim, trim map (rtl/trim_table.svh, generated), SAR conversion, output register; five register groups behind kit clock gates (rtl/clock_gate.sv) |
+| sar_adc_model | model/sar_adc_model.sv | real-number model of every analog block: each side's capacitor network solved by charge conservation on every control change, kT/C, comparator offset and seeded noise, the sampler's tracking error |
 
 The sequencer reaches the circuit in ngspice through d_cosim. Its wrapper
 (`rtl/sar_sequencer_cosim.sv`) has one input vector and three output words of at most 32 bits, and
@@ -158,32 +176,38 @@ and 1008 at -0.8 V and +0.8 V at tt).
 ## Run times
 
 Wall time of each run in `signoff run signoff/badger_trim.toml` on 8 cores, with every run of the
-configuration sharing the cores. Every ngspice run uses one thread, so its CPU time is within a few
-percent of its wall time.
+configuration sharing the cores (the model bench runs two processes, the flow two threads). Every
+ngspice run uses one thread, so its CPU time is within a few percent of its wall time when the
+cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 713 s | 728 s | 705 s | one per corner |
+| adc | 903 s | 924 s | 921 s | one per corner |
+| model | 511 s | 515 s | 486 s | one per corner, the transistor ADC on 8 inputs beside the block runs |
 | trim | about 56 s of CPU each | | | 10 seeds at tt |
-| comparator_noise | 15 s | 15 s | 13 s | one per corner |
+| comparator_noise | 16 s | 19 s | 16 s | one per corner |
 | comparator_offset | 8 to 18 s each | | | 30 seeds at tt |
-| power | 135 s | | | tt only |
-| sampler | 36 s | 36 s | 39 s | one per corner |
-| fault boost_capacitor_small | 34 s in all | | | the sampler at every corner |
-| whole run | 12 min 43 s wall, 57 min 32 s CPU | | | |
+| power | 191 s | | | tt only |
+| sampler | 34 s | 30 s | 32 s | one per corner |
+| flow | 321 s | | | once, no corner |
+| logic | 37 s | | | once, no corner |
+| faults (three) | 683 s in all | | | the model at every corner for lsb_route_in_picofarads |
+| whole run | 27 min 57 s wall | | | spec rows 925 s, faults 683 s |
 
-`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about 7 s, `make layout`
-under a second and building the Verilator model about 15 s. The whole of `.ci/run` on a clean clone
-took 11 min 34 s wall and 50 min 7 s CPU on 8 cores.
+`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about a minute,
+`make layout` under a second, building the d_cosim model about 15 s and the model's Verilator
+binary about 40 s. The whole of `.ci/run` on a clean clone took CI_WALL wall and CI_CPU CPU on 8 cores.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | the circuits, one block a file |
-| rtl/ | the sequencer, its d_cosim wrapper and the generated trim table |
+| rtl/ | the sequencer, its clock gate, its d_cosim wrapper and the generated trim table |
+| model/ | the real-number model and its testbench of records |
+| flow/ | settings and constraints of the stock OpenROAD flow (scripts/flow.sh runs it) |
 | benches/ | ngspice decks of the benches and design runs, and their shared includes |
-| python/badger_trim/ | measurements (code error, ripple shift, bridge error, power) and the trim bench |
+| python/badger_trim/ | measurements (code error, ripple shift, bridge error, power, SNDR, DNL), the model fit, and the trim, model, logic and flow benches |
 | scripts/ | trim-table generator, DAC figure extraction, the kit-rule check, datasheet and layout plots |
 | layout/ | the Magic script that draws main_dac and cal_dac |
 | data/ | DAC figures that the trim table is generated from |
