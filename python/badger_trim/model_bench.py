@@ -230,9 +230,7 @@ def model_figures(measured, context, timer):
     for mode in ("dc", "sine", "ramp", "dies"):
         (folder / mode).mkdir(parents=True, exist_ok=True)
     timer.start()
-    # the fit reads the input's attenuation to the comparator as input_gain
-    fitted = dict(measured, input_gain=measured["alpha"])
-    parameters = model_fit.fit(fitted, Path(context["netlist"]).read_text(), **context["levels"])
+    parameters = model_fit.fit(measured, Path(context["netlist"]).read_text(), **context["levels"])
     parameter_file = folder / "model_parameters.txt"
     model_fit.write(parameter_file, parameters)
 
