@@ -1,14 +1,5 @@
 # Setup and hold of the routed sequencer at one corner, on parasitics extracted afresh
-read_db $::env(SEQUENCER_ODB)
-read_liberty $::env(SEQUENCER_LIBERTY)
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(SEQUENCER_RC_RULES)
-write_spef $::env(SEQUENCER_SPEF)
-read_spef $::env(SEQUENCER_SPEF)
-
-set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late -cell_delay 1.05
