@@ -101,7 +101,7 @@ among them) and runs everything below.
 | `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow/ (the `flow` bench also times it and takes its power) |
 | `make rules` | the project's own check of the kit rules LU.b and wide-line spacing on the drawn arrays |
-| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 28 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 27 minutes on 8 cores) |
 | `make plots` | the datasheet's curves from the last `make signoff` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
@@ -196,7 +196,7 @@ cores are not oversubscribed.
 
 `signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about a minute,
 `make layout` under a second, building the d_cosim model about 15 s and the model's Verilator
-binary about 40 s. The whole of `.ci/run` on a clean clone took 28 min 46 s wall and 133 min 37 s CPU on 8 cores, with
+binary about 40 s. The whole of `.ci/run` on a clean clone took 26 min 21 s wall and 119 min 33 s CPU on 8 cores, with
 the same figures as the run above.
 
 ## Layout of the repository
