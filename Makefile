@@ -9,6 +9,7 @@ COSIM    := $(BUILD)/cosim/sar_sequencer_cosim.so
 RTL      := rtl/sar_sequencer.sv rtl/clock_gate.sv rtl/sar_sequencer_cosim.sv rtl/trim_table.svh
 MODEL    := $(BUILD)/model/model_tb
 MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
+ARRAYS   := $(BUILD)/layout/main_dac.gds $(BUILD)/layout/cal_dac.gds
 CORNER   ?= tt
 
 .PHONY: all cosim model model-die test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
@@ -40,14 +41,14 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole ADC at one corner, printing the trim word and the 8 codes
-adc: cosim
+adc: cosim layout
 	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=power CORNER=ss_cold
-sim: cosim
+sim: cosim model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim model layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the sequencer through the kit's stock OpenROAD flow, into build/flow/
@@ -55,13 +56,13 @@ flow:
 	scripts/flow.sh
 
 # design runs outside CI, recorded in the design review record
-dac-weights:
+dac-weights: layout
 	$(SIGNOFF) sim benches/design_runs.toml dac_weights --corner $(CORNER)
 	$(PYTHON) scripts/dac_figures.py --corner $(CORNER) \
 	    $(BUILD)/signoff/design_runs.sim.dac_weights/spec/dac_weights/$(CORNER)/run.log data/dac_weights_$(CORNER).txt
 
 # the die of the sequencer's testbenches, fitted to the model bench's block runs at tt
-model-die:
+model-die: model layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) python/badger_trim/model_fit.py $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/measured.txt \
 	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/cells.spice tests/cases/model_die_tt.txt
@@ -69,22 +70,24 @@ model-die:
 trim-table:
 	$(PYTHON) scripts/trim_table.py --figures data/dac_weights_tt.txt rtl/trim_table.svh
 
-gate-charge: cosim
+gate-charge: cosim layout
 	$(SIGNOFF) sim benches/design_runs.toml gate_charge --corner $(CORNER)
 
-headroom:
+headroom: layout
 	$(SIGNOFF) sim benches/design_runs.toml comparator_headroom --corner ss_cold
 
 # floated cal plates over 1,001 conversions at ff_hot, with and without the re-drive at clock 0
-plate-leak:
+plate-leak: layout
 	$(SIGNOFF) sim benches/design_runs.toml plate_leak --corner ff_hot
 
-trim-wire: cosim
+trim-wire: cosim layout
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_minus --corner tt
 
 # capacitor arrays from the kit's cap_cmim generator, into build/layout/
-layout:
+layout: $(ARRAYS)
+
+$(ARRAYS) &: layout/arrays.tcl spice/main_dac.spice spice/cal_dac.spice
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/arrays.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
@@ -98,7 +101,7 @@ layout-plots: layout
 	klayout -zz -r scripts/layout_png.py
 
 # latch-up LU.b and wide-line spacing on the drawn arrays, measured with KLayout's Python
-rules:
+rules: layout
 	$(PYTHON_EXE) scripts/rule_check.py $(BUILD)/layout/main_dac.gds $(BUILD)/layout/cal_dac.gds
 
 clean:

@@ -146,6 +146,7 @@ xroutes top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 
 + calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 array_routes
 
 * bottom-plate drivers
+* b9 has four drivers and b8 two, as in sar_adc
 xdrp0 g_dp0 bp0 vrefp vrefn vdd 0 ref_driver
 xdrp1 g_dp1 bp1 vrefp vrefn vdd 0 ref_driver
 xdrp2 g_dp2 bp2 vrefp vrefn vdd 0 ref_driver
@@ -155,7 +156,11 @@ xdrp5 g_dp5 bp5 vrefp vrefn vdd 0 ref_driver
 xdrp6 g_dp6 bp6 vrefp vrefn vdd 0 ref_driver
 xdrp7 g_dp7 bp7 vrefp vrefn vdd 0 ref_driver
 xdrp8 g_dp8 bp8 vrefp vrefn vdd 0 ref_driver
+xdrp8_1 g_dp8 bp8 vrefp vrefn vdd 0 ref_driver
 xdrp9 g_dp9 bp9 vrefp vrefn vdd 0 ref_driver
+xdrp9_1 g_dp9 bp9 vrefp vrefn vdd 0 ref_driver
+xdrp9_2 g_dp9 bp9 vrefp vrefn vdd 0 ref_driver
+xdrp9_3 g_dp9 bp9 vrefp vrefn vdd 0 ref_driver
 xdrpt g_dpt term_p vrefp vrefn vdd 0 ref_driver
 xdrn0 g_dn0 bn0 vrefp vrefn vdd 0 ref_driver
 xdrn1 g_dn1 bn1 vrefp vrefn vdd 0 ref_driver
@@ -166,7 +171,11 @@ xdrn5 g_dn5 bn5 vrefp vrefn vdd 0 ref_driver
 xdrn6 g_dn6 bn6 vrefp vrefn vdd 0 ref_driver
 xdrn7 g_dn7 bn7 vrefp vrefn vdd 0 ref_driver
 xdrn8 g_dn8 bn8 vrefp vrefn vdd 0 ref_driver
+xdrn8_1 g_dn8 bn8 vrefp vrefn vdd 0 ref_driver
 xdrn9 g_dn9 bn9 vrefp vrefn vdd 0 ref_driver
+xdrn9_1 g_dn9 bn9 vrefp vrefn vdd 0 ref_driver
+xdrn9_2 g_dn9 bn9 vrefp vrefn vdd 0 ref_driver
+xdrn9_3 g_dn9 bn9 vrefp vrefn vdd 0 ref_driver
 xdrnt g_dnt term_n vrefp vrefn vdd 0 ref_driver
 
 * cal tristates and LSB-node resets

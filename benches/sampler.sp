@@ -52,90 +52,16 @@ xb_hold_b   hold_b   low  vdd 0 sg13g2_buf_1
 xsw_p vinp top_p cmp_p vcm sample sample_b cm cm_b iso iso_b hold hold_b vdd 0 sample_switch
 xsw_n vinn top_n cmp_n vcm sample sample_b cm cm_b iso iso_b hold hold_b vdd 0 sample_switch
 
-* arrays
-xdac top_p top_n cmp_p cmp_n lsb_p lsb_n
-+ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+ term_p term_n 0 main_dac
-xcal lsb_p lsb_n calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 cal_dac
+.include benches/array_load.inc
 
-* route loads outside the arrays, as in sar_adc
-xroutes top_p top_n cmp_p cmp_n lsb_p lsb_n bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n
-+ calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 0 array_routes
-
-* Mid code: P b9 at vrefp and b8..b0, term at vrefn, N the complement. A driver input
-* that is high puts its plate at vrefn.
-xb_dp9 drvp9 low vdd 0 sg13g2_buf_1
-xb_dp8 drvp8 high vdd 0 sg13g2_buf_1
-xb_dp7 drvp7 high vdd 0 sg13g2_buf_1
-xb_dp6 drvp6 high vdd 0 sg13g2_buf_1
-xb_dp5 drvp5 high vdd 0 sg13g2_buf_1
-xb_dp4 drvp4 high vdd 0 sg13g2_buf_1
-xb_dp3 drvp3 high vdd 0 sg13g2_buf_1
-xb_dp2 drvp2 high vdd 0 sg13g2_buf_1
-xb_dp1 drvp1 high vdd 0 sg13g2_buf_1
-xb_dp0 drvp0 high vdd 0 sg13g2_buf_1
-xb_dpt drvpt high vdd 0 sg13g2_buf_1
-xb_dn9 drvn9 high vdd 0 sg13g2_buf_1
-xb_dn8 drvn8 low vdd 0 sg13g2_buf_1
-xb_dn7 drvn7 low vdd 0 sg13g2_buf_1
-xb_dn6 drvn6 low vdd 0 sg13g2_buf_1
-xb_dn5 drvn5 low vdd 0 sg13g2_buf_1
-xb_dn4 drvn4 low vdd 0 sg13g2_buf_1
-xb_dn3 drvn3 low vdd 0 sg13g2_buf_1
-xb_dn2 drvn2 low vdd 0 sg13g2_buf_1
-xb_dn1 drvn1 low vdd 0 sg13g2_buf_1
-xb_dn0 drvn0 low vdd 0 sg13g2_buf_1
-xb_dnt drvnt low vdd 0 sg13g2_buf_1
-
-xdp9 drvp9 bp9 vrefp vrefn vdd 0 ref_driver
-xdp8 drvp8 bp8 vrefp vrefn vdd 0 ref_driver
-xdp7 drvp7 bp7 vrefp vrefn vdd 0 ref_driver
-xdp6 drvp6 bp6 vrefp vrefn vdd 0 ref_driver
-xdp5 drvp5 bp5 vrefp vrefn vdd 0 ref_driver
-xdp4 drvp4 bp4 vrefp vrefn vdd 0 ref_driver
-xdp3 drvp3 bp3 vrefp vrefn vdd 0 ref_driver
-xdp2 drvp2 bp2 vrefp vrefn vdd 0 ref_driver
-xdp1 drvp1 bp1 vrefp vrefn vdd 0 ref_driver
-xdp0 drvp0 bp0 vrefp vrefn vdd 0 ref_driver
-xdpt drvpt term_p vrefp vrefn vdd 0 ref_driver
-xdn9 drvn9 bn9 vrefp vrefn vdd 0 ref_driver
-xdn8 drvn8 bn8 vrefp vrefn vdd 0 ref_driver
-xdn7 drvn7 bn7 vrefp vrefn vdd 0 ref_driver
-xdn6 drvn6 bn6 vrefp vrefn vdd 0 ref_driver
-xdn5 drvn5 bn5 vrefp vrefn vdd 0 ref_driver
-xdn4 drvn4 bn4 vrefp vrefn vdd 0 ref_driver
-xdn3 drvn3 bn3 vrefp vrefn vdd 0 ref_driver
-xdn2 drvn2 bn2 vrefp vrefn vdd 0 ref_driver
-xdn1 drvn1 bn1 vrefp vrefn vdd 0 ref_driver
-xdn0 drvn0 bn0 vrefp vrefn vdd 0 ref_driver
-xdnt drvnt term_n vrefp vrefn vdd 0 ref_driver
-
-* Every cal capacitor is kept, the heaviest LSB-node load. P plates are held at vrefn
-* (up_b high, down high) and N plates at vrefp (up_b low, down low).
-xb_cup calp_up  high vdd 0 sg13g2_buf_1
-xb_cdp calp_dn  high vdd 0 sg13g2_buf_1
-xb_cun caln_up  low  vdd 0 sg13g2_buf_1
-xb_cdn caln_dn  low  vdd 0 sg13g2_buf_1
-xtp4 calp_up calp_dn calp4 vrefp vrefn vdd 0 ref_tristate
-xtp3 calp_up calp_dn calp3 vrefp vrefn vdd 0 ref_tristate
-xtp2 calp_up calp_dn calp2 vrefp vrefn vdd 0 ref_tristate
-xtp1 calp_up calp_dn calp1 vrefp vrefn vdd 0 ref_tristate
-xtp0 calp_up calp_dn calp0 vrefp vrefn vdd 0 ref_tristate
-xtn4 caln_up caln_dn caln4 vrefp vrefn vdd 0 ref_tristate
-xtn3 caln_up caln_dn caln3 vrefp vrefn vdd 0 ref_tristate
-xtn2 caln_up caln_dn caln2 vrefp vrefn vdd 0 ref_tristate
-xtn1 caln_up caln_dn caln1 vrefp vrefn vdd 0 ref_tristate
-xtn0 caln_up caln_dn caln0 vrefp vrefn vdd 0 ref_tristate
-
-* LSB-node resets on, as in tracking: P to vrefn, N to vrefp
-xb_rpu lsbp_up high vdd 0 sg13g2_buf_1
-xb_rpd lsbp_dn high vdd 0 sg13g2_buf_1
-xb_rnu lsbn_up low  vdd 0 sg13g2_buf_1
-xb_rnd lsbn_dn low  vdd 0 sg13g2_buf_1
-xrp lsbp_up lsbp_dn lsb_p vrefp vrefn vdd 0 ref_tristate
-xrn lsbn_up lsbn_dn lsb_n vrefp vrefn vdd 0 ref_tristate
+* Mid code: P b9 at vrefp and b8..b0, term at vrefn, N the complement. LSB-node resets on, as
+* in tracking: P to vrefn, N to vrefp.
+vdrvp9 drvp9_q 0 0
+vdrvp  drvp_q  0 {vdd}
+vdrvn9 drvn9_q 0 {vdd}
+vdrvn  drvn_q  0 0
+vlsbp  lsbp_q  0 {vdd}
+vlsbn  lsbn_q  0 0
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@
 //   | clock  | registers (f: on its falling edge)               | rising edges that pass, after     |
 //   |--------|--------------------------------------------------|-----------------------------------|
 //   | clk    | count                                            | every clock                       |
-//   | switch | sample, iso, track_reset, valid, hold_fall (f)   | k = 3, 4, 14, 15, idle, trim 4, 5, 14, hand-over |
+//   | switch | sample, iso_rise, track_reset, valid, hold_fall (f) | k = 3, 4, 14, 15, idle, trim 4, 5, 14, hand-over |
 //   | trim   | converting (cal_done), precharge_a, precharge_b, | idle, trim 1, 7, 8, 14            |
 //   |        | cal_a, cal_b, trim, precharge_fall (f)           |                                   |
 //   | drive  | drvp_b[9:0]                                      | k = 5..15, idle, trim 1, 8, hand-over |
@@ -36,8 +36,8 @@
 //   | 5     | r    | iso on                                                       |
 //   | 5..14 | f    | latch high for bit 14-k (bit 9 at k = 5, bit 0 at k = 14)    |
 //   | 6..14 | r    | bit 15-k resolved, next trial bit set                        |
-//   | 15    | r    | bit 0 resolved into data, valid on, iso off, D back to mid code |
-//   | 15    | f    | hold on                                                      |
+//   | 15    | r    | bit 0 resolved into data, valid on, D back to mid code       |
+//   | 15    | f    | iso off, hold on                                             |
 //
 // In every conversion each cal capacitor is driven to the kept level at k = 0, and those with
 // a trim bit set are floated again at k = 1, both under the LSB-node reset. A floated plate
@@ -53,8 +53,8 @@
 //   | 2             | r    | b5 and the LSB side (b4..b0, Ct) swap                 |
 //   | 3             | r    | cal code to mid, search starts                        |
 //   | 3..7          | f    | latch high for cal bit 7-n (n = clock in pass)        |
-//   | hand-over     | r    | trim loaded, cal_done on, iso off                     |
-//   | hand-over     | f    | hold on, conversion starts at the next rising edge    |
+//   | hand-over     | r    | trim loaded, cal_done on                              |
+//   | hand-over     | f    | iso off, hold on, conversion starts at the next rising edge |
 
 module sar_sequencer (
   input  logic        clk,
@@ -211,12 +211,12 @@ module sar_sequencer (
   end
 
   // Switch controls for the clock that starts at this edge
-  logic sample_next, iso_next, valid_next;
+  logic sample_next, iso_next, valid_next, iso_rise;
   logic precharge_a, precharge_a_next, precharge_b, precharge_b_next;
   logic track_reset, hold_fall, precharge_fall, latch_enable;
 
   assign sample_next      = converting_next && count_next <= 4'd3;
-  assign iso_next         = !converting_next || (count_next >= 4'd5 && count_next <= 4'd14);
+  assign iso_next         = !converting_next || count_next >= 4'd5;
   assign valid_next       = converting && count == 4'd14;
   assign precharge_a_next = idle;
   assign precharge_b_next = trimming && count == 4'd6;
@@ -233,12 +233,12 @@ module sar_sequencer (
   always_ff @(posedge switch_clk or negedge rst_n) begin
     if (!rst_n) begin
       sample      <= 1'b1;
-      iso         <= 1'b0;
+      iso_rise    <= 1'b0;
       track_reset <= 1'b0;
       valid       <= 1'b0;
     end else begin
       sample      <= sample_next;
-      iso         <= iso_next;
+      iso_rise    <= iso_next;
       track_reset <= sample_next;
       valid       <= valid_next;
     end
@@ -325,7 +325,11 @@ module sar_sequencer (
   assign latch = latch_enable & ~clk;
 `endif
 
-  // Hold opens with iso in the trim and is always off while iso is on.
+  // In conversion iso stays on until hold closes at the falling edge of clock 15, so that the
+  // comparator node follows the top plate while the DAC returns to mid code. Left floating, the
+  // b9 units behind iso kicked it about 0.65 V past the rails. Hold opens with iso in the trim
+  // and is always off while iso is on.
+  assign iso       = iso_rise & ~(hold_fall & converting);
   assign hold      = hold_fall & ~iso;
   assign cm        = (precharge_a | precharge_b) & precharge_fall;
   assign lsbp_up_b = ~(precharge_a & precharge_fall);

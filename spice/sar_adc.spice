@@ -87,6 +87,9 @@ xroutes top_p top_n cmp_p cmp_n lsb_p lsb_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 term_p term_n
 + calp4 calp3 calp2 calp1 calp0 caln4 caln3 caln2 caln1 caln0 vss array_routes
 
+* b9 has four drivers and b8 two. A single driver on 16 Cu let the static b9 plate be dragged
+* about 0.45 V by the other plates when the DAC returned to mid code, which took a top plate
+* sampled at 0.1 V some 40 mV below ground for about 2 ns at ff_hot.
 * bottom-plate drivers, P side
 xdp0  drvp_d0  bp0    vrefp vrefn vdd vss ref_driver
 xdp1  drvp_d1  bp1    vrefp vrefn vdd vss ref_driver
@@ -97,7 +100,11 @@ xdp5  drvp_d5  bp5    vrefp vrefn vdd vss ref_driver
 xdp6  drvp_d6  bp6    vrefp vrefn vdd vss ref_driver
 xdp7  drvp_d7  bp7    vrefp vrefn vdd vss ref_driver
 xdp8  drvp_d8  bp8    vrefp vrefn vdd vss ref_driver
+xdp8_1  drvp_d8  bp8    vrefp vrefn vdd vss ref_driver
 xdp9  drvp_d9  bp9    vrefp vrefn vdd vss ref_driver
+xdp9_1  drvp_d9  bp9    vrefp vrefn vdd vss ref_driver
+xdp9_2  drvp_d9  bp9    vrefp vrefn vdd vss ref_driver
+xdp9_3  drvp_d9  bp9    vrefp vrefn vdd vss ref_driver
 xdp10 drvp_d10 term_p vrefp vrefn vdd vss ref_driver
 
 * bottom-plate drivers, N side
@@ -110,7 +117,11 @@ xdn5  drvn_d5  bn5    vrefp vrefn vdd vss ref_driver
 xdn6  drvn_d6  bn6    vrefp vrefn vdd vss ref_driver
 xdn7  drvn_d7  bn7    vrefp vrefn vdd vss ref_driver
 xdn8  drvn_d8  bn8    vrefp vrefn vdd vss ref_driver
+xdn8_1  drvn_d8  bn8    vrefp vrefn vdd vss ref_driver
 xdn9  drvn_d9  bn9    vrefp vrefn vdd vss ref_driver
+xdn9_1  drvn_d9  bn9    vrefp vrefn vdd vss ref_driver
+xdn9_2  drvn_d9  bn9    vrefp vrefn vdd vss ref_driver
+xdn9_3  drvn_d9  bn9    vrefp vrefn vdd vss ref_driver
 xdn10 drvn_d10 term_n vrefp vrefn vdd vss ref_driver
 
 * cal capacitor tristates
