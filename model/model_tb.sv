@@ -1,4 +1,4 @@
-// Model runs: the sequencer and the real-number model, one mode per run (+mode=dc, sine, ramp, dies)
+// Model runs: the sequencer and the real-number model, one mode per run (+mode=dc, sine, ramp, dies, linearity)
 `timescale 1ns/10ps
 
 module model_tb;
@@ -23,12 +23,20 @@ module model_tb;
   always #(HALF) clk = ~clk;
 
   string parameters, mode, out_name;
-  int    out, samples, cycles, count, seed, noise;
-  real   amplitude;
+  int    out, samples, cycles, count, seed, noise, sine_samples;
+  real   amplitude, sine_amplitude;
+
+  // keeps the records' noise clear of the trims' stream
+  localparam int RECORD_SEED_OFFSET = 1000003;
 
   task automatic start_up();
     @(posedge clk);
-    #10 rst_n = 1'b0;
+    #10;
+    reset_and_trim();
+  endtask
+
+  task automatic reset_and_trim();
+    rst_n = 1'b0;
     repeat (2) @(posedge clk);
     #10 rst_n = 1'b1;
     @(posedge cal_done);
@@ -100,6 +108,69 @@ module model_tb;
     end
   endtask
 
+  // Dies of run_dies, each trimmed exactly as there, then a ramp without noise and a sine with it.
+  // Die k must meet the same noise draws in its trim as in run_dies, so the trims keep a stream of
+  // their own that the records skip, every reset falls 10 ns into clock 0 of a conversion as
+  // there, and the clock that run_dies spends between cal_done and the next reset is spent here
+  // before the records.
+  task automatic run_linearity();
+    int trim_state, record_state, code, run_code, run_length;
+    record_state = seed + RECORD_SEED_OFFSET;
+    for (int die = 0; die < count; die++) begin
+      model.draw_die(seed + die);
+      @(posedge clk);
+      #10;
+      if (die > 0) begin
+        model.noise_on = noise != 0;
+        model.noise_seed = trim_state;
+      end
+      reset_and_trim();
+      $fdisplay(out, "die %0d %0d %0d %0d %.6f %.6f", die, trim, cal_a, cal_b,
+                model.bridge_error_lsb(trim), model.bridge_error_lsb(5'd0));
+      @(posedge clk);
+      #10;
+      trim_state = model.noise_seed;
+
+      // ramp, as runs of equal codes
+      model.noise_on = 1'b0;
+      repeat (2) next_code(code);
+      @(posedge valid);
+      model.start_s = $realtime * 1e-9;
+      model.ramp_start_v = -amplitude;
+      model.ramp_rate = 2.0 * amplitude / (samples * SAMPLE_PERIOD_S);
+      $fwrite(out, "ramp %0d", die);
+      run_length = 0;
+      for (int i = 0; i < samples; i++) begin
+        next_code(code);
+        if (run_length > 0 && code != run_code) begin
+          $fwrite(out, " %0d %0d", run_code, run_length);
+          run_length = 0;
+        end
+        run_code = code;
+        run_length++;
+      end
+      $fdisplay(out, " %0d %0d", run_code, run_length);
+
+      // sine
+      model.ramp_start_v = 0.0;
+      model.ramp_rate = 0.0;
+      model.amplitude_v = sine_amplitude;
+      model.frequency_hz = cycles / (sine_samples * SAMPLE_PERIOD_S);
+      model.noise_on = noise != 0;
+      model.noise_seed = record_state;
+      repeat (2) next_code(code);
+      $fwrite(out, "sine %0d", die);
+      for (int i = 0; i < sine_samples; i++) begin
+        next_code(code);
+        $fwrite(out, " %0d", code);
+      end
+      $fdisplay(out);
+      record_state = model.noise_seed;
+      model.amplitude_v = 0.0;
+      model.frequency_hz = 0.0;
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model_tb: +parameters missing");
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: +mode missing");
@@ -110,6 +181,8 @@ module model_tb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("noise=%d", noise)) noise = 0;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.713;
+    if (!$value$plusargs("sine_samples=%d", sine_samples)) sine_samples = 4096;
+    if (!$value$plusargs("sine_amplitude=%f", sine_amplitude)) sine_amplitude = 0.713;
 
     model.load(parameters);
     model.noise_on = noise != 0;
@@ -121,6 +194,7 @@ module model_tb;
     else if (mode == "sine") run_sine();
     else if (mode == "ramp") run_ramp();
     else if (mode == "dies") run_dies();
+    else if (mode == "linearity") run_linearity();
     else $fatal(1, "model_tb: unknown mode %s", mode);
 
     if (model.shorted_tristates != 0) $fatal(1, "model_tb: %0d tristate pairs both on", model.shorted_tristates);
