@@ -37,3 +37,56 @@ def test_dies_run_without_dies_fails(tmp_path):
 def test_missing_binary_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         model_run.run(tmp_path / "p.txt", "dc", tmp_path, inputs=[0.0], binary=tmp_path / "none")
+
+
+# linearity mode
+
+def linearity_text():
+    return (CASES / "model_linearity_run.txt").read_text()
+
+
+def read_linearity(tmp_path, text):
+    (tmp_path / "run.txt").write_text(text)
+    return model_run.read_records(tmp_path / "run.txt", "linearity")
+
+
+def test_linearity_records_hold_each_die_with_its_ramp_and_sine():
+    result = model_run.read_records(CASES / "model_linearity_run.txt", "linearity")
+    assert [die["die"] for die in result["dies"]] == [0, 1]
+    assert (result["dies"][1]["trim"], result["dies"][1]["cal_a"], result["dies"][1]["cal_b"]) == (12, 16, 17)
+    assert result["dies"][0]["residual_lsb"] == -0.12926
+    assert list(result["ramps"][0]) == [0, 0, 0, 1, 1, 2, 3, 3, 1023, 1023, 1023, 1023]
+    assert list(result["ramps"][1]) == [0, 1, 1, 1, 2, 2, 1022, 1023, 1023]
+    assert list(result["sines"][1]) == [501, 699, 901, 699, 501, 301, 99, 299]
+
+
+@pytest.mark.parametrize("line", ["ramp 1 0 1 1 3 2 2 1022 1 1023 2", "sine 1 501 699 901 699 501 301 99 299",
+                                  "die 1 12 16 17 0.041733 -1.807541"])
+def test_linearity_record_with_a_line_missing_fails(tmp_path, line):
+    text = linearity_text().replace(line + "\n", "")
+    with pytest.raises(measure.MeasurementError):
+        read_linearity(tmp_path, text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ramp 1 0 1", "ramp 0 0 1"),                  # ramp of another die
+    ("sine 0 500", "sine 1 500"),
+    ("die 1 12", "die 2 12"),                      # a die skipped
+    ("ramp 0 0 3 1 2", "ramp 0 0 3 1 0"),          # empty run
+    ("ramp 0 0 3 1 2", "ramp 0 0 3 1 -2"),
+    ("1023 4\n", "1023\n"),                        # code without its run length
+    ("sine 0 500 700", "sine 0 500 7x0"),
+    ("sine 0 500 700 900 700 500 300 100 300", "sine 0"),
+    ("end 4612\n", ""),
+    ("end 4612\n", "end 4612\nsine 1 1 2\n"),
+])
+def test_garbled_linearity_record_fails(tmp_path, old, new):
+    text = linearity_text()
+    assert old in text
+    with pytest.raises(measure.MeasurementError):
+        read_linearity(tmp_path, text.replace(old, new, 1))
+
+
+def test_linearity_run_without_dies_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="no dies"):
+        read_linearity(tmp_path, "end 0\n")

@@ -3,29 +3,38 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from badger_trim import measure
 
 ROOT = Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build" / "model" / "model_tb"
-MODES = ("dc", "sine", "ramp", "dies")
+MODES = ("dc", "sine", "ramp", "dies", "linearity")
 
 
 def read_records(path, mode):
-    """Trim line, then codes (dc: input and code; sine, ramp: index and code) or dies, then the end line."""
-    result = {"codes": [], "inputs": [], "dies": []}
+    """Trim line, then codes (dc: input and code; sine, ramp: index and code) or dies, then the end line.
+
+    In linearity mode every die line is followed by its ramp, as pairs of code and run length, and
+    its sine codes, each on one line that starts with the die's number."""
+    result = {"codes": [], "inputs": [], "dies": [], "ramps": [], "sines": []}
     ended = False
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] == "trim" and len(fields) == 4:
+            if ended:
+                raise ValueError
+            if fields[0] in ("ramp", "sine"):
+                read_die_record(result, fields)
+            elif fields[0] == "trim" and len(fields) == 4:
                 result["trim"], result["cal_a"], result["cal_b"] = (int(field) for field in fields[1:])
             elif fields[0] == "code" and len(fields) == 3:
                 result["inputs"].append(float(fields[1]))
                 result["codes"].append(int(fields[2]))
             elif fields[0] == "die" and len(fields) == 7:
-                result["dies"].append({"trim": int(fields[2]), "cal_a": int(fields[3]), "cal_b": int(fields[4]),
+                result["dies"].append({"die": int(fields[1]), "trim": int(fields[2]), "cal_a": int(fields[3]), "cal_b": int(fields[4]),
                                        "residual_lsb": float(fields[5]), "untrimmed_lsb": float(fields[6])})
             elif fields[0] == "end" and len(fields) == 2:
                 ended = True
@@ -35,15 +44,39 @@ def read_records(path, mode):
             raise measure.MeasurementError(f"model output: unreadable line {line!r}") from None
     if not ended:
         raise measure.MeasurementError("model output: the run did not finish")
-    if mode == "dies" and not result["dies"]:
+    if mode in ("dies", "linearity") and not result["dies"]:
         raise measure.MeasurementError("model output: no dies")
-    if mode != "dies" and ("trim" not in result or not result["codes"]):
+    if mode == "linearity":
+        for number, die in enumerate(result["dies"]):
+            if die["die"] != number:
+                raise measure.MeasurementError(f"model output: die {die['die']} where die {number} was due")
+        if len(result["sines"]) != len(result["dies"]):
+            raise measure.MeasurementError(f"model output: die {len(result['sines'])} has no ramp or no sine")
+    elif mode != "dies" and ("trim" not in result or not result["codes"]):
         raise measure.MeasurementError("model output: no trim word or no codes")
     return result
 
 
+def read_die_record(result, fields):
+    """A ramp or sine line of the die last read, in the order die, ramp, sine."""
+    kind = fields[0]
+    die = int(fields[1])
+    values = [int(field) for field in fields[2:]]
+    done = len(result["ramps"]) if kind == "ramp" else len(result["sines"])
+    due = len(result["dies"]) - 1 if kind == "ramp" else len(result["ramps"]) - 1
+    if die != due or done != due or not values:
+        raise ValueError
+    if kind == "sine":
+        result["sines"].append(np.array(values))
+        return
+    codes, lengths = values[0::2], values[1::2]
+    if len(codes) != len(lengths) or min(lengths) < 1:
+        raise ValueError
+    result["ramps"].append(np.repeat(codes, lengths))
+
+
 def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, amplitude_v=None,
-        noise=False, seed=1, count=None, binary=BINARY):
+        noise=False, seed=1, count=None, sine_samples=None, sine_amplitude_v=None, binary=BINARY):
     if mode not in MODES:
         raise measure.MeasurementError(f"unknown model mode {mode}")
     if not Path(binary).exists():
@@ -56,7 +89,8 @@ def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, am
         listing = folder / "model_inputs.txt"
         listing.write_text("".join(f"{volts:.6f}\n" for volts in inputs))
         arguments.append(f"+inputs={listing}")
-    for name, value in (("samples", samples), ("cycles", cycles), ("amplitude", amplitude_v), ("count", count)):
+    for name, value in (("samples", samples), ("cycles", cycles), ("amplitude", amplitude_v), ("count", count),
+                        ("sine_samples", sine_samples), ("sine_amplitude", sine_amplitude_v)):
         if value is not None:
             arguments.append(f"+{name}={value}")
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
