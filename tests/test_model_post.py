@@ -146,6 +146,167 @@ def test_garbled_ramp_fails():
         model_post.dnl([])
 
 
+# transition levels, DNL and INL
+
+def ramp_of_widths(widths, first=7, last=9):
+    """A rising ramp in which code k (1 to 1022) holds widths[k - 1] samples."""
+    counts = [first] + list(widths) + [last]
+    return np.repeat(np.arange(1024), counts)
+
+
+def widths(steps=10, **changed):
+    values = [steps] * 1022
+    for code, width in changed.items():
+        values[int(code[1:]) - 1] = width
+    return values
+
+
+def ramp_linearity(codes):
+    return model_post.linearity(model_post.transition_levels(codes))
+
+
+def test_transitions_fall_halfway_between_samples():
+    levels = model_post.transition_levels(ramp_of_widths(widths()))
+    assert len(levels) == 1023
+    assert levels[0] == pytest.approx(6.5) and levels[1] == pytest.approx(16.5)
+    assert levels[-1] == pytest.approx(6.5 + 10 * 1022)
+
+
+def test_ideal_ramp_has_no_dnl_or_inl():
+    result = ramp_linearity(ramp_of_widths(widths()))
+    assert result["lsb"] == pytest.approx(10)
+    assert np.max(np.abs(result["dnl"])) == pytest.approx(0, abs=1e-12)
+    assert np.max(np.abs(result["inl"])) == pytest.approx(0, abs=1e-12)
+
+
+def test_gain_error_is_taken_out_by_the_endpoint_fit():
+    result = ramp_linearity(ramp_of_widths(widths(steps=12)))
+    assert result["lsb"] == pytest.approx(12)
+    assert np.max(np.abs(result["dnl"])) == pytest.approx(0, abs=1e-12)
+
+
+def test_wide_code_and_narrow_neighbour():
+    # code 300 half an LSB wide, code 301 half an LSB narrow: every transition above 301 stays put
+    result = ramp_linearity(ramp_of_widths(widths(c300=15, c301=5)))
+    assert result["dnl"][299] == pytest.approx(0.5) and result["dnl"][300] == pytest.approx(-0.5)
+    assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(0.5), 300)
+    assert (result["inl_lsb"], result["inl_code"]) == (pytest.approx(0.5), 301)
+    assert result["inl"][299] == pytest.approx(0) and result["inl"][301] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("wide, narrow", [(100, 700), (700, 100)])
+def test_worst_dnl_is_the_larger_in_either_order(wide, narrow):
+    result = ramp_linearity(ramp_of_widths(widths(**{f"c{wide}": 16, f"c{narrow}": 6, "c400": 8})))
+    assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(0.6), wide)
+
+
+def test_narrow_code_keeps_its_sign():
+    result = ramp_linearity(ramp_of_widths(widths(c200=3, c201=13, c600=14)))
+    assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(-0.7), 200)
+
+
+@pytest.mark.parametrize("low, high, sign", [(11, 9, 1), (9, 11, -1)])
+def test_bowed_transfer_reads_its_inl(low, high, sign):
+    # the lower half 1.1 LSB a code and the upper 0.9: transition 512 is 51.1 LSB off the end-point line
+    result = ramp_linearity(ramp_of_widths([low] * 511 + [high] * 511))
+    assert result["lsb"] == pytest.approx(10)
+    assert (result["inl_lsb"], result["inl_code"]) == (pytest.approx(sign * 51.1), 512)
+    assert result["inl"][0] == 0 and result["inl"][-1] == pytest.approx(0, abs=1e-9)
+    assert result["dnl"][0] == pytest.approx(sign * 0.1) and result["dnl"][-1] == pytest.approx(-sign * 0.1)
+
+
+def test_missing_code_reads_minus_one():
+    result = ramp_linearity(ramp_of_widths(widths(c400=0, c401=20)))
+    assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(-1.0), 400)
+
+
+def test_ramp_that_misses_an_end_code_fails():
+    codes = ramp_of_widths(widths())
+    with pytest.raises(MeasurementError, match="from code 1 "):
+        model_post.transition_levels(codes[7:])
+    with pytest.raises(MeasurementError, match="to 1022"):
+        model_post.transition_levels(codes[:-9])
+
+
+def test_falling_ramp_fails():
+    codes = ramp_of_widths(widths())
+    codes[[500, 510]] = codes[[510, 500]]
+    with pytest.raises(MeasurementError, match="falls"):
+        model_post.transition_levels(codes)
+    with pytest.raises(MeasurementError):
+        model_post.transition_levels(codes[::-1])
+
+
+def test_ramp_coarser_than_an_eighth_of_a_code_fails():
+    model_post.transition_levels(ramp_of_widths(widths(steps=8)))
+    with pytest.raises(MeasurementError, match="steps a code"):
+        model_post.transition_levels(ramp_of_widths(widths(steps=7)))
+
+
+def test_garbled_linearity_ramp_fails():
+    codes = list(ramp_of_widths(widths()))
+    for bad in (float("nan"), 12.5, -1, 1024, "code", None):
+        broken = list(codes)
+        broken[5000] = bad
+        with pytest.raises(MeasurementError):
+            model_post.transition_levels(broken)
+    with pytest.raises(MeasurementError):
+        model_post.transition_levels(np.array([], dtype=int))
+    broken = np.array(codes)
+    broken[5000] = 1024
+    with pytest.raises(MeasurementError):
+        model_post.transition_levels(broken)
+
+
+def test_garbled_transition_levels_fail():
+    levels = list(model_post.transition_levels(ramp_of_widths(widths())))
+    with pytest.raises(MeasurementError, match="1022 transition"):
+        model_post.linearity(levels[1:])
+    with pytest.raises(MeasurementError):
+        model_post.linearity(levels[:-1] + [float("inf")])
+    with pytest.raises(MeasurementError, match="above"):
+        model_post.linearity(levels[::-1])
+    with pytest.raises(MeasurementError):
+        model_post.linearity(None)
+
+
+# spread over dies
+
+def test_spread_of_a_known_list():
+    values = [k / 1000 for k in range(1, 1001)]
+    result = model_post.spread(values, "dnl")
+    assert result["median"] == pytest.approx(0.5005)
+    assert result["tail"] == pytest.approx(0.99001)
+    assert (result["worst"], result["worst_die"]) == (pytest.approx(1.0), 999)
+    result = model_post.spread(values, "sndr", low_tail=True)
+    assert result["tail"] == pytest.approx(0.01099)
+    assert (result["worst"], result["worst_die"]) == (pytest.approx(0.001), 0)
+
+
+@pytest.mark.parametrize("low_tail", [False, True])
+def test_worst_die_in_either_order(low_tail):
+    sign = -1 if low_tail else 1
+    for first, second in ((0.9, 0.8), (0.8, 0.9)):
+        values = [0.3] * 150
+        values[40] = sign * first
+        values[120] = sign * second
+        result = model_post.spread(values, "dnl", low_tail=low_tail)
+        assert result["worst"] == pytest.approx(sign * 0.9)
+        assert result["worst_die"] == (40 if first > second else 120)
+        assert result["median"] == pytest.approx(0.3)
+
+
+def test_spread_of_too_few_or_garbled_dies_fails():
+    with pytest.raises(MeasurementError, match="fewer"):
+        model_post.spread([0.1] * 99, "dnl")
+    with pytest.raises(MeasurementError):
+        model_post.spread([0.1] * 199 + [float("nan")], "dnl")
+    with pytest.raises(MeasurementError):
+        model_post.spread([0.1] * 199 + ["x"], "dnl")
+    with pytest.raises(MeasurementError):
+        model_post.spread(None, "dnl")
+
+
 # agreement
 
 TRANSISTOR = [77, 201, 325, 449, 574, 698, 822, 946]

@@ -1,4 +1,4 @@
-"""Figures of the model bench: DAC steps, SNDR, DNL, model agreement and the trim residuals."""
+"""Figures of the model bench: DAC steps, SNDR, DNL and INL, model agreement and the trim residuals."""
 
 import math
 
@@ -11,6 +11,7 @@ TOP_CODE = 2 ** BITS - 1
 MIN_SAMPLES = 64
 MIN_HITS = 100
 MIN_DIES = 100
+MIN_STEPS_PER_CODE = 8
 
 DIRECT_STEPS = ["step_b0", "step_b1", "step_b2", "step_b3", "step_b4", "step_b5", "step_term",
                 "step_cal0", "step_cal1", "step_cal2", "step_cal3", "step_cal4", "step_lsb_side"]
@@ -20,16 +21,20 @@ BALANCED_BITS = (6, 7, 8, 9)
 
 def codes_array(codes, what):
     """Integer codes of the converter's range as an array, or a MeasurementError."""
-    try:
-        values = [finite(code, what) for code in codes]
-    except TypeError:
-        raise MeasurementError(f"{what}: not a list of codes") from None
-    if not values:
+    if isinstance(codes, np.ndarray) and codes.dtype.kind in "iu":
+        values = codes
+    else:
+        try:
+            values = [finite(code, what) for code in codes]
+        except TypeError:
+            raise MeasurementError(f"{what}: not a list of codes") from None
+    if not len(values):
         raise MeasurementError(f"{what}: no codes")
-    for value in values:
-        if value != round(value) or not 0 <= value <= TOP_CODE:
-            raise MeasurementError(f"{what}: {value} is not a code of {BITS} bits")
-    return np.array(values, dtype=int)
+    values = np.asarray(values)
+    bad = np.flatnonzero((values != np.round(values)) | (values < 0) | (values > TOP_CODE))
+    if len(bad):
+        raise MeasurementError(f"{what}: {values[bad[0]]} is not a code of {BITS} bits")
+    return values.astype(int)
 
 
 def plate_code_weight(code, weights, mid_code):
@@ -116,6 +121,67 @@ def dnl(codes, min_hits=MIN_HITS):
     worst = int(np.argmax(np.abs(errors)))
     return {"dnl_lsb": float(abs(errors[worst])), "dnl_signed_lsb": float(errors[worst]),
             "dnl_code": low + 1 + worst, "hits_per_code": hits}
+
+
+def transition_levels(codes, min_steps=MIN_STEPS_PER_CODE):
+    """Levels of the transitions into codes 1 to 1023 of a noiseless rising ramp, in ramp steps.
+
+    The ramp must start at code 0, end at the top code and never fall. Transition k is taken
+    halfway between the last sample below code k and the first at or above it, which is the
+    count of samples below k less half a step, counted from the first sample."""
+    values = codes_array(codes, "ramp code")
+    if values[0] != 0 or values[-1] != TOP_CODE:
+        raise MeasurementError(f"ramp runs from code {values[0]} to {values[-1]}, not from 0 to {TOP_CODE}")
+    falls = np.flatnonzero(np.diff(values) < 0)
+    if len(falls):
+        where = falls[0]
+        raise MeasurementError(f"ramp falls from code {values[where]} to {values[where + 1]} at sample {where + 1}")
+    below = np.cumsum(np.bincount(values, minlength=TOP_CODE + 1))[:-1]
+    levels = below - 0.5
+    steps = (levels[-1] - levels[0]) / (TOP_CODE - 1)
+    if steps < min_steps:
+        raise MeasurementError(f"ramp of {steps:.1f} steps a code, fewer than {min_steps}")
+    return levels
+
+
+def linearity(levels):
+    """DNL of codes 1 to 1022 and INL at transitions 1 to 1023, in LSB, after an endpoint fit.
+
+    The fit is the line through the first and last transitions, so its LSB is their distance over
+    1022 codes and the INL is zero at both ends. The worst of each is the largest magnitude, with
+    its sign and code (for the INL the code whose lower edge it is)."""
+    try:
+        values = np.array([finite(level, "transition level") for level in levels], dtype=float)
+    except TypeError:
+        raise MeasurementError("transition levels: not a list of numbers") from None
+    if len(values) != TOP_CODE:
+        raise MeasurementError(f"{len(values)} transition levels, not {TOP_CODE}")
+    lsb = (values[-1] - values[0]) / (TOP_CODE - 1)
+    if not lsb > 0:
+        raise MeasurementError("the last transition is not above the first")
+    dnl_per_code = np.diff(values) / lsb - 1
+    inl_per_code = (values - values[0]) / lsb - np.arange(TOP_CODE)
+    worst_dnl = int(np.argmax(np.abs(dnl_per_code)))
+    worst_inl = int(np.argmax(np.abs(inl_per_code)))
+    return {"dnl": dnl_per_code, "inl": inl_per_code, "lsb": float(lsb),
+            "dnl_lsb": float(dnl_per_code[worst_dnl]), "dnl_code": worst_dnl + 1,
+            "inl_lsb": float(inl_per_code[worst_inl]), "inl_code": worst_inl + 1}
+
+
+def spread(values, what, low_tail=False, min_count=MIN_DIES):
+    """Median, tail percentile and worst of one figure over many dies, and the die of the worst.
+
+    The tail is the 99th percentile, or with low_tail the 1st, for a figure whose low values are
+    the bad ones. The first die of the worst value is given."""
+    try:
+        numbers = np.array([finite(value, what) for value in values], dtype=float)
+    except TypeError:
+        raise MeasurementError(f"{what}: not a list of numbers") from None
+    if len(numbers) < min_count:
+        raise MeasurementError(f"{what}: {len(numbers)} dies, fewer than {min_count}")
+    worst = int(np.argmin(numbers) if low_tail else np.argmax(numbers))
+    return {"median": float(np.median(numbers)), "tail": float(np.percentile(numbers, 1 if low_tail else 99)),
+            "worst": float(numbers[worst]), "worst_die": worst}
 
 
 def agreement_lsb(model_codes, transistor_codes):
