@@ -2,6 +2,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -108,3 +109,81 @@ def test_adc_codes_are_read_from_the_log():
     assert result["codes"] == list(range(100, 108)) and result["trim_word"] == 11
     with pytest.raises(model_bench.MeasurementError, match="code_clean_7"):
         model_bench.adc_figures(lines[:15] + lines[16:])
+
+
+# linearity over the dies
+
+def ideal_ramp(wide_code=None):
+    """A ramp of the bench's length, 14 samples a code, with one code half an LSB wide and the next narrow."""
+    counts = np.full(1024, 14)
+    if wide_code:
+        counts[wide_code] += 7
+        counts[wide_code + 1] -= 7
+    spare = model_bench.LINEARITY_RAMP_SAMPLES - int(np.sum(counts[1:-1]))
+    counts[0], counts[-1] = spare // 2, spare - spare // 2
+    return np.repeat(np.arange(1024), counts)
+
+
+def quantised_sine(harmonic_dbc=None):
+    phase = 2 * np.pi * model_bench.SINE_CYCLES * np.arange(model_bench.SINE_SAMPLES) / model_bench.SINE_SAMPLES
+    values = 511.5 + 460 * np.sin(phase)
+    if harmonic_dbc is not None:
+        values += 460 * 10 ** (harmonic_dbc / 20) * np.sin(3 * phase)
+    return np.round(values).astype(int)
+
+
+def linearity_run(wide_die=57, wide_code=512, harmonic_die=3):
+    dies = [{"die": k, "trim": 11 + k % 3, "cal_a": 16, "cal_b": 15 - k % 2, "residual_lsb": 0.1}
+            for k in range(model_bench.LINEARITY_DIES)]
+    ramp, sine = ideal_ramp(), quantised_sine()
+    records = {"dies": dies, "ramps": [ramp] * len(dies), "sines": [sine] * len(dies)}
+    records["ramps"][wide_die] = ideal_ramp(wide_code)
+    records["sines"][harmonic_die] = quantised_sine(-50)
+    dies_run = {"dies": [dict(die) for die in dies] + [dict(dies[0]) for _ in range(800)]}
+    return records, dies_run
+
+
+def test_linearity_over_the_dies_names_the_worst_die_and_code():
+    records, dies_run = linearity_run()
+    result = model_bench.linearity_figures(records, dies_run)
+    assert result["dnl_dies_worst_lsb"] == pytest.approx(0.5)
+    assert (result["dnl_dies_worst_die"], result["dnl_dies_worst_code"]) == (57, 512)
+    assert (result["inl_dies_worst_die"], result["inl_dies_worst_code"]) == (57, 513)
+    assert result["inl_dies_worst_lsb"] == pytest.approx(0.5)
+    assert result["dnl_dies_median_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["dnl_dies_p99_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["sndr_dies_worst_die"] == 3
+    ideal = model_bench.model_post.sndr_db(quantised_sine(), model_bench.SINE_CYCLES)
+    assert result["sndr_dies_median_db"] == result["sndr_dies_p1_db"] == pytest.approx(ideal)
+    assert result["sndr_dies_worst_db"] == pytest.approx(model_bench.model_post.sndr_db(quantised_sine(-50), 1999))
+    assert result["sndr_dies_worst_db"] < 50.5
+
+
+def test_linearity_dies_must_trim_as_in_the_dies_run():
+    records, dies_run = linearity_run()
+    dies_run["dies"][140]["cal_b"] += 1
+    with pytest.raises(model_bench.BenchError, match="die 140"):
+        model_bench.linearity_figures(records, dies_run)
+
+
+def test_linearity_run_of_the_wrong_size_fails():
+    records, dies_run = linearity_run()
+    with pytest.raises(model_bench.BenchError, match="returned 199 dies"):
+        model_bench.linearity_figures({key: value[:-1] for key, value in records.items()}, dies_run)
+    with pytest.raises(model_bench.BenchError, match="199 sines"):
+        model_bench.linearity_figures(dict(records, sines=records["sines"][1:]), dies_run)
+    records["ramps"][9] = records["ramps"][9][:-1]
+    with pytest.raises(model_bench.BenchError, match="die 9"):
+        model_bench.linearity_figures(records, dies_run)
+    records, dies_run = linearity_run()
+    with pytest.raises(model_bench.BenchError, match="dies run"):
+        model_bench.linearity_figures(records, {"dies": dies_run["dies"][:150]})
+
+
+def test_linearity_die_with_a_falling_ramp_fails():
+    records, dies_run = linearity_run()
+    ramp = records["ramps"][12].copy()
+    ramp[[4000, 4100]] = ramp[[4100, 4000]]
+    records["ramps"][12] = ramp
+    with pytest.raises(model_bench.MeasurementError, match="die 12"):
+        model_bench.linearity_figures(records, dies_run)

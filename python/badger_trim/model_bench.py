@@ -28,6 +28,11 @@ RAMP_SAMPLES = 150_000
 RAMP_AMPLITUDE_V = 0.85
 DIES = 1000
 MODEL_SEED = 1
+# the first dies of the dies run again, each followed by a noiseless ramp of -0.84 V to +0.84 V in
+# 15,000 samples (about 1/14 LSB a step) and the sine with noise
+LINEARITY_DIES = 200
+LINEARITY_RAMP_SAMPLES = 15_000
+LINEARITY_RAMP_AMPLITUDE_V = 0.84
 
 MEASURED = (["alpha"] + [f"step_b{k}" for k in range(9, -1, -1)] + ["step_term"]
             + [f"step_cal{k}" for k in range(4, -1, -1)] + ["step_lsb_side"]
@@ -227,7 +232,7 @@ def model_figures(measured, context, timer):
     from badger_trim import model_fit, model_run
 
     folder = context["folder"] / "model"
-    for mode in ("dc", "sine", "ramp", "dies"):
+    for mode in ("dc", "sine", "ramp", "dies", "linearity"):
         (folder / mode).mkdir(parents=True, exist_ok=True)
     timer.start()
     parameters = model_fit.fit(measured, Path(context["netlist"]).read_text(), **context["levels"])
@@ -251,10 +256,18 @@ def model_figures(measured, context, timer):
     result = {"sndr_db": model_post.sndr_db(record_codes(sine, SINE_SAMPLES, "sine"), SINE_CYCLES)}
     ramp_dnl = model_post.dnl(record_codes(ramp, RAMP_SAMPLES, "ramp"))
     result["dnl_lsb"] = ramp_dnl["dnl_lsb"]
-    print(f"model DNL: worst {ramp_dnl['dnl_signed_lsb']:+.3f} LSB at code {ramp_dnl['dnl_code']}, "
-          f"{ramp_dnl['hits_per_code']:.0f} hits a code")
+    print(f"model DNL on the nominal die (no capacitor mismatch): worst {ramp_dnl['dnl_signed_lsb']:+.3f} LSB "
+          f"at code {ramp_dnl['dnl_code']}, {ramp_dnl['hits_per_code']:.0f} hits a code")
     words, residuals = die_records(dies)
     result.update(model_post.residual_figures(residuals))
+
+    timer.start()
+    linearity = model_run.run(parameter_file, "linearity", folder / "linearity", count=LINEARITY_DIES,
+                              seed=MODEL_SEED, noise=True, samples=LINEARITY_RAMP_SAMPLES,
+                              amplitude_v=LINEARITY_RAMP_AMPLITUDE_V, cycles=SINE_CYCLES,
+                              sine_samples=SINE_SAMPLES, sine_amplitude_v=SINE_AMPLITUDE_V)
+    result.update(linearity_figures(linearity, dies))
+    timer.stop("model linearity over the dies")
     return result, dc_codes(dc), words
 
 
@@ -278,6 +291,49 @@ def die_records(records):
     if len(dies) != DIES:
         raise BenchError(f"model dies run returned {len(dies)} dies, not {DIES}")
     return [int(die["trim"]) for die in dies], [die["residual_lsb"] for die in dies]
+
+
+def linearity_figures(records, dies_run):
+    """DNL, INL and SNDR over the dies of the linearity run, each die checked against the dies run."""
+    dies = list(records["dies"])
+    if not len(dies) == len(records["ramps"]) == len(records["sines"]) == LINEARITY_DIES:
+        raise BenchError(f"model linearity run returned {len(dies)} dies, {len(records['ramps'])} ramps and "
+                         f"{len(records['sines'])} sines, not {LINEARITY_DIES} of each")
+    if len(dies_run["dies"]) < LINEARITY_DIES:
+        raise BenchError(f"the dies run holds {len(dies_run['dies'])} dies, fewer than {LINEARITY_DIES}")
+    for number, (die, trimmed) in enumerate(zip(dies, dies_run["dies"])):
+        here = (die["trim"], die["cal_a"], die["cal_b"])
+        there = (trimmed["trim"], trimmed["cal_a"], trimmed["cal_b"])
+        if here != there:
+            raise BenchError(f"die {number} trims with word and codes {here} in the linearity run, {there} in the dies run")
+
+    fits, sndr = [], []
+    for number, (ramp, sine) in enumerate(zip(records["ramps"], records["sines"])):
+        if len(ramp) != LINEARITY_RAMP_SAMPLES or len(sine) != SINE_SAMPLES:
+            raise BenchError(f"die {number} has {len(ramp)} ramp and {len(sine)} sine codes, "
+                             f"not {LINEARITY_RAMP_SAMPLES} and {SINE_SAMPLES}")
+        try:
+            fits.append(model_post.linearity(model_post.transition_levels(ramp)))
+            sndr.append(model_post.sndr_db(sine, SINE_CYCLES))
+        except MeasurementError as error:
+            raise MeasurementError(f"die {number}: {error}") from None
+
+    result = {}
+    for name in ("dnl", "inl"):
+        figures = model_post.spread([abs(fit[f"{name}_lsb"]) for fit in fits], f"{name} over the dies")
+        worst = fits[figures["worst_die"]]
+        result.update({f"{name}_dies_median_lsb": figures["median"], f"{name}_dies_p99_lsb": figures["tail"],
+                       f"{name}_dies_worst_lsb": figures["worst"], f"{name}_dies_worst_die": figures["worst_die"],
+                       f"{name}_dies_worst_code": worst[f"{name}_code"]})
+        print(f"model {name.upper()} over {LINEARITY_DIES} drawn dies: worst {worst[f'{name}_lsb']:+.3f} LSB "
+              f"on die {figures['worst_die']} at code {worst[f'{name}_code']}")
+    figures = model_post.spread(sndr, "sndr over the dies", low_tail=True)
+    result.update({"sndr_dies_median_db": figures["median"], "sndr_dies_p1_db": figures["tail"],
+                   "sndr_dies_worst_db": figures["worst"], "sndr_dies_worst_die": figures["worst_die"]})
+    steps = min(fit["lsb"] for fit in fits)
+    print(f"model linearity over the dies: DNL and INL after an endpoint fit from a ramp without noise, "
+          f"{steps:.1f} steps a code or more, and SNDR of the -1 dBFS sine with noise")
+    return result
 
 
 # main
@@ -342,6 +398,8 @@ def main():
     for word in words:
         histogram[word] = histogram.get(word, 0) + 1
     print("model trim words over the dies: " + ", ".join(f"{w}: {n}" for w, n in sorted(histogram.items())))
+    print(f"sndr_db and dnl_lsb are the nominal die's, without capacitor mismatch, "
+          f"and the figures named dies are over {LINEARITY_DIES} drawn dies")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     for name, seconds in timer.parts:
