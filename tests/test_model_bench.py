@@ -114,11 +114,11 @@ def test_adc_codes_are_read_from_the_log():
 # linearity over the dies
 
 def ideal_ramp(wide_code=None):
-    """A ramp of the bench's length, 14 samples a code, with one code half an LSB wide and the next narrow."""
-    counts = np.full(1024, 14)
+    """A ramp of the bench's length, 10 samples a code, with one code half an LSB wide and the next narrow."""
+    counts = np.full(1024, 10)
     if wide_code:
-        counts[wide_code] += 7
-        counts[wide_code + 1] -= 7
+        counts[wide_code] += 5
+        counts[wide_code + 1] -= 5
     spare = model_bench.LINEARITY_RAMP_SAMPLES - int(np.sum(counts[1:-1]))
     counts[0], counts[-1] = spare // 2, spare - spare // 2
     return np.repeat(np.arange(1024), counts)

@@ -29,9 +29,9 @@ RAMP_AMPLITUDE_V = 0.85
 DIES = 1000
 MODEL_SEED = 1
 # the first dies of the dies run again, each followed by a noiseless ramp of -0.84 V to +0.84 V in
-# 15,000 samples (about 1/14 LSB a step) and the sine with noise
+# 12,000 samples (about 1/11 LSB a step) and the sine with noise
 LINEARITY_DIES = 200
-LINEARITY_RAMP_SAMPLES = 15_000
+LINEARITY_RAMP_SAMPLES = 12_000
 LINEARITY_RAMP_AMPLITUDE_V = 0.84
 
 MEASURED = (["alpha"] + [f"step_b{k}" for k in range(9, -1, -1)] + ["step_term"]
