@@ -305,7 +305,8 @@ def linearity_figures(records, dies_run):
         here = (die["trim"], die["cal_a"], die["cal_b"])
         there = (trimmed["trim"], trimmed["cal_a"], trimmed["cal_b"])
         if here != there:
-            raise BenchError(f"die {number} trims with word and codes {here} in the linearity run, {there} in the dies run")
+            raise BenchError(f"die {number} trims with word and codes {here} in the linearity run, "
+                             f"{there} in the dies run")
 
     fits, sndr = [], []
     for number, (ramp, sine) in enumerate(zip(records["ramps"], records["sines"])):

@@ -34,8 +34,9 @@ def read_records(path, mode):
                 result["inputs"].append(float(fields[1]))
                 result["codes"].append(int(fields[2]))
             elif fields[0] == "die" and len(fields) == 7:
-                result["dies"].append({"die": int(fields[1]), "trim": int(fields[2]), "cal_a": int(fields[3]), "cal_b": int(fields[4]),
-                                       "residual_lsb": float(fields[5]), "untrimmed_lsb": float(fields[6])})
+                result["dies"].append({"die": int(fields[1]), "trim": int(fields[2]), "cal_a": int(fields[3]),
+                                       "cal_b": int(fields[4]), "residual_lsb": float(fields[5]),
+                                       "untrimmed_lsb": float(fields[6])})
             elif fields[0] == "end" and len(fields) == 2:
                 ended = True
             else:
