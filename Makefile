@@ -67,7 +67,8 @@ model-die:
 	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/cells.spice tests/cases/model_die_tt.txt
 
 trim-table:
-	$(PYTHON) scripts/trim_table.py --figures data/dac_weights_tt.txt rtl/trim_table.svh
+	$(PYTHON) scripts/trim_table.py rtl/trim_table.svh \
+	    --figures data/dac_weights_tt.txt data/dac_weights_ss_cold.txt data/dac_weights_ff_hot.txt
 
 gate-charge: cosim
 	$(SIGNOFF) sim benches/design_runs.toml gate_charge --corner $(CORNER)

@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+CORNER_FILES = ["data/dac_weights_tt.txt", "data/dac_weights_ss_cold.txt", "data/dac_weights_ff_hot.txt"]
 sys.path.insert(0, str(ROOT / "scripts"))
 import trim_table  # noqa: E402
 
@@ -14,44 +15,86 @@ def linear_figures():
     return trim_table.read_figures(CASES / "dac_weights_linear.txt")
 
 
+def figures_with(offset=-2.28, removal=0.19, step=0.25):
+    figures = {f"e_t{t}": offset + removal * t for t in range(32)}
+    figures["step_lsb"] = step
+    return figures
+
+
+def run_script(output, *figures):
+    return subprocess.run([sys.executable, "scripts/trim_table.py", str(output), "--figures", *map(str, figures)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
 def test_prebias_centres_the_nominal_null():
-    prebias, _ = trim_table.build_table(linear_figures())
+    prebias, _ = trim_table.build_table({"linear": linear_figures()})
     assert prebias == 25
 
 
 def test_word_for_the_nominal_sum_cancels_the_error():
-    prebias, words = trim_table.build_table(linear_figures())
+    prebias, words = trim_table.build_table({"linear": linear_figures()})
     # sum 31: E0 estimate 0.25 * (15.5 + 0.5 - 25) = -2.25 LSB, cancelled by 12 units of 0.19 LSB
     assert words[31] == 12
     assert words[2 * prebias] == 0
 
 
 def test_words_fall_as_the_sum_rises():
-    _, words = trim_table.build_table(linear_figures())
+    _, words = trim_table.build_table({"linear": linear_figures()})
     assert all(a >= b for a, b in zip(words, words[1:]))
     assert words[0] > words[62]
 
 
 def test_doubled_removal_weights_halve_the_word():
-    figures = linear_figures()
-    for t in range(32):
-        figures[f"e_t{t}"] = -2.28 + 0.38 * t
-    _, words = trim_table.build_table(figures)
+    _, words = trim_table.build_table({"doubled": figures_with(removal=0.38)})
     assert words[31] == 6
+
+
+def test_word_is_the_smallest_worst_corner_in_either_order():
+    # sum 31 asks for 2.25 LSB: word 12 alone at 0.19 LSB a unit, word 10 alone at 0.23, and
+    # word 11 leaves at most 0.28 LSB at either corner
+    weak, strong = figures_with(removal=0.19), figures_with(removal=0.23)
+    assert trim_table.build_table({"weak": weak})[1][31] == 12
+    assert trim_table.build_table({"strong": strong})[1][31] == 10
+    assert trim_table.build_table({"weak": weak, "strong": strong})[1][31] == 11
+    assert trim_table.build_table({"strong": strong, "weak": weak})[1][31] == 11
+
+
+def test_prebias_centres_the_corner_nulls_in_either_order():
+    # nulls 9.12 and 5.12 steps below the pre-bias, so their middle 7.12 sits at mid code
+    far, near = figures_with(offset=-2.28), figures_with(offset=-1.28)
+    assert trim_table.build_table({"far": far, "near": near})[0] == 23
+    assert trim_table.build_table({"near": near, "far": far})[0] == 23
+
+
+def test_each_corner_reads_the_sum_with_its_own_step():
+    # nulls 9 and 7.5 steps down, so the pre-bias is 24. Sum 33 then means -1.75 LSB at 0.25 LSB a
+    # step (word 7) and -2.1 LSB at 0.30 (word 8.4), and word 8 leaves the smaller worst.
+    fine = figures_with(offset=-2.25, removal=0.25)
+    coarse = figures_with(offset=-2.25, removal=0.25, step=0.30)
+    for corners in ({"fine": fine, "coarse": coarse}, {"coarse": coarse, "fine": fine}):
+        prebias, words = trim_table.build_table(corners)
+        assert prebias == 24
+        assert words[33] == 8
 
 
 def test_a_step_far_from_a_quarter_lsb_fails():
     figures = linear_figures()
     figures["step_lsb"] = 0.5
     with pytest.raises(ValueError, match="quarter"):
-        trim_table.build_table(figures)
+        trim_table.build_table({"linear": figures})
 
 
-def test_missing_word_fails(tmp_path):
+def test_missing_word_in_one_corner_fails_and_names_it(tmp_path):
     text = (CASES / "dac_weights_linear.txt").read_text().replace("e_t17 =", "e_x17 =")
     (tmp_path / "f.txt").write_text(text)
-    with pytest.raises(ValueError, match="e_t17"):
-        trim_table.build_table(trim_table.read_figures(tmp_path / "f.txt"))
+    broken = trim_table.read_figures(tmp_path / "f.txt")
+    with pytest.raises(ValueError, match="broken.*e_t17"):
+        trim_table.build_table({"linear": linear_figures(), "broken": broken})
+
+
+def test_no_corner_fails():
+    with pytest.raises(ValueError, match="no corner"):
+        trim_table.build_table({})
 
 
 def test_garbled_value_fails(tmp_path):
@@ -63,12 +106,30 @@ def test_garbled_value_fails(tmp_path):
 
 def test_committed_table_is_the_generated_one(tmp_path):
     out = tmp_path / "trim_table.svh"
-    subprocess.run([sys.executable, "scripts/trim_table.py", "--figures", "data/dac_weights_tt.txt", str(out)],
-                   cwd=ROOT, check=True)
+    result = run_script(out, *CORNER_FILES)
+    assert result.returncode == 0, result.stderr
     assert out.read_text() == (ROOT / "rtl" / "trim_table.svh").read_text()
+    assert out.read_text().splitlines()[0] == ("// Generated by scripts/trim_table.py from data/dac_weights_tt.txt, "
+                                               "data/dac_weights_ss_cold.txt and data/dac_weights_ff_hot.txt; "
+                                               "do not edit.")
 
 
-def test_script_exits_nonzero_on_a_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, "scripts/trim_table.py", "--figures", str(tmp_path / "none.txt"),
-                             str(tmp_path / "out.svh")], cwd=ROOT)
+def test_script_fails_on_a_missing_corner_file(tmp_path):
+    out = tmp_path / "out.svh"
+    result = run_script(out, CORNER_FILES[0], tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert not out.exists()
+
+
+def test_script_fails_on_a_garbled_corner_file(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((ROOT / CORNER_FILES[1]).read_text().replace("step_lsb =", "step_lsb:"))
+    out = tmp_path / "out.svh"
+    result = run_script(out, CORNER_FILES[0], garbled, CORNER_FILES[2])
+    assert result.returncode != 0 and "garbled.txt" in result.stderr
+    assert not out.exists()
+
+
+def test_script_fails_on_a_file_given_twice(tmp_path):
+    result = run_script(tmp_path / "out.svh", CORNER_FILES[0], CORNER_FILES[0])
     assert result.returncode != 0
