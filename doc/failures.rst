@@ -263,3 +263,43 @@ flow with the logic bench's activity, against 20 uW for the whole ADC with 4.2 u
 Registers that held the same state twice were merged, five idle register groups were put behind
 the kit's clock gate, and the clock tree was built from small buffers without insertion delay:
 3.78 uW with 59 flip-flops.
+
+Bootstrap drained its own boost capacitor at every sampling edge
+----------------------------------------------------------------
+At ff_hot ``pass`` was dragged to -0.40 V and ``base`` to -0.33 V just after ``sample`` fell, so
+``xmsw`` stayed on while the gate discharged and ``boot`` followed the gate down to 0.5 V. The
+vdd side of ``xmch``, whose n-well is ``boot``, was forward biased by 0.82 V at every sample, and
+``xmpd`` saw 1.61 V. No SPICE substrate shows the injection. The new switch_stress bench measured
+0.817, 0.752 and 0.683 V of junction bias at ff_hot, tt and ss_cold. The cause was the turn-off
+path: ``xmpu`` could only pull ``pass`` up once the gate had fallen below ``boot``, and ``xmsw``
+held the two together. A capacitor from ``sample_b`` now kicks ``pass`` up at the edge, a cascode
+protects ``xmpd``, ``base`` falls through a weak device and is held at vss for about 100 ps after
+tracking starts. The attempts and the figures left are in the design review record (F6).
+
+Comparator node kicked past the rails at the end of every conversion
+--------------------------------------------------------------------
+The switch_stress bench found ``cmp_n`` at -0.14 V (``cmp_p`` at 1.19 V) for the last half clock
+of each conversion at ff_hot. iso opened on the same edge as the DAC returned to mid code, and
+the three b9 units behind iso, now on a floating node, kicked it by about 0.65 V until hold closed
+half a clock later. The iso PMOS then saw 1.46 V for 310 ns. iso now stays on until hold closes
+at the falling edge of clock 15, so the comparator node follows the top plate back to its sampled
+level.
+
+Top plate dragged below ground when the DAC returned to mid code
+----------------------------------------------------------------
+With a 0.1 V input at ff_hot the top plate fell to -0.04 V for about 2 ns at clock 15. The one
+driver of b9 (16 units) could not hold its plate while the other plates fell, so the b9 plate
+dipped by 0.45 V and took the top plate past its final level. b9 now has four drivers and b8 two,
+which keeps the top plate above 40 mV.
+
+Four-inverter delay stopped the operating point
+-----------------------------------------------
+A chain of four minimum inverters as the delay for ``xmbk`` left ngspice without an operating
+point at tt ("timestep too small" after gmin and source stepping), although ff_hot converged. Two
+inverters with a small capacitor on the middle node give the same delay and converge.
+
+Repeated time points in the switch record
+-----------------------------------------
+ngspice writes some breakpoints twice in a ``wrdata`` record, and the first switch_stress post
+script refused the record because time did not rise. A repeated time point now keeps its last
+value, and time that runs backwards still fails.
