@@ -12,9 +12,17 @@ MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
 ARRAYS   := $(BUILD)/layout/main_dac.gds $(BUILD)/layout/cal_dac.gds
 CORNER   ?= tt
 
-.PHONY: all cosim model model-die test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak plots layout layout-plots rules clean
+.PHONY: all setup cosim model model-die test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak dnl-unit plots layout layout-plots rules clean
 
-all: cosim model
+all: setup cosim model
+
+# the Python packages that the benches, scripts and tests import, installed once where missing
+setup: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp:
+	$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	mkdir -p $(BUILD) && touch $@
 
 # Verilator model of the sequencer for d_cosim
 cosim: $(COSIM)
@@ -37,18 +45,18 @@ $(MODEL): $(MODEL_SV) $(RTL)
 	    > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # unit tests of the measurements and the sequencer testbenches
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole ADC at one corner, printing the trim word and the 8 codes
-adc: cosim layout
+adc: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) adc --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=power CORNER=ss_cold
-sim: cosim model layout
+sim: setup cosim model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim model layout
+signoff: setup cosim model layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the sequencer through the kit's stock OpenROAD flow, into build/flow/
@@ -80,6 +88,13 @@ headroom: layout
 # floated cal plates over 1,001 conversions at ff_hot, with and without the re-drive at clock 0
 plate-leak: layout
 	$(SIGNOFF) sim benches/design_runs.toml plate_leak --corner ff_hot
+
+# DNL and INL over the model's 200 drawn dies with every capacitor 1, 2 and 3 times its area, from
+# the parameters of the last model bench run at the corner (make sim BENCH=model CORNER=...)
+dnl-unit: model
+	for k in 1 2 3; do $(PYTHON) scripts/dnl_unit_size.py \
+	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/$(CORNER)/model/model_parameters.txt \
+	    $(BUILD)/dnl_unit/$(CORNER)_x$$k --scale $$k || exit 1; done
 
 trim-wire: cosim layout
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
