@@ -52,10 +52,11 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, required=True, help="area of every capacitor, times the present")
     args = parser.parse_args(argv)
     try:
-        args.folder.mkdir(parents=True, exist_ok=True)
-        parameters = args.folder / "model_parameters.txt"
+        folder = args.folder.resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        parameters = folder / "model_parameters.txt"
         parameters.write_text(scaled_parameters(args.parameters.read_text(), args.scale))
-        records = model_run.run(parameters, "linearity", args.folder, count=model_bench.LINEARITY_DIES,
+        records = model_run.run(parameters, "linearity", folder, count=model_bench.LINEARITY_DIES,
                                 seed=model_bench.MODEL_SEED, noise=True,
                                 samples=model_bench.LINEARITY_RAMP_SAMPLES,
                                 amplitude_v=model_bench.LINEARITY_RAMP_AMPLITUDE_V,
