@@ -13,8 +13,9 @@ Features
 - 10 bits at 100 kS/s from a 1.6 MHz clock, 16 clocks a sample
 - 1.6 Vpp differential full scale at a 0.5 V common mode, references 0.9 V and 0.1 V
 - start-up bridge trim in 14 clocks, held until the next reset
-- 59.1 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz (model)
-- 8.0 uW at tt and 100 kS/s: 4.24 uW analog, 3.78 uW logic
+- 59.3 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die, 58.95 dB median and
+  58.05 dB worst over 200 drawn and trimmed dies (model)
+- 7.8 uW at tt and 100 kS/s: 4.18 uW analog, 3.67 uW logic
 - bootstrapped sampling gate, PMOS-input preamplifier and StrongARM latch, no bias loop
 - common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
 
@@ -34,8 +35,8 @@ Block diagram
           +-----------------------------+-- ref_driver / ref_tristate <-- buffers --|               |-> data[9:0], valid,
                                             (from vrefp 0.9 V, vrefn 0.1 V)         +---------------+   trim[4:0], cal_done
 
-Unless a table says otherwise, figures come from ``signoff run signoff/badger_trim.toml`` (the
-sign-off run recorded in the README), with main_dac and cal_dac extracted from their layout
+Unless a table says otherwise, figures come from ``signoff run signoff/badger_trim.toml`` in the
+clean-clone CI run recorded in the README, with main_dac and cal_dac extracted from their layout
 (capacitance only) and every other analog block as its schematic with estimated wire loads. Model
 figures come from the real-number model, whose capacitances, offset, noise and sampler distortion
 are fitted to the model bench's own block runs at the same corner.
@@ -124,7 +125,9 @@ trim clocks and one hand-over clock).
    * - 5 to 14 (falling)
      - one decision each, MSB first
    * - 15 (rising)
-     - data loaded, valid high, iso opens
+     - data loaded, valid high, DAC back to mid code
+   * - 15 (falling)
+     - iso opens and hold closes
 
 Start-up trim
 -------------
@@ -157,6 +160,8 @@ For the nominal die at tt the two searches give 16 and 15 and the word is 11, an
 Electrical characteristics
 --------------------------
 
+Rows marked (pending) or (stretch) miss their limit in this run; the others meet it.
+
 .. list-table::
    :header-rows: 1
 
@@ -168,14 +173,14 @@ Electrical characteristics
      - from
    * - code error after endpoint fit, 8 inputs (LSB)
      - 0.43
-     - 0.57
+     - 0.43
      - 0.00
      - at most 1
      - transistors
    * - code plus residue after endpoint fit, 8 inputs (LSB)
      - 0.080
-     - 0.033
-     - 0.065
+     - 0.022
+     - 0.051
      -
      - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
@@ -185,52 +190,88 @@ Electrical characteristics
      - at most 1
      - transistors
    * - codes left at +/-0.8 V (LSB)
-     - 14
+     - 15
      - 17
-     - 11
+     - 12
      - at least 1
      - transistors
-   * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on (dB)
-     - 59.1
-     - 59.4
-     - 58.9
+   * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on, nominal die (dB)
+     - 59.3
+     - 59.3
+     - 58.8
      - at least 56
      - model
-   * - DNL, every code (LSB)
-     - 0.18
-     - 0.19
-     - 0.30
+   * - SNDR over 200 drawn and trimmed dies: median, worst (dB)
+     - 58.95, 58.05
+     - 59.04, 58.04
+     - 58.61, 57.91
+     -
+     - model
+   * - DNL, every code, nominal die without mismatch (LSB)
+     - 0.14
+     - 0.14
+     - 0.23
      - at most 0.5 (stretch)
+     - model
+   * - DNL over 200 drawn and trimmed dies: median, 99th percentile, worst (LSB)
+     - 0.30, 0.65, 0.65
+     - 0.30, 0.66, 0.82
+     - 0.40, 0.75, 0.92
+     - p99 at most 0.5 (own stretch row, missed)
+     - model
+   * - INL over the same dies, endpoint fit: median, 99th percentile, worst (LSB)
+     - 0.24, 0.46, 0.48
+     - 0.24, 0.46, 0.70
+     - 0.33, 0.56, 0.62
+     - p99 at most 1.0 (own stretch row)
      - model
    * - largest model code difference from the transistors, 8 inputs (LSB)
      - 0
-     - 1
+     - 0
      - 0
      - at most 1
      - model and transistors
    * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
-     - -104.9
-     - -107.2
-     - -99.3
+     - -105.7
+     - -103.2
+     - -95.3
      - at most -66
+     - transistors
+   * - sampling switch: largest junction forward bias (V)
+     - 0.304
+     - 0.316
+     - 0.319
+     - at most 0.3 (own row, pending)
+     - transistors
+   * - sampling switch: largest terminal-pair voltage (V)
+     - 1.429
+     - 1.474
+     - 1.391
+     - at most 1.5 (own row)
+     - transistors
+   * - sampling switch: longest time of a terminal pair above the corner's vdd (ns)
+     - 0.80
+     - 2.95
+     - 0.055
+     - at most 0.5 (own row, pending)
      - transistors
    * - bridge error untrimmed, nominal (LSB)
      - -1.55
      - -1.40
      - -1.74
      -
-     - transistors (make dac-weights)
+     - transistors (make dac-weights, before the switch and driver changes)
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.166
+     - 0.140
      -
      -
      - at most 0.5
      - transistors
-   * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile (LSB)
-     - 0.42, 0.28
-     - 0.53, 0.26
-     - 0.49, 0.43
-     -
+   * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile, mean (LSB)
+     - 0.420, 0.278, -0.081
+     - 0.466, 0.252, +0.034
+     - 0.488, 0.426, -0.205
+     - worst at most 0.45 (own row, pending)
      - model
    * - comparator noise, .noise estimate (mV rms)
      - 0.249
@@ -245,19 +286,19 @@ Electrical characteristics
      - at most 2 (stretch)
      - transistors
    * - analog power at 100 kS/s (uW)
-     - 4.24
+     - 4.18
      -
      -
      -
      - transistors
    * - logic power at 1.6 MHz (uW)
-     - 3.78
+     - 3.67
      -
      -
      -
      - routed netlist, OpenSTA
    * - total power (uW)
-     - 8.02
+     - 7.84
      -
      -
      - at most 20
@@ -267,13 +308,18 @@ Electrical characteristics
      - 0.909
      - 0.861
      -
-     - transistors (make dac-weights)
+     - transistors (make dac-weights, before the switch and driver changes)
 
-The bridge error untrimmed and alpha come from ``make dac-weights`` at each corner. Logic power is
-OpenSTA's at typical on the routed netlist with its parasitics and the switching activity of a
-gate-level run of the logic bench (trims, every code and resets). One die in 1,000 at ss_cold
-ends just over 0.5 LSB after the trim, because comparator noise moves the searches, and at ff_hot
-the residuals centre on -0.21 LSB, because the trim table is generated from the tt figures.
+The untrimmed bridge error and alpha come from ``make dac-weights`` at each corner, run before the
+sampling switch's turn-off, the b9 and b8 drivers and the iso timing last changed; it was not run
+again. Logic power is OpenSTA's at typical on the routed netlist with its parasitics and the
+switching activity of a gate-level run of the logic bench (trims, every code and resets). The DNL
+and INL over dies come from a noiseless ramp of about 1/11.5 LSB a step, so each die's figure
+moves in steps of about 0.09 LSB. The sampling switch's junction bias and its time above vdd miss
+on the present bootstrap, whose recharge PMOS sits in an n-well on the boost node; a standard
+clock-bootstrapped switch is to replace it. Over 1,000 dies the trim residual centres on
+-0.205 LSB at ff_hot, because the trim table maps the search sums through the DAC bench's E(t)
+curves rather than the sums that the searches give over the dies.
 
 Sequencer
 ---------
@@ -288,9 +334,9 @@ Sequencer
    * - routing violations
      - 0
    * - worst setup or hold slack with 5% derate, slow and fast corners (ns)
-     - 0.315, 0.107
+     - 0.261, 0.088
    * - power at 1.6 MHz, of it clock tree (uW)
-     - 3.78, 0.96
+     - 3.67, 0.92
 
 The comparator strobe ``latch = latch_enable & ~clk`` leaves the sequencer as a gated clock and is
 constrained as a generated clock on its gate. The trim registers, the cal drive, the switch
@@ -307,7 +353,10 @@ an endpoint fit of offset and gain (transistors, arrays extracted).
 
 .. image:: plots/dnl.png
 
-DNL from a ramp of 150,000 samples at tt with noise on (model).
+Left, DNL of the nominal die (no capacitor mismatch) from a ramp of 150,000 samples at tt with
+noise on. Right, the worst DNL of each of 200 dies drawn from the kit's capacitor and offset
+mismatch and trimmed first, from a noiseless ramp, at each corner, with the 0.5 LSB stretch
+limit dashed (model, the sign-off run of the CI record).
 
 .. image:: plots/spectrum.png
 

@@ -41,19 +41,30 @@ def bridge_error(figures_file, dies_file, output):
     figure.savefig(output)
 
 
-def dnl(ramp_file, output):
+def dnl(ramp_file, linearity_files, output):
+    """Left, the nominal die's DNL from the ramp with noise; right, each drawn die's worst |DNL|."""
     codes = np.array(model_run.read_records(ramp_file, "ramp")["codes"])
     low, high = codes.min(), codes.max()
     counts = np.bincount(codes - low)[1:-1]
     errors = counts / counts.mean() - 1
     worst = model_post.dnl(codes)
-    figure, axis = plt.subplots(figsize=(6, 2.8), dpi=100)
-    axis.plot(np.arange(low + 1, high), errors, linewidth=0.6)
-    axis.axhspan(-0.5, 0.5, color="0.92", zorder=0)
-    axis.set_xlim(0, 1023)
-    axis.set_xlabel("code")
-    axis.set_ylabel("DNL (LSB)")
-    axis.set_title(f"DNL from a ramp, tt, model (worst {worst['dnl_lsb']:.2f} LSB)", fontsize=9)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.0), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    left.plot(np.arange(low + 1, high), errors, linewidth=0.6)
+    left.axhspan(-0.5, 0.5, color="0.92", zorder=0)
+    left.set_xlim(0, 1023)
+    left.set_xlabel("code")
+    left.set_ylabel("DNL (LSB)")
+    left.set_title(f"nominal die (no mismatch), ramp with noise, tt (worst {worst['dnl_lsb']:.2f} LSB)", fontsize=9)
+    bins = np.linspace(0, 1.2, 25)
+    for corner, path in linearity_files.items():
+        ramps = model_run.read_records(path, "linearity")["ramps"]
+        worsts = [abs(model_post.linearity(model_post.transition_levels(ramp))["dnl_lsb"]) for ramp in ramps]
+        right.hist(worsts, bins=bins, histtype="step", label=f"{corner}: p99 {np.percentile(worsts, 99):.2f}")
+    right.axvline(0.5, color="0.5", linewidth=0.8, linestyle="--")
+    right.set_xlabel("worst |DNL| of a die (LSB)")
+    right.set_ylabel("dies")
+    right.set_title(f"{len(ramps)} drawn and trimmed dies, noiseless ramp, model", fontsize=9)
+    right.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -134,7 +145,9 @@ def main(argv=None):
         bridge_error(args.dac_figures, model / "tt" / "model" / "dies" / "model_dies.txt",
                      args.out / "bridge_error.png")
         transfer(args.run / "adc" / "tt" / "run.log", args.out / "transfer.png")
-        dnl(model / "tt" / "model" / "ramp" / "model_ramp.txt", args.out / "dnl.png")
+        dnl(model / "tt" / "model" / "ramp" / "model_ramp.txt",
+            {corner: model / corner / "model" / "linearity" / "model_linearity.txt" for corner in CORNERS},
+            args.out / "dnl.png")
         spectrum({corner: model / corner / "model" / "sine" / "model_sine.txt" for corner in CORNERS},
                  model_bench.SINE_CYCLES, args.out / "spectrum.png")
         power(args.run / "power" / "tt" / "run.log", flow["logic_power_uw"], flow["clock_tree_power_uw"],

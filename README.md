@@ -34,68 +34,96 @@ The input gate of each sample_switch is a bootstrapped NMOS. main_dac and cal_da
 
 ## Results
 
-Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` recorded under "Run
-times", with main_dac and cal_dac extracted from their layout (capacitance only) and every other
-analog block as its schematic. Model rows come from the real-number model with its parameters
-fitted to the model bench's own block runs at the same corner. `signoff/pending` is empty.
+Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` of the clean-clone
+CI run recorded under "Run times", with main_dac and cal_dac extracted from their layout
+(capacitance only) and every other analog block as its schematic. Model rows come from the
+real-number model with its parameters fitted to the model bench's own block runs at the same
+corner. The run ends `SIGNOFF OPEN`: three own rows miss and stand in `signoff/pending` with their
+figures and causes (the sampling switch's junction bias and time above vdd, and the trim residual
+over 1,000 dies), and the stretch row dnl_dies misses. Every row of the specification is met at
+every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
 | function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.43 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.57 | 0.00 | adc | transistors |
+| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.43 | 0.00 | adc | transistors |
 | supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | transistors |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.166 (worst seed) | | | trim | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.140 (worst seed) | | | trim | transistors |
 | comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise | transistors |
-| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.24 | | | power | transistors |
-| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.78 | | | flow | routed netlist |
-| goal power_total_uw: analog and logic | at most 20 uW | 8.02 | | | | |
-| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on | at least 56 dB | 59.1 | 59.4 | 58.9 | model | model |
-| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 0 | 1 | 0 | model | model and transistors |
-| dnl (stretch): every code, ramp of 150,000 samples | at most 0.5 LSB | 0.18 | 0.19 | 0.30 | model | model |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.18 | | | power | transistors |
+| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.67 | | | flow | routed netlist |
+| goal power_total_uw: analog and logic | at most 20 uW | 7.84 | | | | |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.3 | 59.3 | 58.8 | model | model |
+| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 0 | 0 | 0 | model | model and transistors |
+| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.14 | 0.14 | 0.23 | model | model |
 | comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
-| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.315 (slow), 0.107 (fast) | | | flow | routed netlist |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 17 | 11 | adc | transistors |
-| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -104.9 | -107.2 | -99.3 | sampler | transistors |
+| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.261 (slow), 0.088 (fast) | | | flow | routed netlist |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 15 | 17 | 12 | adc | transistors |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -105.7 | -103.2 | -95.3 | sampler | transistors |
+| switch_junction_forward (own row, pending): largest forward bias of a junction in the sampling switches | at most 0.3 V | **0.304** | **0.316** | **0.319** | switch_stress | transistors |
+| switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.429 | 1.474 | 1.391 | switch_stress | transistors |
+| switch_time_above_vdd (own row, pending): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | **0.80** | **2.95** | 0.055 | switch_stress | transistors |
+| trim_residual_dies (own row, pending): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.420 | **0.466** | **0.488** | model | model |
+| dnl_dies (own stretch row): 99th percentile of the worst DNL over 200 drawn dies | at most 0.5 LSB | **0.652** | **0.655** | **0.751** | model | model |
+| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.456 | 0.464 | 0.556 | model | model |
 
-The drawn cells have their own configurations, each ending SIGNOFF PASS with zero DRC errors and an
-LVS match (`signoff run signoff/main_dac.toml`, `signoff run signoff/cal_dac.toml`, extracted at
-each corner):
-
-| cell | own row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| main_dac | bridge_reach: untrimmed E of the array alone | 2.4 to 8.1 LSB | 6.57 | 6.72 | 6.40 |
-| cal_dac | cal_step: largest code-step error of the search | at most 1 step | 0.0025 | 0.0025 | 0.0030 |
+Figures in bold miss their limit. The switch rows miss on the kick-capacitor bootstrap: at the
+sampling edge with a 0.1 V input `boot` still follows the falling gate, which forward-biases the
+vdd side of its recharge PMOS (whose n-well is `boot`), and with a 0.9 V input the fixed kick
+lifts `pass` above `boot`. A standard clock-bootstrapped switch is to replace it (design review
+record, F6 and F8). The trim residual centres on -0.205 LSB at ff_hot (means -0.081 and +0.034 LSB
+at tt and ss_cold), because the table maps the search sums through the DAC bench's E(t) curves
+rather than the sums that the searches give over the dies (F9, F10). The DNL over dies is
+capacitor mismatch at the carries into the MSB segment; in the model it needs about three times
+the unit capacitor at tt, and the trim centred at ff_hot as well (F7, `make dnl-unit`).
 
 Other figures of the same run: the fractional code error (code plus its residue, after the
-endpoint fit) is 0.080, 0.033 and 0.065 LSB at tt, ss_cold and ff_hot. The trim finds 16 and 15 at
-tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 13). Over the 10 seeds
-the search codes run from 9 to 21 and the untrimmed bridge error from -1.64 to -1.44 LSB. The power
-bench draws 0.59 uA from vrefp, and vdd alone takes 3.77 uW. The model trims 1,000 dies drawn from
-the kit's capacitor mismatch with offset, comparator noise and kT/C: the residual bridge error is
-at most 0.42, 0.53 and 0.49 LSB (99th percentile 0.28, 0.26 and 0.43 LSB) at tt, ss_cold and
-ff_hot. The routed sequencer has 527 cells, 59 flip-flops and 5 clock gates, and its clock tree
-takes 0.96 uW of the 3.78 uW.
+endpoint fit) is 0.080, 0.022 and 0.051 LSB at tt, ss_cold and ff_hot. The trim finds 16 and 15
+at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 13); the model's
+noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and
+13). Over the 10 seeds the search codes run from 8 to 23 and the untrimmed bridge error from
+-1.61 to -1.48 LSB, and every seed trims to word 11 or 12. The power bench draws 0.593 uA from
+vrefp, and vdd alone takes 3.70 uW. Over 200 drawn and trimmed dies the model gives DNL median
+0.304, 0.297 and 0.399 LSB (worst 0.652, 0.817 and 0.924 LSB), INL median 0.243, 0.242 and 0.326
+LSB (worst 0.483, 0.699 and 0.623 LSB) and SNDR median 58.95, 59.04 and 58.61 dB (worst 58.05,
+58.04 and 57.91 dB) at tt, ss_cold and ff_hot. Over 1,000 dies the trim residual has a 99th
+percentile of 0.278, 0.252 and 0.426 LSB. The routed sequencer has 527 cells, 59 flip-flops and 5
+clock gates, and its clock tree takes 0.92 uW of the 3.67 uW. signoff notes that the operating
+points of the adc, sampler and switch_stress decks converge only through ngspice's transient
+fallback; each of those benches measures only after a settling interval (the reset and the trim,
+half an input period, or 1 us with `sample` off).
 
 ![bridge error against trim word, and the trim over 1,000 dies](doc/plots/bridge_error.png)
 ![codes against input](doc/plots/transfer.png)
 
 The plots of the datasheet are made by `make plots` (scripts/plots.py) from
-`data/dac_weights_tt.txt` and the runs of the last `make signoff`.
+`data/dac_weights_tt.txt` and the runs of the last `make signoff`; the committed ones come from
+the sign-off folder of the clean-clone CI run above (`scripts/plots.py --run` pointed at it).
 
 ## Set-up and use
 
 The project needs `signoff` (the sign-off command installed on this machine), ngspice 45 with
 d_cosim, Verilator, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys and
 OpenROAD with the stock flow in `$FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, and the
-IHP SG13G2 PDK in `$PDK_ROOT`. `.ci/run` installs what a fresh machine lacks (the Python packages
-among them) and runs everything below.
+IHP SG13G2 PDK in `$PDK_ROOT`. On a fresh machine with these tools, two commands do all the
+set-up, each building what it needs (the Python packages where missing, the sequencer's d_cosim
+model, the drawn arrays):
+
+```
+make adc     # the main job: the whole ADC at tt
+make test    # the tests
+```
+
+Both were run so on a clean clone with an empty HOME and no pytest installed: `make test` passed
+236 tests and `make adc` gave the tt figures of the table below. `.ci/run` also installs the apt
+packages, builds everything from source, runs the tests and signs off every configuration.
 
 | command | what it does |
 |---|---|
-| `make adc` | main job: builds the sequencer's Verilator model and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs (needs `make layout` first) |
+| `make adc` | main job: installs the Python packages where missing, builds the sequencer's Verilator model for d_cosim and the drawn arrays, and runs the whole ADC at tt, printing the trim word, the two search codes and the codes of the 8 inputs |
 | `make test` | the tests: the measurement code, the model fit, the flow bench's report parsers, the trim-table script, the rule check, the sequencer's testbench around the model and its Icarus reset test |
 | `make model` | builds the real-number model with the sequencer in Verilator (build/model/model_tb), which the model bench runs |
 | `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
@@ -105,24 +133,26 @@ among them) and runs everything below.
 | `make plots` | the datasheet's curves from the last `make signoff` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
-Only a last line of `SIGNOFF PASS` is signed off. badger_trim, main_dac and cal_dac all end in
-`SIGNOFF PASS`.
+Only a last line of `SIGNOFF PASS` is signed off. main_dac and cal_dac end in `SIGNOFF PASS`;
+badger_trim ends in `SIGNOFF OPEN` on the three own rows of `signoff/pending`, so it is not
+signed off.
 
 Design runs outside CI, recorded in `doc/design_review.rst`: `make dac-weights` (E for every trim
 word, Cb/Cu, the search step, removal weights, alpha and trial settling, with the arrays
-extracted), `make trim-table` (regenerates `rtl/trim_table.svh` from `data/dac_weights_tt.txt`),
+extracted), `make trim-table` (regenerates `rtl/trim_table.svh` from the `data/dac_weights_*.txt` of tt, ss_cold and ff_hot),
 `make gate-charge` (comparator gate charge against input), `make headroom` (preamplifier tail at
 ss_cold, 1.05 V, bias resistor low), `make plate-leak` (floated cal plates over 1,001 conversions
 at ff_hot), `make model-die` (fits the die of the sequencer's testbenches,
-tests/cases/model_die_tt.txt, to the model bench at tt) and `make layout-plots` (the layout
-pictures below). `benches/crossings.toml` holds the
+tests/cases/model_die_tt.txt, to the model bench at tt), `make dnl-unit` (DNL and INL over the
+model's 200 dies with every capacitor one, two and three times its area, after `make sim
+BENCH=model`) and `make layout-plots` (the layout pictures below). `benches/crossings.toml` holds the
 three crossing corners outside CI.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| sample_switch | spice/sample_switch.spice | bootstrapped NMOS input gate with a 100 fF boost capacitor (vin to top), and transmission gates vcm to top (cm), top to comparator (iso), vcm to comparator (hold) |
+| sample_switch | spice/sample_switch.spice | bootstrapped NMOS input gate with a 100 fF boost capacitor (vin to top), turned off from the clock side by a 14 fF kick from sample_b, with a cascoded pass pull-down and its base held at vss just after tracking starts; transmission gates vcm to top (cm), top to comparator (iso), vcm to comparator (hold). Two of its own stress rows are open (see Results) |
 | main_dac | spice/main_dac.spice | both arrays: b9..b5 on the top plate (13 Cu of b9 there, 3 Cu behind iso), bridge Cb = 1.31 Cu (6.41 um), b4..b0 and Ct on the LSB node, Cu = 47.9 fF; drawn |
 | cal_dac | spice/cal_dac.spice | 16, 8, 4, 2, 1 u on each LSB node, u = 12.9 fF (0.26 LSB a search step); drawn |
 | ref_driver | spice/ref_driver.spice | bottom-plate inverter from vrefp to vrefn |
@@ -156,7 +186,8 @@ A sample takes 16 clocks. The top plates track the inputs for four clocks at mid
 comparator inputs are held at vcm. Sampling opens on the rising edge of clock 4, hold opens half a
 clock later and iso closes on clock 5, so the comparator's input pair starts and ends every
 conversion balanced. Ten decisions follow, one a clock on the falling edge, and clock 15 loads
-`data` and raises `valid` for one clock. The code grows with `vinp - vinn`, and 1 LSB is 1.5625 mV.
+`data`, raises `valid` for one clock and returns the DAC to mid code; iso stays closed until hold
+closes at its falling edge, so the comparator node follows the top plate back. The code grows with `vinp - vinn`, and 1 LSB is 1.5625 mV.
 
 After reset the trim takes 14 clocks in two passes of seven. Each pass pre-charges the top plates
 to vcm and the LSB node to a reference, opens cm and the LSB reset on the falling edge of its first
@@ -170,34 +201,40 @@ tt the nominal die finds 16 and 15 and trims with word 11. In `make dac-weights`
 the bridge error from -1.55 LSB at the search to -0.08 LSB.
 
 Three of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
-DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 14
+DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 15
 and 1008 at -0.8 V and +0.8 V at tt).
 
 ## Run times
 
-Wall time of each run in `signoff run signoff/badger_trim.toml` on 8 cores, with every run of the
-configuration sharing the cores (the model bench runs two processes, the flow two threads). Every
-ngspice run uses one thread, so its CPU time is within a few percent of its wall time when the
-cores are not oversubscribed.
+Wall time of each run in the sign-off run of the clean-clone CI run (`signoff run
+signoff/badger_trim.toml` on 8 cores), with every run of the configuration sharing the cores (the
+model bench runs two processes, the flow two threads), from the times of each run folder's files.
+Every ngspice run uses one thread, so its CPU time is within a few percent of its wall time when
+the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 903 s | 924 s | 921 s | one per corner |
-| model | 511 s | 515 s | 486 s | one per corner, the transistor ADC on 8 inputs beside the block runs |
-| trim | about 56 s of CPU each | | | 10 seeds at tt |
-| comparator_noise | 16 s | 19 s | 16 s | one per corner |
-| comparator_offset | 8 to 18 s each | | | 30 seeds at tt |
-| power | 191 s | | | tt only |
-| sampler | 34 s | 30 s | 32 s | one per corner |
-| flow | 321 s | | | once, no corner |
-| logic | 37 s | | | once, no corner |
-| faults (three) | 683 s in all | | | the model at every corner for lsb_route_in_picofarads |
-| whole run | 27 min 57 s wall | | | spec rows 925 s, faults 683 s |
+| adc | 807 s | 804 s | 798 s | one per corner |
+| model | 565 s | 537 s | 550 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 360 s of CPU) and the linearity over 200 dies (about 190 s of CPU) |
+| trim | 51 to 68 s each | | | 10 seeds at tt |
+| comparator_noise | 11 s | 11 s | 13 s | one per corner |
+| comparator_offset | 10 to 17 s each | | | 30 seeds at tt |
+| power | 160 s | | | tt only |
+| sampler | 38 s | 39 s | 39 s | one per corner |
+| switch_stress | 129 s | 123 s | 124 s | one per corner |
+| flow | 263 s | | | once, no corner |
+| logic | 32 s | | | once, no corner |
+| faults (four) | 312 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, the two switch faults on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
+| whole run | spec rows 808 s, faults 312 s | | | |
 
-`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about a minute,
+`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about 40 s,
 `make layout` under a second, building the d_cosim model about 15 s and the model's Verilator
-binary about 40 s. The whole of `.ci/run` on a clean clone took 26 min 21 s wall and 119 min 33 s CPU on 8 cores, with
-the same figures as the run above.
+binary about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took
+20 min 18 s wall and 121 min 44 s CPU on 8 cores (user 7,258 s, system 46 s), with the figures
+above. The fault lsb_route_in_picofarads was caught by the model bench's sndr row before, which
+ran the whole model bench again at every corner; aimed at bridge_residual it costs the trim
+bench's 10 seeds. A clean-clone run before the change took 184 CPU-minutes (design review record,
+F12).
 
 ## Layout of the repository
 
@@ -209,7 +246,7 @@ the same figures as the run above.
 | flow/ | settings and constraints of the stock OpenROAD flow (scripts/flow.sh runs it) |
 | benches/ | ngspice decks of the benches and design runs, and their shared includes |
 | python/badger_trim/ | measurements (code error, ripple shift, bridge error, power, SNDR, DNL), the model fit, and the trim, model, logic and flow benches |
-| scripts/ | trim-table generator, DAC figure extraction, the kit-rule check, datasheet and layout plots |
+| scripts/ | trim-table generator, DAC figure extraction, the unit-size design run, the kit-rule check, datasheet and layout plots |
 | layout/ | the Magic script that draws main_dac and cal_dac |
 | data/ | DAC figures that the trim table is generated from |
 | tests/ | unit tests, the sequencer testbenches (tests/sequencer/), test inputs (tests/cases/) and planted faults (tests/faults/) |
