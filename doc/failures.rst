@@ -303,3 +303,12 @@ Repeated time points in the switch record
 ngspice writes some breakpoints twice in a ``wrdata`` record, and the first switch_stress post
 script refused the record because time did not rise. A repeated time point now keeps its last
 value, and time that runs backwards still fails.
+
+CI past its CPU budget through one planted fault
+------------------------------------------------
+A clean-clone CI run took 184 CPU-minutes against 180. The planted fault
+lsb_route_in_picofarads was caught by the sndr row, and a fault reruns its row at every corner,
+so it ran the whole model bench three times again, each with the transistor ADC on 8 inputs
+(1,059 s of faults in that run). The fault now aims at bridge_residual, which runs the trim
+bench's 10 seeds at tt: both searches end at code 0 and 23.6 LSB of bridge error is left. The
+faults took 312 s and the whole clean-clone run 121 min 44 s of CPU.
