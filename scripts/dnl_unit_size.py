@@ -38,7 +38,7 @@ def scaled_parameters(text, area_scale):
 
 
 def linearity_spread(records):
-    fits = [model_post.linearity(model_post.transition_levels(ramp)) for ramp in records["ramps"]]
+    fits = model_post.ramp_fits(records["ramps"])
     if len(fits) != model_bench.LINEARITY_DIES:
         raise measure.MeasurementError(f"{len(fits)} dies, not {model_bench.LINEARITY_DIES}")
     return {name: model_post.spread([abs(fit[f"{name}_lsb"]) for fit in fits], f"{name} over the dies")

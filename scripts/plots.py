@@ -58,7 +58,7 @@ def dnl(ramp_file, linearity_files, output):
     bins = np.linspace(0, 1.2, 25)
     for corner, path in linearity_files.items():
         ramps = model_run.read_records(path, "linearity")["ramps"]
-        worsts = [abs(model_post.linearity(model_post.transition_levels(ramp))["dnl_lsb"]) for ramp in ramps]
+        worsts = [abs(fit["dnl_lsb"]) for fit in model_post.ramp_fits(ramps)]
         right.hist(worsts, bins=bins, histtype="step", label=f"{corner}: p99 {np.percentile(worsts, 99):.2f}")
     right.axvline(0.5, color="0.5", linewidth=0.8, linestyle="--")
     right.set_xlabel("worst |DNL| of a die (LSB)")

@@ -465,3 +465,15 @@ def test_steps_of_a_recorded_weights_run():
 def test_truncated_weights_run_fails():
     with pytest.raises(MeasurementError, match="missing"):
         recorded_readings("model_weights_run_truncated.log")
+
+
+def test_ramp_fits_gives_each_die_its_own_fit_in_order():
+    fits = model_post.ramp_fits([ramp_of_widths(widths()), ramp_of_widths(widths(c300=15, c301=5))])
+    assert fits[0]["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert fits[1]["dnl_code"] in (300, 301) and abs(fits[1]["dnl_lsb"]) > 0.4
+
+
+def test_ramp_fits_names_the_die_whose_ramp_falls():
+    falling = ramp_of_widths(widths())[::-1]
+    with pytest.raises(MeasurementError, match="die 1:"):
+        model_post.ramp_fits([ramp_of_widths(widths()), falling])

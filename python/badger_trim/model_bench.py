@@ -308,16 +308,16 @@ def linearity_figures(records, dies_run):
             raise BenchError(f"die {number} trims with word and codes {here} in the linearity run, "
                              f"{there} in the dies run")
 
-    fits, sndr = [], []
+    sndr = []
     for number, (ramp, sine) in enumerate(zip(records["ramps"], records["sines"])):
         if len(ramp) != LINEARITY_RAMP_SAMPLES or len(sine) != SINE_SAMPLES:
             raise BenchError(f"die {number} has {len(ramp)} ramp and {len(sine)} sine codes, "
                              f"not {LINEARITY_RAMP_SAMPLES} and {SINE_SAMPLES}")
         try:
-            fits.append(model_post.linearity(model_post.transition_levels(ramp)))
             sndr.append(model_post.sndr_db(sine, SINE_CYCLES))
         except MeasurementError as error:
             raise MeasurementError(f"die {number}: {error}") from None
+    fits = model_post.ramp_fits(records["ramps"])
 
     result = {}
     for name in ("dnl", "inl"):

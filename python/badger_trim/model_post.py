@@ -168,6 +168,17 @@ def linearity(levels):
             "inl_lsb": float(inl_per_code[worst_inl]), "inl_code": worst_inl + 1}
 
 
+def ramp_fits(ramps):
+    """DNL and INL (linearity) of each die's noiseless ramp, a failing die named by its number."""
+    fits = []
+    for number, ramp in enumerate(ramps):
+        try:
+            fits.append(linearity(transition_levels(ramp)))
+        except MeasurementError as error:
+            raise MeasurementError(f"die {number}: {error}") from None
+    return fits
+
+
 def spread(values, what, low_tail=False, min_count=MIN_DIES):
     """Median, tail percentile and worst of one figure over many dies, and the die of the worst.
 
