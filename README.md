@@ -231,7 +231,8 @@ the cores are not oversubscribed.
 `make layout` under a second, building the d_cosim model about 15 s and the model's Verilator
 binary about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took
 20 min 18 s wall and 121 min 44 s CPU on 8 cores (user 7,258 s, system 46 s), with the figures
-above. The fault lsb_route_in_picofarads was caught by the model bench's sndr row before, which
+above, and again after the model bench's ramp fits were shared with the unit-size run (the last
+change to code that CI runs) 21 min 17 s wall and 127 min 41 s CPU, with the same figures. The fault lsb_route_in_picofarads was caught by the model bench's sndr row before, which
 ran the whole model bench again at every corner; aimed at bridge_residual it costs the trim
 bench's 10 seeds. A clean-clone run before the change took 184 CPU-minutes (design review record,
 F12).
