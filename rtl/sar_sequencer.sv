@@ -229,10 +229,11 @@ module sar_sequencer (
       count <= count_next;
   end
 
-  // Switch clock
+  // Switch clock. Sample is off in reset, because the input gate's bootstrapped nodes float
+  // while it is on and must never float for longer than a conversion.
   always_ff @(posedge switch_clk or negedge rst_n) begin
     if (!rst_n) begin
-      sample      <= 1'b1;
+      sample      <= 1'b0;
       iso_rise    <= 1'b0;
       track_reset <= 1'b0;
       valid       <= 1'b0;

@@ -119,10 +119,10 @@ module sar_sequencer_tb;
   endtask
 
   task automatic check_reset_state();
-    if (!(sample && hold && !iso && !cm && !latch && lsbp_up_b && !lsbp_down &&
+    if (!(!sample && hold && !iso && !cm && !latch && lsbp_up_b && !lsbp_down &&
           calp_up_b == 5'h1f && calp_down == 5'h00 && drvp_b == ~{1'b0, 10'b10_0000_0000} &&
           !valid && !cal_done && data == 10'd0 && trim == 5'd0))
-      fail("reset state is not the safe tracking state");
+      fail("reset state is not the safe held state");
   endtask
 
   task automatic wait_trim(output int trim_clocks);
