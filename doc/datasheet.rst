@@ -85,7 +85,8 @@ Ports
      - 1.6 MHz conversion clock
    * - rst_n
      - in
-     - active-low reset; the trim runs on the 14 clocks after its release
+     - active-low reset; the input gates are held off while it is low, and the trim runs on the 14
+       clocks after its release
    * - data[9:0]
      - out
      - output code, straight binary, 1023 at the most positive input
