@@ -23,8 +23,8 @@ module model_tb;
   always #(HALF) clk = ~clk;
 
   string parameters, mode, out_name;
-  int    out, samples, cycles, count, seed, noise, sine_samples;
-  real   amplitude, sine_amplitude;
+  int    out, samples, cycles, count, seed, noise, sine_samples, sine_dies;
+  real   amplitude, sine_amplitude, level_width;
 
   // keeps the records' noise clear of the trims' stream
   localparam int RECORD_SEED_OFFSET = 1000003;
@@ -108,13 +108,13 @@ module model_tb;
     end
   endtask
 
-  // Dies of run_dies, each trimmed exactly as there, then a ramp without noise and a sine with it.
-  // Die k must meet the same noise draws in its trim as in run_dies, so the trims keep a stream of
-  // their own that the records skip, every reset falls 10 ns into clock 0 of a conversion as
-  // there, and the clock that run_dies spends between cal_done and the next reset is spent here
-  // before the records.
+  // Dies of run_dies, each trimmed exactly as there, then its transition levels without noise and,
+  // for the first sine_dies, a sine with noise. Die k must meet the same noise draws in its trim as
+  // in run_dies, so the trims keep a stream of their own that the records skip, every reset falls
+  // 10 ns into clock 0 of a conversion as there, and the clock that run_dies spends between cal_done
+  // and the next reset is spent here before the records.
   task automatic run_linearity();
-    int trim_state, record_state, code, run_code, run_length;
+    int trim_state, record_state, code;
     record_state = seed + RECORD_SEED_OFFSET;
     for (int die = 0; die < count; die++) begin
       model.draw_die(seed + die);
@@ -131,34 +131,18 @@ module model_tb;
       #10;
       trim_state = model.noise_seed;
 
-      // ramp, as runs of equal codes
       model.noise_on = 1'b0;
-      repeat (2) next_code(code);
-      @(posedge valid);
-      model.start_s = $realtime * 1e-9;
-      model.ramp_start_v = -amplitude;
-      model.ramp_rate = 2.0 * amplitude / (samples * SAMPLE_PERIOD_S);
-      $fwrite(out, "ramp %0d", die);
-      run_length = 0;
-      for (int i = 0; i < samples; i++) begin
-        next_code(code);
-        if (run_length > 0 && code != run_code) begin
-          $fwrite(out, " %0d %0d", run_code, run_length);
-          run_length = 0;
-        end
-        run_code = code;
-        run_length++;
-      end
-      $fdisplay(out, " %0d %0d", run_code, run_length);
+      find_levels(die, die == 0);
+      if (die >= sine_dies) continue;
 
       // sine
-      model.ramp_start_v = 0.0;
-      model.ramp_rate = 0.0;
+      model.dc_v = 0.0;
       model.amplitude_v = sine_amplitude;
       model.frequency_hz = cycles / (sine_samples * SAMPLE_PERIOD_S);
       model.noise_on = noise != 0;
       model.noise_seed = record_state;
       repeat (2) next_code(code);
+      model.start_s = $realtime * 1e-9;
       $fwrite(out, "sine %0d", die);
       for (int i = 0; i < sine_samples; i++) begin
         next_code(code);
@@ -168,6 +152,84 @@ module model_tb;
       record_state = model.noise_seed;
       model.amplitude_v = 0.0;
       model.frequency_hz = 0.0;
+    end
+  endtask
+
+  // One conversion of a DC input, called on the valid edge that ends the one before. The input is
+  // set before the next sampling edge, so the code on the following valid edge is already its own.
+  int conversions;
+
+  task automatic convert(input real volts, output int code);
+    model.dc_v = volts;
+    next_code(code);
+    conversions++;
+  endtask
+
+  // Transition levels of the present die without noise, in volts. Level k, the lowest input that
+  // converts to code k or above, is bracketed by two conversions around the input where the die's
+  // static weights put it, the bracket is widened while a conversion disagrees and then halved
+  // until it is no wider than level_width, and its midpoint is recorded. With recheck every bracket
+  // end is converted once more in a scattered order, and a code that differs stops the run,
+  // because it would mean that a code depends on the input before it.
+  real level_low [1024], level_high [1024];
+
+  task automatic find_levels(input int die, input bit recheck);
+    real  predicted, low, high, middle, step, widest;
+    int   code;
+    bit   high_known;
+    model.prepare_exact(trim);
+    conversions = 0;
+    widest = 0.0;
+    @(posedge valid);
+    for (int k = 1; k <= 1023; k++) begin
+      predicted = (model.die_offset_v + model.offset_extra_v - model.search_level(k - 1, 0.0))
+                  / model.code_input_gain;
+      low = predicted - 0.5 * level_width;
+      high = predicted + 0.5 * level_width;
+      step = level_width;
+      high_known = 1'b0;
+      convert(low, code);
+      while (code >= k) begin
+        high = low;
+        high_known = 1'b1;
+        low -= step;
+        step *= 2.0;
+        if (step > 4.0) $fatal(1, "model_tb: die %0d has no level %0d", die, k);
+        convert(low, code);
+      end
+      if (!high_known) convert(high, code);
+      while (code < k) begin
+        low = high;
+        high += step;
+        step *= 2.0;
+        if (step > 4.0) $fatal(1, "model_tb: die %0d has no level %0d", die, k);
+        convert(high, code);
+      end
+      while (high - low > 1.000001 * level_width) begin
+        middle = 0.5 * (low + high);
+        convert(middle, code);
+        if (code >= k) high = middle;
+        else low = middle;
+      end
+      level_low[k] = low;
+      level_high[k] = high;
+      if (high - low > widest) widest = high - low;
+    end
+
+    $fwrite(out, "levels %0d %0d %.4e", die, conversions, widest);
+    for (int k = 1; k <= 1023; k++) $fwrite(out, " %.9f", 0.5 * (level_low[k] + level_high[k]));
+    $fdisplay(out);
+
+    if (!recheck) return;
+    for (int i = 0; i < 1023; i++) begin
+      int k;
+      k = 1 + (i * 389) % 1023;
+      convert(level_low[k], code);
+      if (code >= k) $fatal(1, "model_tb: die %0d converts %.9f V to %0d on a recheck, below level %0d before",
+                            die, level_low[k], code, k);
+      convert(level_high[1024 - k], code);
+      if (code < 1024 - k) $fatal(1, "model_tb: die %0d converts %.9f V to %0d on a recheck, above level %0d before",
+                                  die, level_high[1024 - k], code, 1024 - k);
     end
   endtask
 
@@ -183,6 +245,8 @@ module model_tb;
     if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.713;
     if (!$value$plusargs("sine_samples=%d", sine_samples)) sine_samples = 4096;
     if (!$value$plusargs("sine_amplitude=%f", sine_amplitude)) sine_amplitude = 0.713;
+    if (!$value$plusargs("sine_dies=%d", sine_dies)) sine_dies = count;
+    if (!$value$plusargs("level_width=%f", level_width)) level_width = 1e-6;
 
     model.load(parameters);
     model.noise_on = noise != 0;

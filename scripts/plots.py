@@ -57,13 +57,13 @@ def dnl(ramp_file, linearity_files, output):
     left.set_title(f"nominal die (no mismatch), ramp with noise, tt (worst {worst['dnl_lsb']:.2f} LSB)", fontsize=9)
     bins = np.linspace(0, 1.2, 25)
     for corner, path in linearity_files.items():
-        ramps = model_run.read_records(path, "linearity")["ramps"]
-        worsts = [abs(fit["dnl_lsb"]) for fit in model_post.ramp_fits(ramps)]
+        records = model_run.read_records(path, "linearity")
+        worsts = [abs(fit["dnl_lsb"]) for fit in model_post.level_fits(records["levels"], records["level_widths"])]
         right.hist(worsts, bins=bins, histtype="step", label=f"{corner}: p99 {np.percentile(worsts, 99):.2f}")
     right.axvline(0.5, color="0.5", linewidth=0.8, linestyle="--")
     right.set_xlabel("worst |DNL| of a die (LSB)")
     right.set_ylabel("dies")
-    right.set_title(f"{len(ramps)} drawn and trimmed dies, noiseless ramp, model", fontsize=9)
+    right.set_title(f"{len(worsts)} drawn and trimmed dies, transition levels without noise, model", fontsize=9)
     right.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

@@ -113,15 +113,14 @@ def test_adc_codes_are_read_from_the_log():
 
 # linearity over the dies
 
-def ideal_ramp(wide_code=None):
-    """A ramp of the bench's length, 10 samples a code, with one code half an LSB wide and the next narrow."""
-    counts = np.full(1024, 10)
+def ideal_levels(wide_code=None):
+    """Levels 1.6 mV a code, with one code half an LSB wide and the next two 0.3 and 0.2 LSB narrow."""
+    widths = np.full(1022, 1.6e-3)
     if wide_code:
-        counts[wide_code] += 5
-        counts[wide_code + 1] -= 5
-    spare = model_bench.LINEARITY_RAMP_SAMPLES - int(np.sum(counts[1:-1]))
-    counts[0], counts[-1] = spare // 2, spare - spare // 2
-    return np.repeat(np.arange(1024), counts)
+        widths[wide_code - 1] += 0.8e-3
+        widths[wide_code] -= 0.48e-3
+        widths[wide_code + 1] -= 0.32e-3
+    return -0.8176 + np.concatenate([[0.0], np.cumsum(widths)])
 
 
 def quantised_sine(harmonic_dbc=None):
@@ -132,14 +131,15 @@ def quantised_sine(harmonic_dbc=None):
     return np.round(values).astype(int)
 
 
-def linearity_run(wide_die=57, wide_code=512, harmonic_die=3):
+def linearity_run(wide_die=570, wide_code=512, harmonic_die=3):
     dies = [{"die": k, "trim": 11 + k % 3, "cal_a": 16, "cal_b": 15 - k % 2, "residual_lsb": 0.1}
             for k in range(model_bench.LINEARITY_DIES)]
-    ramp, sine = ideal_ramp(), quantised_sine()
-    records = {"dies": dies, "ramps": [ramp] * len(dies), "sines": [sine] * len(dies)}
-    records["ramps"][wide_die] = ideal_ramp(wide_code)
+    levels, sine = ideal_levels(), quantised_sine()
+    records = {"dies": dies, "levels": [levels] * len(dies), "level_widths": [1e-6] * len(dies),
+               "level_conversions": [2046] * len(dies), "sines": [sine] * model_bench.LINEARITY_SINE_DIES}
+    records["levels"][wide_die] = ideal_levels(wide_code)
     records["sines"][harmonic_die] = quantised_sine(-50)
-    dies_run = {"dies": [dict(die) for die in dies] + [dict(dies[0]) for _ in range(800)]}
+    dies_run = {"dies": [dict(die) for die in dies]}
     return records, dies_run
 
 
@@ -147,11 +147,12 @@ def test_linearity_over_the_dies_names_the_worst_die_and_code():
     records, dies_run = linearity_run()
     result = model_bench.linearity_figures(records, dies_run)
     assert result["dnl_dies_worst_lsb"] == pytest.approx(0.5)
-    assert (result["dnl_dies_worst_die"], result["dnl_dies_worst_code"]) == (57, 512)
-    assert (result["inl_dies_worst_die"], result["inl_dies_worst_code"]) == (57, 513)
+    assert (result["dnl_dies_worst_die"], result["dnl_dies_worst_code"]) == (570, 512)
+    assert (result["inl_dies_worst_die"], result["inl_dies_worst_code"]) == (570, 513)
     assert result["inl_dies_worst_lsb"] == pytest.approx(0.5)
     assert result["dnl_dies_median_lsb"] == pytest.approx(0, abs=1e-9)
     assert result["dnl_dies_p99_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["level_resolution_lsb"] == pytest.approx(1e-6 / 1.6e-3)
     assert result["sndr_dies_worst_die"] == 3
     ideal = model_bench.model_post.sndr_db(quantised_sine(), model_bench.SINE_CYCLES)
     assert result["sndr_dies_median_db"] == result["sndr_dies_p1_db"] == pytest.approx(ideal)
@@ -159,20 +160,38 @@ def test_linearity_over_the_dies_names_the_worst_die_and_code():
     assert result["sndr_dies_worst_db"] < 50.5
 
 
+def test_p99_of_the_dies_is_their_eleventh_worst_or_near_it():
+    # ten dies at 0.5 LSB and the rest at 0.25: the 99th percentile of 1,000 lies between the
+    # tenth and eleventh worst
+    records, dies_run = linearity_run()
+    for die in range(model_bench.LINEARITY_DIES):
+        records["levels"][die] = ideal_levels(100 + die % 800) if die % 100 == 7 else ideal_levels()
+    quarter = ideal_levels()
+    quarter[600:] += 0.4e-3
+    quarter[601:] -= 0.4e-3
+    for die in range(model_bench.LINEARITY_DIES):
+        if die % 100 != 7:
+            records["levels"][die] = quarter
+    result = model_bench.linearity_figures(records, dies_run)
+    assert 0.25 < result["dnl_dies_p99_lsb"] < 0.5
+    assert result["dnl_dies_median_lsb"] == pytest.approx(0.25)
+
+
 def test_linearity_dies_must_trim_as_in_the_dies_run():
     records, dies_run = linearity_run()
-    dies_run["dies"][140]["cal_b"] += 1
-    with pytest.raises(model_bench.BenchError, match="die 140"):
+    dies_run["dies"][940]["cal_b"] += 1
+    with pytest.raises(model_bench.BenchError, match="die 940"):
         model_bench.linearity_figures(records, dies_run)
 
 
 def test_linearity_run_of_the_wrong_size_fails():
     records, dies_run = linearity_run()
-    with pytest.raises(model_bench.BenchError, match="returned 199 dies"):
-        model_bench.linearity_figures({key: value[:-1] for key, value in records.items()}, dies_run)
+    short = dict(records, dies=records["dies"][:-1], levels=records["levels"][:-1])
+    with pytest.raises(model_bench.BenchError, match="returned 999 dies"):
+        model_bench.linearity_figures(short, dies_run)
     with pytest.raises(model_bench.BenchError, match="199 sines"):
         model_bench.linearity_figures(dict(records, sines=records["sines"][1:]), dies_run)
-    records["ramps"][9] = records["ramps"][9][:-1]
+    records["sines"][9] = records["sines"][9][:-1]
     with pytest.raises(model_bench.BenchError, match="die 9"):
         model_bench.linearity_figures(records, dies_run)
     records, dies_run = linearity_run()
@@ -180,10 +199,14 @@ def test_linearity_run_of_the_wrong_size_fails():
         model_bench.linearity_figures(records, {"dies": dies_run["dies"][:150]})
 
 
-def test_linearity_die_with_a_falling_ramp_fails():
+def test_linearity_die_with_falling_or_coarse_levels_fails():
     records, dies_run = linearity_run()
-    ramp = records["ramps"][12].copy()
-    ramp[[4000, 4100]] = ramp[[4100, 4000]]
-    records["ramps"][12] = ramp
+    levels = records["levels"][12].copy()
+    levels[[400, 410]] = levels[[410, 400]]
+    records["levels"][12] = levels
     with pytest.raises(model_bench.MeasurementError, match="die 12"):
+        model_bench.linearity_figures(records, dies_run)
+    records, dies_run = linearity_run()
+    records["level_widths"][730] = 1e-5
+    with pytest.raises(model_bench.MeasurementError, match="die 730: .*coarser"):
         model_bench.linearity_figures(records, dies_run)

@@ -148,46 +148,38 @@ def test_garbled_ramp_fails():
 
 # transition levels, DNL and INL
 
-def ramp_of_widths(widths, first=7, last=9):
-    """A rising ramp in which code k (1 to 1022) holds widths[k - 1] samples."""
-    counts = [first] + list(widths) + [last]
-    return np.repeat(np.arange(1024), counts)
+def levels_of_widths(widths, first=6.5):
+    """Transition levels 1 to 1023 in which code k (1 to 1022) is widths[k - 1] wide."""
+    return first + np.concatenate([[0.0], np.cumsum(widths)])
 
 
 def widths(steps=10, **changed):
-    values = [steps] * 1022
+    values = [float(steps)] * 1022
     for code, width in changed.items():
         values[int(code[1:]) - 1] = width
     return values
 
 
-def ramp_linearity(codes):
-    return model_post.linearity(model_post.transition_levels(codes))
+def level_linearity(values):
+    return model_post.linearity(levels_of_widths(values))
 
 
-def test_transitions_fall_halfway_between_samples():
-    levels = model_post.transition_levels(ramp_of_widths(widths()))
-    assert len(levels) == 1023
-    assert levels[0] == pytest.approx(6.5) and levels[1] == pytest.approx(16.5)
-    assert levels[-1] == pytest.approx(6.5 + 10 * 1022)
-
-
-def test_ideal_ramp_has_no_dnl_or_inl():
-    result = ramp_linearity(ramp_of_widths(widths()))
+def test_ideal_levels_have_no_dnl_or_inl():
+    result = level_linearity(widths())
     assert result["lsb"] == pytest.approx(10)
     assert np.max(np.abs(result["dnl"])) == pytest.approx(0, abs=1e-12)
     assert np.max(np.abs(result["inl"])) == pytest.approx(0, abs=1e-12)
 
 
 def test_gain_error_is_taken_out_by_the_endpoint_fit():
-    result = ramp_linearity(ramp_of_widths(widths(steps=12)))
+    result = level_linearity(widths(steps=12))
     assert result["lsb"] == pytest.approx(12)
     assert np.max(np.abs(result["dnl"])) == pytest.approx(0, abs=1e-12)
 
 
 def test_wide_code_and_narrow_neighbour():
     # code 300 half an LSB wide, code 301 half an LSB narrow: every transition above 301 stays put
-    result = ramp_linearity(ramp_of_widths(widths(c300=15, c301=5)))
+    result = level_linearity(widths(c300=15, c301=5))
     assert result["dnl"][299] == pytest.approx(0.5) and result["dnl"][300] == pytest.approx(-0.5)
     assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(0.5), 300)
     assert (result["inl_lsb"], result["inl_code"]) == (pytest.approx(0.5), 301)
@@ -196,19 +188,19 @@ def test_wide_code_and_narrow_neighbour():
 
 @pytest.mark.parametrize("wide, narrow", [(100, 700), (700, 100)])
 def test_worst_dnl_is_the_larger_in_either_order(wide, narrow):
-    result = ramp_linearity(ramp_of_widths(widths(**{f"c{wide}": 16, f"c{narrow}": 6, "c400": 8})))
+    result = level_linearity(widths(**{f"c{wide}": 16, f"c{narrow}": 6, "c400": 8}))
     assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(0.6), wide)
 
 
 def test_narrow_code_keeps_its_sign():
-    result = ramp_linearity(ramp_of_widths(widths(c200=3, c201=13, c600=14)))
+    result = level_linearity(widths(c200=3, c201=13, c600=14))
     assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(-0.7), 200)
 
 
 @pytest.mark.parametrize("low, high, sign", [(11, 9, 1), (9, 11, -1)])
 def test_bowed_transfer_reads_its_inl(low, high, sign):
     # the lower half 1.1 LSB a code and the upper 0.9: transition 512 is 51.1 LSB off the end-point line
-    result = ramp_linearity(ramp_of_widths([low] * 511 + [high] * 511))
+    result = level_linearity([low] * 511 + [high] * 511)
     assert result["lsb"] == pytest.approx(10)
     assert (result["inl_lsb"], result["inl_code"]) == (pytest.approx(sign * 51.1), 512)
     assert result["inl"][0] == 0 and result["inl"][-1] == pytest.approx(0, abs=1e-9)
@@ -216,50 +208,12 @@ def test_bowed_transfer_reads_its_inl(low, high, sign):
 
 
 def test_missing_code_reads_minus_one():
-    result = ramp_linearity(ramp_of_widths(widths(c400=0, c401=20)))
+    result = level_linearity(widths(c400=0, c401=20))
     assert (result["dnl_lsb"], result["dnl_code"]) == (pytest.approx(-1.0), 400)
 
 
-def test_ramp_that_misses_an_end_code_fails():
-    codes = ramp_of_widths(widths())
-    with pytest.raises(MeasurementError, match="from code 1 "):
-        model_post.transition_levels(codes[7:])
-    with pytest.raises(MeasurementError, match="to 1022"):
-        model_post.transition_levels(codes[:-9])
-
-
-def test_falling_ramp_fails():
-    codes = ramp_of_widths(widths())
-    codes[[500, 510]] = codes[[510, 500]]
-    with pytest.raises(MeasurementError, match="falls"):
-        model_post.transition_levels(codes)
-    with pytest.raises(MeasurementError):
-        model_post.transition_levels(codes[::-1])
-
-
-def test_ramp_coarser_than_an_eighth_of_a_code_fails():
-    model_post.transition_levels(ramp_of_widths(widths(steps=8)))
-    with pytest.raises(MeasurementError, match="steps a code"):
-        model_post.transition_levels(ramp_of_widths(widths(steps=7)))
-
-
-def test_garbled_linearity_ramp_fails():
-    codes = list(ramp_of_widths(widths()))
-    for bad in (float("nan"), 12.5, -1, 1024, "code", None):
-        broken = list(codes)
-        broken[5000] = bad
-        with pytest.raises(MeasurementError):
-            model_post.transition_levels(broken)
-    with pytest.raises(MeasurementError):
-        model_post.transition_levels(np.array([], dtype=int))
-    broken = np.array(codes)
-    broken[5000] = 1024
-    with pytest.raises(MeasurementError):
-        model_post.transition_levels(broken)
-
-
 def test_garbled_transition_levels_fail():
-    levels = list(model_post.transition_levels(ramp_of_widths(widths())))
+    levels = list(levels_of_widths(widths()))
     with pytest.raises(MeasurementError, match="1022 transition"):
         model_post.linearity(levels[1:])
     with pytest.raises(MeasurementError):
@@ -268,6 +222,47 @@ def test_garbled_transition_levels_fail():
         model_post.linearity(levels[::-1])
     with pytest.raises(MeasurementError):
         model_post.linearity(None)
+
+
+# levels of many dies
+
+def test_level_fits_give_each_die_its_own_fit_and_resolution_in_order():
+    fits = model_post.level_fits([levels_of_widths(widths()), levels_of_widths(widths(c300=15, c301=5))],
+                                 [0.02, 0.04])
+    assert fits[0]["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert (fits[1]["dnl_lsb"], fits[1]["dnl_code"]) == (pytest.approx(0.5), 300)
+    assert [fit["resolution_lsb"] for fit in fits] == [pytest.approx(0.002), pytest.approx(0.004)]
+
+
+def test_levels_coarser_than_the_resolution_fail():
+    levels = levels_of_widths(widths())
+    model_post.level_fits([levels], [0.05])
+    with pytest.raises(MeasurementError, match="die 0: .*coarser than 0.005"):
+        model_post.level_fits([levels], [0.06])
+    with pytest.raises(MeasurementError, match="die 1"):
+        model_post.level_fits([levels, levels_of_widths(widths(steps=5))], [0.04, 0.04])
+
+
+def test_coinciding_levels_may_cross_by_less_than_a_width():
+    levels = levels_of_widths(widths(c400=0, c401=20))
+    levels[400] -= 0.03
+    assert model_post.level_fits([levels], [0.04])[0]["dnl_lsb"] == pytest.approx(-1.003)
+    levels[400] -= 0.02
+    with pytest.raises(MeasurementError, match="level 401 is more than a width below level 400"):
+        model_post.level_fits([levels], [0.04])
+
+
+def test_garbled_level_records_fail():
+    levels = levels_of_widths(widths())
+    for width in (0.0, -0.01, float("nan"), "wide", None):
+        with pytest.raises(MeasurementError, match="die 0"):
+            model_post.level_fits([levels], [width])
+    with pytest.raises(MeasurementError, match="die 1"):
+        model_post.level_fits([levels, levels[:-1]], [0.01, 0.01])
+    with pytest.raises(MeasurementError, match="widths"):
+        model_post.level_fits([levels, levels], [0.01])
+    with pytest.raises(MeasurementError):
+        model_post.level_fits([], [])
 
 
 # spread over dies
@@ -465,15 +460,3 @@ def test_steps_of_a_recorded_weights_run():
 def test_truncated_weights_run_fails():
     with pytest.raises(MeasurementError, match="missing"):
         recorded_readings("model_weights_run_truncated.log")
-
-
-def test_ramp_fits_gives_each_die_its_own_fit_in_order():
-    fits = model_post.ramp_fits([ramp_of_widths(widths()), ramp_of_widths(widths(c300=15, c301=5))])
-    assert fits[0]["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert fits[1]["dnl_code"] in (300, 301) and abs(fits[1]["dnl_lsb"]) > 0.4
-
-
-def test_ramp_fits_names_the_die_whose_ramp_falls():
-    falling = ramp_of_widths(widths())[::-1]
-    with pytest.raises(MeasurementError, match="die 1:"):
-        model_post.ramp_fits([ramp_of_widths(widths()), falling])

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -50,17 +51,20 @@ def read_linearity(tmp_path, text):
     return model_run.read_records(tmp_path / "run.txt", "linearity")
 
 
-def test_linearity_records_hold_each_die_with_its_ramp_and_sine():
+def test_linearity_records_hold_each_die_with_its_levels_and_the_first_dies_a_sine():
     result = model_run.read_records(CASES / "model_linearity_run.txt", "linearity")
-    assert [die["die"] for die in result["dies"]] == [0, 1]
+    assert [die["die"] for die in result["dies"]] == [0, 1, 2]
     assert (result["dies"][1]["trim"], result["dies"][1]["cal_a"], result["dies"][1]["cal_b"]) == (12, 16, 17)
     assert result["dies"][0]["residual_lsb"] == -0.12926
-    assert list(result["ramps"][0]) == [0, 0, 0, 1, 1, 2, 3, 3, 1023, 1023, 1023, 1023]
-    assert list(result["ramps"][1]) == [0, 1, 1, 1, 2, 2, 1022, 1023, 1023]
+    assert list(result["levels"][0]) == [-0.823678313, -0.822077520, 0.820465265, 0.822066058]
+    assert result["levels"][2][2] == 0.818118721
+    assert result["level_widths"] == [1e-6] * 3 and result["level_conversions"] == [8, 9, 8]
+    assert len(result["sines"]) == 2
     assert list(result["sines"][1]) == [501, 699, 901, 699, 501, 301, 99, 299]
 
 
-@pytest.mark.parametrize("line", ["ramp 1 0 1 1 3 2 2 1022 1 1023 2", "sine 1 501 699 901 699 501 301 99 299",
+@pytest.mark.parametrize("line", ["levels 1 9 1.0000e-06 -0.821844888 -0.820245903 0.818637962 0.820236947",
+                                  "sine 0 500 700 900 700 500 300 100 300",
                                   "die 1 12 16 17 0.041733 -1.807541"])
 def test_linearity_record_with_a_line_missing_fails(tmp_path, line):
     text = linearity_text().replace(line + "\n", "")
@@ -69,16 +73,19 @@ def test_linearity_record_with_a_line_missing_fails(tmp_path, line):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("ramp 1 0 1", "ramp 0 0 1"),                  # ramp of another die
+    ("levels 1 9", "levels 0 9"),                  # levels of another die
     ("sine 0 500", "sine 1 500"),
     ("die 1 12", "die 2 12"),                      # a die skipped
-    ("ramp 0 0 3 1 2", "ramp 0 0 3 1 0"),          # empty run
-    ("ramp 0 0 3 1 2", "ramp 0 0 3 1 -2"),
-    ("1023 4\n", "1023\n"),                        # code without its run length
+    ("levels 1 9 1.0000e-06", "levels 1 3 1.0000e-06"),   # fewer conversions than levels
+    ("levels 1 9 1.0000e-06", "levels 1 9 0"),     # no bracket
+    ("levels 1 9 1.0000e-06", "levels 1 9 nan"),
+    ("-0.820245903", "-0.82o245903"),
+    ("-0.820245903", "inf"),
+    ("levels 2 8 1.0000e-06 -0.821336225 -0.819735001 0.818118721 0.819719945", "levels 2 8 1.0000e-06"),
     ("sine 0 500 700", "sine 0 500 7x0"),
     ("sine 0 500 700 900 700 500 300 100 300", "sine 0"),
     ("end 4612\n", ""),
-    ("end 4612\n", "end 4612\nsine 1 1 2\n"),
+    ("end 4612\n", "sine 2 1 2\nend 4612\nsine 2 1 2\n"),
 ])
 def test_garbled_linearity_record_fails(tmp_path, old, new):
     text = linearity_text()
@@ -87,6 +94,46 @@ def test_garbled_linearity_record_fails(tmp_path, old, new):
         read_linearity(tmp_path, text.replace(old, new, 1))
 
 
+def test_a_sine_after_a_die_without_one_fails(tmp_path):
+    text = linearity_text().replace("sine 0 500 700 900 700 500 300 100 300\n", "")
+    text = text.replace("end 4612", "sine 2 1 2 3\nend 4612")
+    with pytest.raises(measure.MeasurementError):
+        read_linearity(tmp_path, text)
+
+
 def test_linearity_run_without_dies_fails(tmp_path):
     with pytest.raises(measure.MeasurementError, match="no dies"):
         read_linearity(tmp_path, "end 0\n")
+
+
+# the model itself, on the nominal die without noise
+
+@pytest.fixture(scope="module")
+def nominal_levels(tmp_path_factory):
+    if not model_run.BINARY.exists():
+        pytest.fail(f"{model_run.BINARY} is missing: run make model")
+    folder = tmp_path_factory.mktemp("levels")
+    records = model_run.run(CASES / "model_die_tt.txt", "linearity", folder, count=1, seed=0, sine_dies=0,
+                            level_width_v=1e-6)
+    return records
+
+
+def test_levels_are_found_within_their_width_by_one_conversion_each(nominal_levels):
+    levels = nominal_levels["levels"][0]
+    assert len(levels) == 1023 and nominal_levels["level_widths"] == [pytest.approx(1e-6)]
+    # each level confirmed by two conversions where the static weights put it
+    assert nominal_levels["level_conversions"] == [2 * 1023]
+    assert np.all(np.diff(levels) > 1e-3) and levels[0] < -0.8 < 0.8 < levels[-1]
+
+
+def test_levels_agree_with_the_codes_of_inputs_converted_twice(nominal_levels, tmp_path):
+    # run_dc keeps the second of two conversions, so a code that depended on the input before it
+    # would differ here; inputs are written to 1 uV, hence 3 uV either side of each level
+    edges = list(range(1, 1024, 31)) + [511, 512, 513, 1023]
+    levels = nominal_levels["levels"][0]
+    inputs = [levels[k - 1] + side for k in edges for side in (-3e-6, 3e-6)]
+    records = model_run.run(CASES / "model_die_tt.txt", "dc", tmp_path, inputs=inputs)
+    assert (records["trim"], records["cal_a"], records["cal_b"]) == (nominal_levels["dies"][0]["trim"],
+                                                                     nominal_levels["dies"][0]["cal_a"],
+                                                                     nominal_levels["dies"][0]["cal_b"])
+    assert records["codes"] == [k - 1 + high for k in edges for high in (0, 1)]

@@ -28,11 +28,11 @@ RAMP_SAMPLES = 150_000
 RAMP_AMPLITUDE_V = 0.85
 DIES = 1000
 MODEL_SEED = 1
-# the first dies of the dies run again, each followed by a noiseless ramp of -0.84 V to +0.84 V in
-# 12,000 samples (about 1/11 LSB a step) and the sine with noise
-LINEARITY_DIES = 200
-LINEARITY_RAMP_SAMPLES = 12_000
-LINEARITY_RAMP_AMPLITUDE_V = 0.84
+# every die of the dies run again, each followed by its transition levels without noise, each
+# bracketed within 1 uV (about 0.0006 LSB), and the first 200 by the sine with noise
+LINEARITY_DIES = DIES
+LINEARITY_SINE_DIES = 200
+LEVEL_WIDTH_V = 1e-6
 
 MEASURED = (["alpha"] + [f"step_b{k}" for k in range(9, -1, -1)] + ["step_term"]
             + [f"step_cal{k}" for k in range(4, -1, -1)] + ["step_lsb_side"]
@@ -263,9 +263,9 @@ def model_figures(measured, context, timer):
 
     timer.start()
     linearity = model_run.run(parameter_file, "linearity", folder / "linearity", count=LINEARITY_DIES,
-                              seed=MODEL_SEED, noise=True, samples=LINEARITY_RAMP_SAMPLES,
-                              amplitude_v=LINEARITY_RAMP_AMPLITUDE_V, cycles=SINE_CYCLES,
-                              sine_samples=SINE_SAMPLES, sine_amplitude_v=SINE_AMPLITUDE_V)
+                              seed=MODEL_SEED, noise=True, level_width_v=LEVEL_WIDTH_V, cycles=SINE_CYCLES,
+                              sine_dies=LINEARITY_SINE_DIES, sine_samples=SINE_SAMPLES,
+                              sine_amplitude_v=SINE_AMPLITUDE_V)
     result.update(linearity_figures(linearity, dies))
     timer.stop("model linearity over the dies")
     return result, dc_codes(dc), words
@@ -294,11 +294,13 @@ def die_records(records):
 
 
 def linearity_figures(records, dies_run):
-    """DNL, INL and SNDR over the dies of the linearity run, each die checked against the dies run."""
+    """DNL and INL from the transition levels and SNDR over the dies of the linearity run, each die
+    checked against the dies run."""
     dies = list(records["dies"])
-    if not len(dies) == len(records["ramps"]) == len(records["sines"]) == LINEARITY_DIES:
-        raise BenchError(f"model linearity run returned {len(dies)} dies, {len(records['ramps'])} ramps and "
-                         f"{len(records['sines'])} sines, not {LINEARITY_DIES} of each")
+    if not len(dies) == len(records["levels"]) == LINEARITY_DIES or len(records["sines"]) != LINEARITY_SINE_DIES:
+        raise BenchError(f"model linearity run returned {len(dies)} dies, {len(records['levels'])} with levels and "
+                         f"{len(records['sines'])} sines, not {LINEARITY_DIES}, {LINEARITY_DIES} and "
+                         f"{LINEARITY_SINE_DIES}")
     if len(dies_run["dies"]) < LINEARITY_DIES:
         raise BenchError(f"the dies run holds {len(dies_run['dies'])} dies, fewer than {LINEARITY_DIES}")
     for number, (die, trimmed) in enumerate(zip(dies, dies_run["dies"])):
@@ -309,15 +311,14 @@ def linearity_figures(records, dies_run):
                              f"{there} in the dies run")
 
     sndr = []
-    for number, (ramp, sine) in enumerate(zip(records["ramps"], records["sines"])):
-        if len(ramp) != LINEARITY_RAMP_SAMPLES or len(sine) != SINE_SAMPLES:
-            raise BenchError(f"die {number} has {len(ramp)} ramp and {len(sine)} sine codes, "
-                             f"not {LINEARITY_RAMP_SAMPLES} and {SINE_SAMPLES}")
+    for number, sine in enumerate(records["sines"]):
+        if len(sine) != SINE_SAMPLES:
+            raise BenchError(f"die {number} has {len(sine)} sine codes, not {SINE_SAMPLES}")
         try:
             sndr.append(model_post.sndr_db(sine, SINE_CYCLES))
         except MeasurementError as error:
             raise MeasurementError(f"die {number}: {error}") from None
-    fits = model_post.ramp_fits(records["ramps"])
+    fits = model_post.level_fits(records["levels"], records["level_widths"])
 
     result = {}
     for name in ("dnl", "inl"):
@@ -331,9 +332,12 @@ def linearity_figures(records, dies_run):
     figures = model_post.spread(sndr, "sndr over the dies", low_tail=True)
     result.update({"sndr_dies_median_db": figures["median"], "sndr_dies_p1_db": figures["tail"],
                    "sndr_dies_worst_db": figures["worst"], "sndr_dies_worst_die": figures["worst_die"]})
-    steps = min(fit["lsb"] for fit in fits)
-    print(f"model linearity over the dies: DNL and INL after an endpoint fit from a ramp without noise, "
-          f"{steps:.1f} steps a code or more, and SNDR of the -1 dBFS sine with noise")
+    result["level_resolution_lsb"] = max(fit["resolution_lsb"] for fit in fits)
+    conversions = sum(records["level_conversions"]) / (len(fits) * model_post.TOP_CODE)
+    print(f"model linearity over the dies: DNL and INL after an endpoint fit from the transition levels of "
+          f"{LINEARITY_DIES} dies without noise, each level bracketed within {result['level_resolution_lsb']:.4f} LSB "
+          f"({conversions:.2f} conversions a level), and SNDR of the -1 dBFS sine with noise on the first "
+          f"{LINEARITY_SINE_DIES}")
     return result
 
 

@@ -11,7 +11,8 @@ TOP_CODE = 2 ** BITS - 1
 MIN_SAMPLES = 64
 MIN_HITS = 100
 MIN_DIES = 100
-MIN_STEPS_PER_CODE = 8
+# widest bracket of a transition level that a die's DNL and INL may be read from
+LEVEL_RESOLUTION_LSB = 0.005
 
 DIRECT_STEPS = ["step_b0", "step_b1", "step_b2", "step_b3", "step_b4", "step_b5", "step_term",
                 "step_cal0", "step_cal1", "step_cal2", "step_cal3", "step_cal4", "step_lsb_side"]
@@ -123,27 +124,6 @@ def dnl(codes, min_hits=MIN_HITS):
             "dnl_code": low + 1 + worst, "hits_per_code": hits}
 
 
-def transition_levels(codes, min_steps=MIN_STEPS_PER_CODE):
-    """Levels of the transitions into codes 1 to 1023 of a noiseless rising ramp, in ramp steps.
-
-    The ramp must start at code 0, end at the top code and never fall. Transition k is taken
-    halfway between the last sample below code k and the first at or above it, which is the
-    count of samples below k less half a step, counted from the first sample."""
-    values = codes_array(codes, "ramp code")
-    if values[0] != 0 or values[-1] != TOP_CODE:
-        raise MeasurementError(f"ramp runs from code {values[0]} to {values[-1]}, not from 0 to {TOP_CODE}")
-    falls = np.flatnonzero(np.diff(values) < 0)
-    if len(falls):
-        where = falls[0]
-        raise MeasurementError(f"ramp falls from code {values[where]} to {values[where + 1]} at sample {where + 1}")
-    below = np.cumsum(np.bincount(values, minlength=TOP_CODE + 1))[:-1]
-    levels = below - 0.5
-    steps = (levels[-1] - levels[0]) / (TOP_CODE - 1)
-    if steps < min_steps:
-        raise MeasurementError(f"ramp of {steps:.1f} steps a code, fewer than {min_steps}")
-    return levels
-
-
 def linearity(levels):
     """DNL of codes 1 to 1022 and INL at transitions 1 to 1023, in LSB, after an endpoint fit.
 
@@ -168,14 +148,31 @@ def linearity(levels):
             "inl_lsb": float(inl_per_code[worst_inl]), "inl_code": worst_inl + 1}
 
 
-def ramp_fits(ramps):
-    """DNL and INL (linearity) of each die's noiseless ramp, a failing die named by its number."""
+def level_fits(levels, widths, resolution_lsb=LEVEL_RESOLUTION_LSB):
+    """DNL and INL (linearity) of each die from its transition levels, with the resolution in LSB.
+
+    Each level is the midpoint of a bracket no wider than the die's width, whose ends converted
+    below and at or above the level's code. The resolution is that width in the die's own LSB and
+    must not exceed resolution_lsb. Where two transitions coincide (a missing code) their
+    midpoints may fall by less than a width, never more. A failing die is named by its number."""
+    if len(levels) != len(widths) or not len(levels):
+        raise MeasurementError(f"{len(levels)} dies of levels against {len(widths)} widths")
     fits = []
-    for number, ramp in enumerate(ramps):
+    for number, (values, width) in enumerate(zip(levels, widths)):
         try:
-            fits.append(linearity(transition_levels(ramp)))
+            width = finite(width, "level width")
+            if not width > 0:
+                raise MeasurementError(f"level width {width:.4g} V is not positive")
+            fit = linearity(values)
+            falls = np.flatnonzero(np.diff(np.asarray(values, dtype=float)) < -width)
+            if len(falls):
+                raise MeasurementError(f"level {falls[0] + 2} is more than a width below level {falls[0] + 1}")
+            fit["resolution_lsb"] = width / fit["lsb"]
+            if fit["resolution_lsb"] > resolution_lsb:
+                raise MeasurementError(f"levels {fit['resolution_lsb']:.4g} LSB wide, coarser than {resolution_lsb} LSB")
         except MeasurementError as error:
             raise MeasurementError(f"die {number}: {error}") from None
+        fits.append(fit)
     return fits
 
 

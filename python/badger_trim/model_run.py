@@ -1,5 +1,6 @@
 """Runs of the real-number model with the sequencer (Verilator build of model/model_tb.sv)."""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -15,9 +16,11 @@ MODES = ("dc", "sine", "ramp", "dies", "linearity")
 def read_records(path, mode):
     """Trim line, then codes (dc: input and code; sine, ramp: index and code) or dies, then the end line.
 
-    In linearity mode every die line is followed by its ramp, as pairs of code and run length, and
-    its sine codes, each on one line that starts with the die's number."""
-    result = {"codes": [], "inputs": [], "dies": [], "ramps": [], "sines": []}
+    In linearity mode every die line is followed by its transition levels (the search's conversions,
+    its widest bracket in volts and levels 1 up, in volts), and the first dies also by their sine
+    codes, each on one line that starts with the die's number."""
+    result = {"codes": [], "inputs": [], "dies": [], "levels": [], "level_widths": [], "level_conversions": [],
+              "sines": []}
     ended = False
     for line in Path(path).read_text().splitlines():
         fields = line.split()
@@ -26,7 +29,7 @@ def read_records(path, mode):
         try:
             if ended:
                 raise ValueError
-            if fields[0] in ("ramp", "sine"):
+            if fields[0] in ("levels", "sine"):
                 read_die_record(result, fields)
             elif fields[0] == "trim" and len(fields) == 4:
                 result["trim"], result["cal_a"], result["cal_b"] = (int(field) for field in fields[1:])
@@ -51,33 +54,39 @@ def read_records(path, mode):
         for number, die in enumerate(result["dies"]):
             if die["die"] != number:
                 raise measure.MeasurementError(f"model output: die {die['die']} where die {number} was due")
-        if len(result["sines"]) != len(result["dies"]):
-            raise measure.MeasurementError(f"model output: die {len(result['sines'])} has no ramp or no sine")
+        if len(result["levels"]) != len(result["dies"]):
+            raise measure.MeasurementError(f"model output: die {len(result['levels'])} has no levels")
     elif mode != "dies" and ("trim" not in result or not result["codes"]):
         raise measure.MeasurementError("model output: no trim word or no codes")
     return result
 
 
 def read_die_record(result, fields):
-    """A ramp or sine line of the die last read, in the order die, ramp, sine."""
+    """A levels or sine line of the die last read, in the order die, levels, sine. Sines are kept by
+    the first dies only, so a sine may follow only the levels of the die after the last sine."""
     kind = fields[0]
     die = int(fields[1])
-    values = [int(field) for field in fields[2:]]
-    done = len(result["ramps"]) if kind == "ramp" else len(result["sines"])
-    due = len(result["dies"]) - 1 if kind == "ramp" else len(result["ramps"]) - 1
-    if die != due or done != due or not values:
-        raise ValueError
     if kind == "sine":
+        values = [int(field) for field in fields[2:]]
+        if die != len(result["levels"]) - 1 or die != len(result["sines"]) or not values:
+            raise ValueError
         result["sines"].append(np.array(values))
         return
-    codes, lengths = values[0::2], values[1::2]
-    if len(codes) != len(lengths) or min(lengths) < 1:
+    conversions = int(fields[2])
+    width = float(fields[3])
+    values = [float(field) for field in fields[4:]]
+    if die != len(result["dies"]) - 1 or die != len(result["levels"]) or conversions < len(values) or not values:
         raise ValueError
-    result["ramps"].append(np.repeat(codes, lengths))
+    if not (width > 0 and math.isfinite(width) and all(math.isfinite(value) for value in values)):
+        raise ValueError
+    result["levels"].append(np.array(values))
+    result["level_widths"].append(width)
+    result["level_conversions"].append(conversions)
 
 
 def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, amplitude_v=None,
-        noise=False, seed=1, count=None, sine_samples=None, sine_amplitude_v=None, binary=BINARY):
+        noise=False, seed=1, count=None, sine_samples=None, sine_amplitude_v=None, sine_dies=None,
+        level_width_v=None, binary=BINARY):
     if mode not in MODES:
         raise measure.MeasurementError(f"unknown model mode {mode}")
     if not Path(binary).exists():
@@ -91,7 +100,8 @@ def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, am
         listing.write_text("".join(f"{volts:.6f}\n" for volts in inputs))
         arguments.append(f"+inputs={listing}")
     for name, value in (("samples", samples), ("cycles", cycles), ("amplitude", amplitude_v), ("count", count),
-                        ("sine_samples", sine_samples), ("sine_amplitude", sine_amplitude_v)):
+                        ("sine_samples", sine_samples), ("sine_amplitude", sine_amplitude_v),
+                        ("sine_dies", sine_dies), ("level_width", level_width_v)):
         if value is not None:
             arguments.append(f"+{name}={value}")
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
