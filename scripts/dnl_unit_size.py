@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Design run: DNL and INL over the model's drawn dies with the capacitor array changed.
-
-Reads the parameter file that the model bench fitted at a corner, changes the array in one of two
-ways, and finds every die's transition levels as the model bench does (the same 1,000 dies, seed
-and trim, no sine). With --scale k every capacitor is k times its area, so each mismatch sigma
-falls by sqrt(k) (Pelgrom) while parasitic ratios, kT/C and the comparator stay those of the
-fitted die. With --msb-unit m every MSB-side capacitor (b5 to b9 and the units behind iso) and
-the top plate's parasitic are m times their area, and the bridge is resized so that the LSB side
-keeps its weight against b5 at the nominal die's trim word. The second run also prints what the
-change costs: the nominal die's bridge error before and after, the capacitance sampled on each
-top plate, the MIM capacitance of both arrays and the references' switching energy.
-"""
+"""Design run: DNL and INL over the model bench's 1,000 dies with the capacitor array changed."""
 
 import argparse
 import math
@@ -67,6 +56,11 @@ def scaled_parameters(text, area_scale):
     if missing:
         raise measure.MeasurementError(f"parameter file has no {', '.join(missing)}")
     return with_values(text, {name: values[name] / math.sqrt(area_scale) for name in SIGMAS})
+
+
+def scaled_caps(values, factor):
+    """Every capacitance, parasitics included, factor times the present."""
+    return {name: factor * value if name.startswith("cap_") else value for name, value in values.items()}
 
 
 def lsb_node_cap(values, floated):
@@ -252,12 +246,15 @@ def linearity_spread(records):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", type=Path, help="model_parameters.txt from a model bench run")
     parser.add_argument("folder", type=Path, help="run folder")
     change = parser.add_mutually_exclusive_group(required=True)
-    change.add_argument("--scale", type=float, help="area of every capacitor, times the present")
-    change.add_argument("--msb-unit", type=float, help="area of every MSB-side capacitor, times the present")
+    change.add_argument("--scale", type=float,
+                        help="area of every capacitor, times the present; only the mismatch sigmas change in the model")
+    change.add_argument("--msb-unit", type=float,
+                        help="area of b5 to b9, the iso units and the top plate's parasitic, times the present, "
+                             "with the bridge resized so that the LSB side keeps its weight at the nominal trim word")
     args = parser.parse_args(argv)
     try:
         folder = args.folder.resolve()
@@ -267,6 +264,14 @@ def main(argv=None):
         if args.scale is not None:
             label = f"area x{args.scale:g}"
             parameters.write_text(scaled_parameters(text, args.scale))
+            (folder / "present").mkdir(exist_ok=True)
+            present = nominal_die(args.parameters.resolve(), folder / "present")
+            values = read_values(text)
+            for name, factor in (("present", 1.0), (label, args.scale)):
+                costs = array_costs(scaled_caps(values, factor), present["trim"])
+                print(f"{name}: sampled on each top plate {costs['sampled_ff']:.0f} fF; MIM capacitance of both "
+                      f"arrays {costs['mim_ff']:.0f} fF; reference switching energy {costs['energy_pj']:.2f} pJ "
+                      f"a conversion, at the present die's word {present['trim']} with every capacitance scaled")
         else:
             label = f"MSB side x{args.msb_unit:g}"
             (folder / "present").mkdir(exist_ok=True)

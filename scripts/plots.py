@@ -63,7 +63,7 @@ def dnl(ramp_file, linearity_files, output):
     right.axvline(0.5, color="0.5", linewidth=0.8, linestyle="--")
     right.set_xlabel("worst |DNL| of a die (LSB)")
     right.set_ylabel("dies")
-    right.set_title(f"{len(worsts)} drawn and trimmed dies, transition levels without noise, model", fontsize=9)
+    right.set_title(f"{len(worsts)} trimmed dies, exact levels, model", fontsize=9)
     right.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

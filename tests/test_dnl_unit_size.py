@@ -82,7 +82,8 @@ def test_switching_energy_of_a_lone_msb(ground, series):
 def test_switching_energy_grows_with_the_capacitance_and_the_square_of_the_swing():
     parameters = values(DIE.read_text())
     energy = dnl_unit_size.switching_energy_pj(parameters, 11, codes=range(0, 1024, 64))
-    doubled = {name: 2 * value if name.startswith("cap_") else value for name, value in parameters.items()}
+    doubled = dnl_unit_size.scaled_caps(parameters, 2.0)
+    assert doubled["cap_bridge"] == 2 * parameters["cap_bridge"] and doubled["vrefp"] == parameters["vrefp"]
     assert dnl_unit_size.switching_energy_pj(doubled, 11, codes=range(0, 1024, 64)) == pytest.approx(2 * energy)
     wider = dict(parameters, vrefp=0.5 + 2 * 0.4, vrefn=0.5 - 2 * 0.4)
     assert dnl_unit_size.switching_energy_pj(wider, 11, codes=range(0, 1024, 64)) == pytest.approx(4 * energy)
