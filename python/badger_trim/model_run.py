@@ -64,6 +64,8 @@ def read_records(path, mode):
 def read_die_record(result, fields):
     """A levels or sine line of the die last read, in the order die, levels, sine. Sines are kept by
     the first dies only, so a sine may follow only the levels of the die after the last sine."""
+    if len(fields) < (3 if fields[0] == "sine" else 5):
+        raise ValueError
     kind = fields[0]
     die = int(fields[1])
     if kind == "sine":
