@@ -129,6 +129,16 @@ def test_levels_are_found_within_their_width_by_one_conversion_each(nominal_leve
     assert np.all(np.diff(levels) > 1e-3) and levels[0] < -0.8 < 0.8 < levels[-1]
 
 
+def test_levels_found_by_widening_and_bisection_agree(nominal_levels, tmp_path):
+    # the static weights predict each level to a few pV, so a 1 pV bracket misses on some levels
+    # and must be widened and bisected there
+    records = model_run.run(CASES / "model_die_tt.txt", "linearity", tmp_path, count=1, seed=0, sine_dies=0,
+                            level_width_v=1e-12)
+    assert records["level_conversions"][0] > 2 * 1023
+    assert records["level_widths"][0] <= 1e-12
+    assert np.max(np.abs(records["levels"][0] - nominal_levels["levels"][0])) < 0.5e-6
+
+
 def test_levels_agree_with_the_codes_of_inputs_converted_twice(nominal_levels, tmp_path):
     # run_dc keeps the second of two conversions, so a code that depended on the input before it
     # would differ here; inputs are written to 1 uV, hence 3 uV either side of each level
