@@ -95,3 +95,14 @@ def test_costs_of_the_present_array():
     top = sum(parameters[f"cap_msb{k}"] for k in range(5, 10)) + parameters["cap_bridge"] + parameters["cap_top_par"]
     assert costs["sampled_ff"] == pytest.approx(top)
     assert 2000 < costs["mim_ff"] / 2 < 4000
+
+
+def test_a_missing_parameter_file_fails(tmp_path, capsys):
+    assert dnl_unit_size.main([str(tmp_path / "none.txt"), str(tmp_path / "run"), "--msb-unit", "2"]) == 1
+    assert "none.txt" in capsys.readouterr().err
+
+
+def test_spread_of_too_few_dies_fails():
+    levels = [1.6e-3 * k for k in range(1023)]
+    with pytest.raises(MeasurementError, match="1 dies"):
+        dnl_unit_size.linearity_spread({"levels": [levels], "level_widths": [1e-6]})
