@@ -45,7 +45,7 @@ $(MODEL): $(MODEL_SV) $(RTL)
 	    > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 
 # unit tests of the measurements and the sequencer testbenches
-test: setup cosim
+test: setup cosim model
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole ADC at one corner, printing the trim word and the 8 codes
@@ -89,12 +89,15 @@ headroom: layout
 plate-leak: layout
 	$(SIGNOFF) sim benches/design_runs.toml plate_leak --corner ff_hot
 
-# DNL and INL over the model's 200 drawn dies with every capacitor 1, 2 and 3 times its area, from
-# the parameters of the last model bench run at the corner (make sim BENCH=model CORNER=...)
+# DNL and INL over the model's 1,000 drawn dies with every capacitor 1, 2 and 3 times its area, and
+# with the MSB-side unit twice its area and the bridge resized, from the parameters of the last
+# model bench run at the corner (make sim BENCH=model CORNER=...)
+DNL_PARAMETERS = $(BUILD)/signoff/badger_trim.sim.model/spec/model/$(CORNER)/model/model_parameters.txt
+
 dnl-unit: model
-	for k in 1 2 3; do $(PYTHON) scripts/dnl_unit_size.py \
-	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/$(CORNER)/model/model_parameters.txt \
+	for k in 1 2 3; do $(PYTHON) scripts/dnl_unit_size.py $(DNL_PARAMETERS) \
 	    $(BUILD)/dnl_unit/$(CORNER)_x$$k --scale $$k || exit 1; done
+	$(PYTHON) scripts/dnl_unit_size.py $(DNL_PARAMETERS) $(BUILD)/dnl_unit/$(CORNER)_msb2 --msb-unit 2
 
 trim-wire: cosim layout
 	$(SIGNOFF) sim benches/design_runs.toml trim_wire_plus --corner tt
