@@ -30,7 +30,7 @@ module sar_adc_model (
   // Nodes of one side; bottom plates 0..9 are b0..b9 and 10 is the termination
   localparam int TOP = 0, CMP = 1, LSB = 2, PLATE = 3, NODES = 8;
   localparam int GROUND = -1;
-  localparam int BRANCHES = 26;
+  localparam int BRANCHES = 36;
   localparam int P = 0, N = 1;
 
   // Parameters, capacitances in fF
@@ -39,6 +39,7 @@ module sar_adc_model (
   real cap_lsb [11];       // LSB node to b0..b4 and the termination (index 10)
   real cap_iso, cap_bridge;
   real cap_cal [5], cap_plate [5];
+  real cap_couple [5][5];    // wiring between cal plates j < k
   real cap_top_par, cap_cmp_par, cap_lsb_par;
   real units_msb [10], units_lsb [11], units_iso, units_cal [5];
   real unit_sigma, bridge_sigma, cal_unit_sigma;
@@ -96,7 +97,7 @@ module sar_adc_model (
       if ($sscanf(line, "%s = %f", name, value) == 2) found += assign_parameter(name, value);
     end
     $fclose(file);
-    if (found != 54) $fatal(1, "sar_adc_model: %0d of 54 parameters in %s", found, path);
+    if (found != 64) $fatal(1, "sar_adc_model: %0d of 64 parameters in %s", found, path);
     build_branches();
     draw_die(0);
   endtask
@@ -110,6 +111,8 @@ module sar_adc_model (
       if (name == $sformatf("cap_cal%0d", k)) begin cap_cal[k] = value; return 1; end
       if (name == $sformatf("units_cal%0d", k)) begin units_cal[k] = value; return 1; end
       if (name == $sformatf("cap_plate%0d", k)) begin cap_plate[k] = value; return 1; end
+      for (int j = 0; j < k; j++)
+        if (name == $sformatf("cap_couple%0d%0d", j, k)) begin cap_couple[j][k] = value; return 1; end
     end
     if (name == "cap_term") cap_lsb[10] = value;
     else if (name == "units_term") units_lsb[10] = value;
@@ -135,8 +138,10 @@ module sar_adc_model (
   endfunction
 
   // Branch order: b5..b9 on the top plate, the iso units, b0..b4 and Ct on the LSB node, the
-  // bridge, the three node parasitics, then each cal capacitor with its plate's parasitic
+  // bridge, the three node parasitics, each cal capacitor with its plate's parasitic, then the
+  // wiring between each pair of cal plates
   function automatic void build_branches();
+    int b;
     for (int k = 5; k <= 9; k++) connect(k - 5, TOP, -2 - k);
     connect(5, CMP, -2 - 9);
     for (int k = 0; k < 5; k++) connect(6 + k, LSB, -2 - k);
@@ -149,6 +154,12 @@ module sar_adc_model (
       connect(16 + 2 * k, LSB, PLATE + k);
       connect(17 + 2 * k, PLATE + k, GROUND);
     end
+    b = 26;
+    for (int k = 1; k < 5; k++)
+      for (int j = 0; j < k; j++) begin
+        connect(b, PLATE + j, PLATE + k);
+        b++;
+      end
   endfunction
 
   function automatic void connect(int b, int node, int other);
@@ -171,6 +182,7 @@ module sar_adc_model (
   // Seed 0 is the nominal die.
   task automatic draw_die(input int seed);
     real draw [BRANCHES];
+    int  wire_branch;
     die_state = seed;
     for (int side = 0; side < 2; side++) begin
       for (int k = 5; k <= 9; k++) draw[k - 5] = cap_msb[k] * scatter(seed, unit_sigma, units_msb[k]);
@@ -185,6 +197,12 @@ module sar_adc_model (
         draw[16 + 2 * k] = cap_cal[k] * scatter(seed, cal_unit_sigma, units_cal[k]);
         draw[17 + 2 * k] = cap_plate[k];
       end
+      wire_branch = 26;
+      for (int k = 1; k < 5; k++)
+        for (int j = 0; j < k; j++) begin
+          draw[wire_branch] = cap_couple[j][k];
+          wire_branch++;
+        end
       for (int b = 0; b < BRANCHES; b++) branch_cap[side][b] = draw[b];
     end
     die_offset_v = offset_v;

@@ -51,6 +51,37 @@ def array_units(cells_text):
     return units
 
 
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+
+
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)", text.lower())
+    try:
+        return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise measure.MeasurementError(f"unreadable capacitance {text!r}") from None
+
+
+def plate_coupling(cells_text):
+    """Wiring capacitance between each pair of P-side cal plates in cal_dac, in fF: {(j, k): C}, j < k.
+
+    A schematic has none, so every pair is then zero."""
+    match = re.search(r"^\.subckt cal_dac\b.*?^\.ends", cells_text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise measure.MeasurementError("no subcircuit cal_dac in the cells netlist")
+    plates = {f"calp{k}": k for k in CAL}
+    coupling = {(j, k): 0.0 for j in CAL for k in CAL if j < k}
+    for line in match.group(0).splitlines():
+        found = CAPACITOR.match(line.strip())
+        if not found or found.group(1) not in plates or found.group(2) not in plates:
+            continue
+        pair = tuple(sorted((plates[found.group(1)], plates[found.group(2)])))
+        if pair[0] != pair[1]:
+            coupling[pair] += farads(found.group(3)) / 1e-15
+    return coupling
+
+
 def group(units, plus, minus):
     if (plus, minus) not in units:
         raise measure.MeasurementError(f"no capacitor between {plus} and {minus}")
@@ -120,14 +151,23 @@ def fit(measured, cells_text, temperature_c=27.0, vrefp=0.9, vrefn=0.1, vcm=0.5)
     parameters["cap_cmp_par"] = y_top - sampled - parameters["cap_iso"]
     parameters["cap_lsb_par"] = y_lsb - lsb_caps
 
-    # plate parasitic of each floated cal capacitor, from the LSB-side step with it floated
+    # Plate parasitic of each floated cal capacitor, from the LSB-side step with it floated. The
+    # wiring between cal plates is kept apart from it, because it drops out between two floated
+    # plates, so a word of several floated bits removes more than its bits one at a time.
+    coupling = plate_coupling(cells_text)
+    for (j, k), value in coupling.items():
+        parameters[f"cap_couple{j}{k}"] = value
     for k in CAL:
         floated = bridge * lsb_side / gain[f"step_lsb_side_float{k}"]
         removed = y_lsb - (floated + bridge ** 2) / y_top
         c_cal = parameters[f"cap_cal{k}"]
         if not 0 < removed < c_cal:
             raise measure.MeasurementError(f"cal capacitor {k} removes {removed:.3g} fF of {c_cal:.3g} fF")
-        parameters[f"cap_plate{k}"] = c_cal ** 2 / removed - c_cal
+        wiring = sum(value for pair, value in coupling.items() if k in pair)
+        parameters[f"cap_plate{k}"] = c_cal ** 2 / removed - c_cal - wiring
+        if parameters[f"cap_plate{k}"] < 0:
+            raise measure.MeasurementError(f"cal plate {k}: its wiring to the other plates, {wiring:.3g} fF, "
+                                           f"exceeds its fitted parasitic")
 
     for name in ("cap_top_par", "cap_cmp_par", "cap_lsb_par"):
         if parameters[name] < 0:
