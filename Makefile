@@ -12,7 +12,7 @@ MODEL_SV := model/sar_adc_model.sv model/model_tb.sv
 ARRAYS   := $(BUILD)/layout/main_dac.gds $(BUILD)/layout/cal_dac.gds
 CORNER   ?= tt
 
-.PHONY: all setup cosim model model-die test adc signoff sim flow dac-weights trim-table gate-charge headroom trim-wire plate-leak dnl-unit plots layout layout-plots rules clean
+.PHONY: all setup cosim model model-die test adc signoff sim flow dac-weights trim-searches trim-table gate-charge headroom trim-wire plate-leak dnl-unit plots layout layout-plots rules clean
 
 all: setup cosim model
 
@@ -75,9 +75,19 @@ model-die: model layout
 	$(PYTHON) python/badger_trim/model_fit.py $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/measured.txt \
 	    $(BUILD)/signoff/badger_trim.sim.model/spec/model/tt/cells.spice tests/cases/model_die_tt.txt
 
+# trim searches of 100,000 model dies at one corner, from the parameters and log of the last
+# model bench run there (make sim BENCH=model CORNER=...) unless given
+MODEL_RUN        ?= $(BUILD)/signoff/badger_trim.sim.model/spec/model/$(CORNER)
+MODEL_PARAMETERS ?= $(MODEL_RUN)/model/model_parameters.txt
+MODEL_LOG        ?= $(MODEL_RUN)/run.log
+
+trim-searches: model
+	$(PYTHON) scripts/trim_searches.py data/trim_searches_$(CORNER).txt --corner $(CORNER) \
+	    --parameters $(MODEL_PARAMETERS) --log $(MODEL_LOG)
+
 trim-table:
 	$(PYTHON) scripts/trim_table.py rtl/trim_table.svh \
-	    --figures data/dac_weights_tt.txt data/dac_weights_ss_cold.txt data/dac_weights_ff_hot.txt
+	    --searches data/trim_searches_tt.txt data/trim_searches_ss_cold.txt data/trim_searches_ff_hot.txt
 
 gate-charge: cosim layout
 	$(SIGNOFF) sim benches/design_runs.toml gate_charge --corner $(CORNER)

@@ -98,13 +98,21 @@ module model_tb;
     end
   endtask
 
-  // Dies drawn from the capacitor and offset mismatch, each trimmed once
+  // Dies drawn from the capacitor and offset mismatch, each trimmed once. With +errors=1 each die
+  // line is followed by the die's bridge error at every trim word.
   task automatic run_dies();
+    int errors;
+    if (!$value$plusargs("errors=%d", errors)) errors = 0;
     for (int die = 0; die < count; die++) begin
       model.draw_die(seed + die);
       start_up();
       $fdisplay(out, "die %0d %0d %0d %0d %.6f %.6f", die, trim, cal_a, cal_b,
                 model.bridge_error_lsb(trim), model.bridge_error_lsb(5'd0));
+      if (errors != 0) begin
+        $fwrite(out, "errors %0d", die);
+        for (int word = 0; word < 32; word++) $fwrite(out, " %.6f", model.bridge_error_lsb(5'(word)));
+        $fdisplay(out);
+      end
     end
   endtask
 

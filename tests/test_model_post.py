@@ -355,6 +355,7 @@ def test_worst_residual_takes_either_sign_and_order(sign):
         assert result["trim_residual_worst_lsb"] == pytest.approx(0.7)
         assert result["trim_residual_p99_lsb"] == pytest.approx(0.1)
         assert result["trim_residual_mean_lsb"] == pytest.approx(sign * 0.2 / 1000)
+        assert result["trim_residual_mean_abs_lsb"] == pytest.approx(0.2 / 1000)
 
 
 def test_too_few_or_garbled_residuals_fail():

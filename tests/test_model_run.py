@@ -90,3 +90,54 @@ def test_garbled_linearity_record_fails(tmp_path, old, new):
 def test_linearity_run_without_dies_fails(tmp_path):
     with pytest.raises(measure.MeasurementError, match="no dies"):
         read_linearity(tmp_path, "end 0\n")
+
+
+# dies mode with the bridge error at every word
+
+def dies_text(errors=True):
+    lines = []
+    for die, first in ((0, -1.5), (1, -1.25)):
+        lines.append(f"die {die} 12 16 15 {first + 0.125 * 12:.6f} {first:.6f}")
+        if errors:
+            lines.append(f"errors {die} " + " ".join(f"{first + 0.125 * word:.6f}" for word in range(32)))
+    return "\n".join(lines + ["end 20"]) + "\n"
+
+
+def read_dies(tmp_path, text):
+    (tmp_path / "dies.txt").write_text(text)
+    return model_run.read_records(tmp_path / "dies.txt", "dies")
+
+
+def test_dies_errors_are_kept_with_their_die(tmp_path):
+    result = read_dies(tmp_path, dies_text())
+    assert result["dies"][0]["errors_lsb"][12] == pytest.approx(0.0)
+    assert result["dies"][1]["errors_lsb"][0] == pytest.approx(-1.25)
+    assert result["dies"][1]["errors_lsb"][31] == pytest.approx(-1.25 + 0.125 * 31)
+    assert "errors_lsb" not in read_dies(tmp_path, dies_text(errors=False))["dies"][0]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("errors 1 ", "errors 0 "),                   # errors of the wrong die
+    ("errors 1 ", "errors 2 "),
+    (" 2.625000\n", "\n"),                       # a word short
+    (" 2.625000\n", " 2.625000 2.75\n"),
+    (" 2.625000\n", " nan\n"),
+    (" 2.625000\n", " 2.6x\n"),
+])
+def test_garbled_dies_errors_fail(tmp_path, old, new):
+    text = dies_text()
+    assert old in text
+    with pytest.raises(measure.MeasurementError):
+        read_dies(tmp_path, text.replace(old, new, 1))
+
+
+def test_a_die_without_errors_among_dies_with_them_fails(tmp_path):
+    text = "\n".join(line for line in dies_text().splitlines() if not line.startswith("errors 0")) + "\n"
+    with pytest.raises(measure.MeasurementError, match="die 0"):
+        read_dies(tmp_path, text)
+
+
+def test_errors_before_any_die_fail(tmp_path):
+    text = dies_text().splitlines()
+    with pytest.raises(measure.MeasurementError):
+        read_dies(tmp_path, "\n".join([text[1], text[0]] + text[2:]) + "\n")

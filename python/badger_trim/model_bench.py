@@ -395,6 +395,11 @@ def main():
     print(f"transistor_trim_word = {transistor['trim_word']}")
     print(f"transistor_cal_a = {transistor['cal_a']}")
     print(f"transistor_cal_b = {transistor['cal_b']}")
+    print(f"trim search codes of the nominal die: model without noise cA {model['cal_a']} cB {model['cal_b']} "
+          f"(word {model['trim_word']}), transistors cA {transistor['cal_a']} cB {transistor['cal_b']} "
+          f"(word {transistor['trim_word']})")
+    print(f"trim residual over the {DIES} dies: mean {figures['trim_residual_mean_lsb']:+.3f} LSB, "
+          f"99th percentile {figures['trim_residual_p99_lsb']:.3f} LSB, worst {figures['trim_residual_worst_lsb']:.3f} LSB")
     histogram = {}
     for word in words:
         histogram[word] = histogram.get(word, 0) + 1

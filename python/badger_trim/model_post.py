@@ -205,7 +205,7 @@ def agreement_lsb(model_codes, transistor_codes):
 
 
 def residual_figures(residuals_lsb):
-    """Worst and 99th-percentile |bridge error| after the trim over many dies, and its mean and sigma."""
+    """Worst and 99th-percentile |bridge error| after the trim over many dies, its mean, |mean| and sigma."""
     try:
         values = np.array([finite(value, "residual") for value in residuals_lsb], dtype=float)
     except TypeError:
@@ -216,6 +216,7 @@ def residual_figures(residuals_lsb):
     return {"trim_residual_worst_lsb": float(np.max(magnitude)),
             "trim_residual_p99_lsb": float(np.percentile(magnitude, 99)),
             "trim_residual_mean_lsb": float(np.mean(values)),
+            "trim_residual_mean_abs_lsb": float(abs(np.mean(values))),
             "trim_residual_sigma_lsb": float(np.std(values, ddof=1))}
 
 

@@ -1,5 +1,6 @@
 """Runs of the real-number model with the sequencer (Verilator build of model/model_tb.sv)."""
 
+import math
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from badger_trim import measure
 ROOT = Path(__file__).resolve().parents[2]
 BINARY = ROOT / "build" / "model" / "model_tb"
 MODES = ("dc", "sine", "ramp", "dies", "linearity")
+TRIM_WORDS = 32
 
 
 def read_records(path, mode):
@@ -33,6 +35,8 @@ def read_records(path, mode):
             elif fields[0] == "code" and len(fields) == 3:
                 result["inputs"].append(float(fields[1]))
                 result["codes"].append(int(fields[2]))
+            elif fields[0] == "errors":
+                read_die_errors(result, fields)
             elif fields[0] == "die" and len(fields) == 7:
                 result["dies"].append({"die": int(fields[1]), "trim": int(fields[2]), "cal_a": int(fields[3]),
                                        "cal_b": int(fields[4]), "residual_lsb": float(fields[5]),
@@ -47,6 +51,9 @@ def read_records(path, mode):
         raise measure.MeasurementError("model output: the run did not finish")
     if mode in ("dies", "linearity") and not result["dies"]:
         raise measure.MeasurementError("model output: no dies")
+    with_errors = ["errors_lsb" in die for die in result["dies"]]
+    if any(with_errors) and not all(with_errors):
+        raise measure.MeasurementError(f"model output: die {with_errors.index(False)} has no bridge errors")
     if mode == "linearity":
         for number, die in enumerate(result["dies"]):
             if die["die"] != number:
@@ -56,6 +63,19 @@ def read_records(path, mode):
     elif mode != "dies" and ("trim" not in result or not result["codes"]):
         raise measure.MeasurementError("model output: no trim word or no codes")
     return result
+
+
+def read_die_errors(result, fields):
+    """The bridge error at every trim word of the die last read."""
+    if not result["dies"] or int(fields[1]) != result["dies"][-1]["die"] or len(fields) != 2 + TRIM_WORDS:
+        raise ValueError
+    die = result["dies"][-1]
+    if "errors_lsb" in die:
+        raise ValueError
+    errors = [float(field) for field in fields[2:]]
+    if not all(math.isfinite(error) for error in errors):
+        raise ValueError
+    die["errors_lsb"] = errors
 
 
 def read_die_record(result, fields):
@@ -77,7 +97,8 @@ def read_die_record(result, fields):
 
 
 def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, amplitude_v=None,
-        noise=False, seed=1, count=None, sine_samples=None, sine_amplitude_v=None, binary=BINARY):
+        noise=False, seed=1, count=None, sine_samples=None, sine_amplitude_v=None, errors=False,
+        binary=BINARY):
     if mode not in MODES:
         raise measure.MeasurementError(f"unknown model mode {mode}")
     if not Path(binary).exists():
@@ -86,6 +107,8 @@ def run(parameter_file, mode, folder, inputs=None, samples=None, cycles=None, am
     out = folder / f"model_{mode}.txt"
     arguments = [str(binary), f"+parameters={parameter_file}", f"+mode={mode}", f"+out={out}",
                  f"+seed={seed}", f"+noise={1 if noise else 0}"]
+    if errors:
+        arguments.append("+errors=1")
     if mode == "dc":
         listing = folder / "model_inputs.txt"
         listing.write_text("".join(f"{volts:.6f}\n" for volts in inputs))
