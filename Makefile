@@ -79,7 +79,7 @@ model-die: model layout
 # model bench run there (make sim BENCH=model CORNER=...) unless given
 MODEL_RUN        ?= $(BUILD)/signoff/badger_trim.sim.model/spec/model/$(CORNER)
 MODEL_PARAMETERS ?= $(MODEL_RUN)/model/model_parameters.txt
-MODEL_LOG        ?= $(MODEL_RUN)/run.log
+MODEL_LOG        ?= $(MODEL_RUN)/command.log
 
 trim-searches: model
 	$(PYTHON) scripts/trim_searches.py data/trim_searches_$(CORNER).txt --corner $(CORNER) \
