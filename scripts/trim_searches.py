@@ -84,9 +84,11 @@ def main(argv=None):
     try:
         prebias = table_prebias(ROOT / "rtl" / "trim_table.svh")
         codes = bench_codes(args.log)
+        # the model runs in a folder of its own, so a relative path would not reach the parameters
+        parameters = args.parameters.resolve(strict=True)
         with tempfile.TemporaryDirectory() as folder:
-            nominal = model_run.run(args.parameters, "dies", folder, count=1, seed=0, errors=True)
-            dies = model_run.run(args.parameters, "dies", folder, count=args.dies, seed=FIRST_SEED,
+            nominal = model_run.run(parameters, "dies", folder, count=1, seed=0, errors=True)
+            dies = model_run.run(parameters, "dies", folder, count=args.dies, seed=FIRST_SEED,
                                  noise=True, errors=True)
         rows = summary(dies["dies"])
     except (OSError, ValueError, measure.MeasurementError) as error:

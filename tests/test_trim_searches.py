@@ -57,3 +57,12 @@ def test_prebias_is_read_from_the_table(tmp_path):
     (tmp_path / "table.svh").write_text("localparam logic [4:0] OTHER = 5'd3;\n")
     with pytest.raises(ValueError, match="PREBIAS"):
         trim_searches.table_prebias(tmp_path / "table.svh")
+
+
+def test_missing_parameters_fail_and_write_nothing(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    out = tmp_path / "searches.txt"
+    result = trim_searches.main([str(out), "--corner", "tt", "--parameters", str(tmp_path / "none.txt"),
+                                 "--log", str(tmp_path / "run.log"), "--dies", "10"])
+    assert result == 1
+    assert not out.exists()
