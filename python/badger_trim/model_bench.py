@@ -408,8 +408,8 @@ def main():
     for word in words:
         histogram[word] = histogram.get(word, 0) + 1
     print("model trim words over the dies: " + ", ".join(f"{w}: {n}" for w, n in sorted(histogram.items())))
-    print(f"sndr_db and dnl_lsb are the nominal die's, without capacitor mismatch, "
-          f"and the figures named dies are over {LINEARITY_DIES} drawn dies")
+    print(f"sndr_db and dnl_lsb are the nominal die's, without capacitor mismatch; the figures named dies are "
+          f"over {LINEARITY_DIES} drawn dies, and those of SNDR over the first {LINEARITY_SINE_DIES}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     for name, seconds in timer.parts:
