@@ -36,10 +36,11 @@ rcm vcm_src vcm 100
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* Switch controls in tracking: sample on, cm off, iso off, hold on. Sample starts off for 1 us,
-* as in the hold clocks of a conversion, so that the input gate's boot capacitor is charged.
-vsample sample_q 0 pwl(0 0 1u 0 1.0001u {vdd})
-vsample_b sample_b_q 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
+* Switch controls in tracking: sample on, cm off, iso off, hold on. Sample starts on and is off
+* from 0.5 us to 1 us, as in the hold clocks of a conversion. The input gate's clock doubler is
+* only lifted by a rising sample_b, and without one the boot capacitor charges to about vdd - vth.
+vsample sample_q 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 1u 0 1.0001u {vdd})
+vsample_b sample_b_q 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1u {vdd} 1.0001u 0)
 xb_sample   sample   sample_q   vdd 0 sg13g2_buf_1
 xb_sample_b sample_b sample_b_q vdd 0 sg13g2_buf_1
 xb_cm       cm       low  vdd 0 sg13g2_buf_1

@@ -71,10 +71,8 @@ set num_threads=1
 * every node of both cells; switch_stress_post.py reads the devices from the subcircuit
 save v(vinp) v(vinn) v(top_p) v(top_n) v(cmp_p) v(cmp_n) v(vcm) v(vdd)
 + v(sample) v(sample_b) v(cm) v(cm_b) v(iso) v(iso_b) v(hold) v(hold_b)
-+ v(xsw_p.gate) v(xsw_p.boot) v(xsw_p.base) v(xsw_p.pass) v(xsw_p.pmid) v(xsw_p.mid)
-+ v(xsw_p.early) v(xsw_p.late)
-+ v(xsw_n.gate) v(xsw_n.boot) v(xsw_n.base) v(xsw_n.pass) v(xsw_n.pmid) v(xsw_n.mid)
-+ v(xsw_n.early) v(xsw_n.late)
++ v(xsw_p.gate) v(xsw_p.boot) v(xsw_p.base) v(xsw_p.pass) v(xsw_p.mid) v(xsw_p.lift) v(xsw_p.lift_b)
++ v(xsw_n.gate) v(xsw_n.boot) v(xsw_n.base) v(xsw_n.pass) v(xsw_n.mid) v(xsw_n.lift) v(xsw_n.lift_b)
 tran 0.1n $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames

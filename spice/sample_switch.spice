@@ -1,47 +1,58 @@
 * sample_switch: input, common-mode, isolation and hold gates of one side
 .subckt sample_switch vin top cmp vcm sample sample_b cm cm_b iso iso_b hold hold_b vdd vss
 
-* Bootstrapped input gate. A transmission gate is barely on near 0.5 V at ss_cold (2u devices
-* reach 32 kOhm), and making it wide enough for the distortion budget multiplies its off leakage
-* into an input near vrefn. Here boot is charged to vdd while the gate is off and is then lifted
-* by the input, so the switch has about 1 V of gate drive at every input.
-* switch: 1u tracks a -1 dBFS Nyquist sine near -105 dB at ss_cold and 1.05 V
+* Bootstrapped input gate, the clock-bootstrapped switch of "A 1.5-V, 10-bit, 14.3-MS/s CMOS
+* Pipeline Analog-to-Digital Converter" (Abo and Gray). While sample is low, boot is charged to vdd
+* through an NMOS and base is held at vss. While sample is high, base is tied to the switch and
+* boot drives the gate, so the switch has about 0.8 vdd of gate drive at every input. The only PMOS
+* whose well is boot has boot and gate on its terminals, so no junction can open when boot sags
+* below vdd.
+* switch: 1u tracks a -1 dBFS Nyquist sine at -105 dB at ss_cold
 xms  vin gate top vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* boot capacitor, about 100 fF, with its bottom plate and substrate parasitic on the driven side
+* boot capacitor, about 100 fF, four times the gate load it charges
 xcb  boot base cap_cmim w=8u l=8u
-* base to the input while on
+* Gate load to base, which holds the drive near 0.8 vdd by charge sharing. At full vdd the switch
+* saw vdd plus its own drop while an input step charged the array, for 3 ns at tt.
+xcg  gate base cap_cmim w=3.5u l=3.5u
+* Base to both sides of the switch while on. While an input step charges the array, the switch
+* drops a few hundred mV, and a base on the input alone put that drop on top of the full drive
+* between gate and top plate for over 2 ns at ss_cold. Tied to both, base sits midway and each
+* side sees half. Both as wide as the switch for the same drive.
 xmvb vin gate base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Base to vss while off. xmbl is weak, so that base falls over a few hundred ps at the sampling
-* edge and pass can follow boot down. xmbk holds base at vss until some 100 ps after tracking
-* starts, because a floating base was dragged to -0.3 V while boot charged the gate.
+xmvt top gate base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Base to vss while off. Kept weak, so that at the sampling edge it draws little from the input
+* through xmvb before the gate has fallen.
 xmbl base sample_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmbk base late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* delay of sample_b for xmbk; the capacitor sets it, minimum inverters keep the edges on the rails
-xid1p early sample_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xid1n early sample_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcd  early vss cap_cmim w=3.5u l=3.5u
-xid2p late early vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xid2n late early vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Boot recharge to vdd while off, in an n-well on boot. The long channel cuts its leakage from
-* boot while on, which at ff_hot was over 1 nA at 0.13u.
-xmch boot gate vdd boot sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* boot onto the gate while on
-xmsw gate pass boot boot sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Pass control. The rising sample_b kicks pass up through xck, so xmsw is off before the gate
-* discharges. Turned off by the falling gate alone, as before, xmsw stayed on while the gate
-* discharged, boot drained with it and the vdd side of xmch was forward biased by 0.8 V.
-* xmpu then ties pass to boot. Its 0.25u channel keeps its leakage from boot low while on.
-xck  pass sample_b cap_cmim w=3u l=3u
-xmpu pass gate boot boot sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Pass to base while on, through a cascode under vdd, because pass sits near boot while sample
-* is low. The cascode cannot pass an input above about vdd - 0.45 V at ss_cold, so the small
-* PMOS takes pass up to such an input. Left lower, pass put 1.15 V on xmsw while tracking.
-xmpc pass vdd pmid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpd pmid sample base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpr pass sample_b base boot sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* gate discharge; the device under vdd keeps the lower one's drain below vdd
+
+* Boot charge, gate lifted by the doubler above vdd + vth so that boot reaches vdd. In a long idle
+* lift leaks down (about 5 mV/us at ff_hot) and boot is then held at vdd - vth until the first
+* falling sample lifts it again.
+xmch vdd lift boot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Clock doubler. Each side is recharged to vdd by the other while its capacitor's clock is low,
+* so lift sits near 2 vdd while sample is low and at vdd while it is high.
+xmd1 vdd lift_b lift vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmd2 vdd lift lift_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* about four times the gate and junction load of lift
+xcd1 lift sample_b cap_cmim w=4u l=4u
+* lift_b only drives the gate of xmd1
+xcd2 lift_b sample cap_cmim w=2.5u l=2.5u
+
+* boot onto the gate while on; narrow, so that the gate discharge wins at the sampling edge
+xmsw gate pass boot boot sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Pass follows base while on, through a transmission gate that the clock opens, so that the
+* pull-up below meets no resistance at the sampling edge. The PMOS passes the inputs above about
+* 0.5 V that the NMOS cannot.
+xmpn pass sample base vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpp pass sample_b base vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pass to vdd while off, which turns xmsw off from the clock side before the gate discharges
+xmpu pass sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Gate discharge, cascoded by xmgp under vdd. While on, mid is held at vdd, because a floating mid
+* creeps up in weak inversion and leaves the gate's full lift across xmgp for nanoseconds.
 xmgp gate vdd mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgd mid sample_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgh mid sample_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * common-mode gate: settles the top plate within the pre-charge clock
 xmcn vcm cm top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
