@@ -33,6 +33,10 @@ xmch vdd lift boot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * so lift sits near 2 vdd while sample is low and at vdd while it is high.
 xmd1 vdd lift_b lift vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmd2 vdd lift lift_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Diodes to vdd give the doubler a DC state. Without them lift and lift_b met only gates and
+* capacitors, and the adc bench's transient operating point failed. Long and narrow for leakage.
+xmt1 vdd vdd lift vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmt2 vdd vdd lift_b vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * about four times the gate and junction load of lift
 xcd1 lift sample_b cap_cmim w=4u l=4u
 * lift_b only drives the gate of xmd1
