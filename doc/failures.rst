@@ -312,3 +312,45 @@ so it ran the whole model bench three times again, each with the transistor ADC 
 (1,059 s of faults in that run). The fault now aims at bridge_residual, which runs the trim
 bench's 10 seeds at tt: both searches end at code 0 and 23.6 LSB of bridge error is left. The
 faults took 312 s and the whole clean-clone run 121 min 44 s of CPU.
+
+Bootstrapped gate a full drive above a lagging top plate
+--------------------------------------------------------
+The first cut of the Abo and Gray switch lifted the gate by the whole vdd above the input. When
+the input swapped ends (0.1 V to 0.9 V) the switch dropped a few hundred millivolts while it
+charged the array, so the gate stood 1.38 V above the top plate for 3.3 ns at tt
+(switch_time_above_vdd, 0.5 ns). A gate load to ``base`` (``xcg``) takes the drive to about
+0.8 vdd by charge sharing, and ``base`` is tied to the top plate as well as to the input
+(``xmvt``), so that it sits between the two sides and each sees half the drop. The worst gate to
+top plate voltage is then 0.95 V at ss_cold. A weaker boot-to-gate PMOS alone did nothing,
+because the gate follows ``base`` through ``xcg``.
+
+Clock doubler without a DC state
+--------------------------------
+The doubler's nodes ``lift`` and ``lift_b`` met only gates and capacitors, so the adc bench had
+no operating point ("timestep too small"). Long, narrow diode-connected NMOS from vdd give both
+nodes a DC level. Even so the operating point of a deck with a floating top plate (the comparator
+noise deck at ss_cold, the gate-charge deck at tt) fails in gmin and source stepping, and the
+transient fallback leaves the top plate 0.45 V off its sampled level. The deck converges with
+either doubler capacitor removed, or with ``.options rshunt=1e12``, which those two decks now
+carry.
+
+First sample after power-up without drive
+-----------------------------------------
+The doubler is only lifted by a rising ``sample_b``. Until the first conversion has sampled once,
+``lift`` sits a threshold below vdd and ``boot`` two thresholds below, so the first sample after
+reset (and after an idle long enough for ``lift`` to leak down) had little drive, and the sampler
+bench read -62.4 dB at ss_cold from a cold start. A third diode-connected NMOS from vdd holds
+``boot`` at vdd - vth or above, and the sampler bench samples once before its record, as every
+conversion after the first does.
+
+Model blind to the wiring between floated cal plates
+----------------------------------------------------
+The model fitted each cal plate's parasitic from a step with that plate floated alone, and took
+the plates as independent. A word of several floated plates removed up to 0.9 LSB less in the
+model than in the transistors (0.16 LSB at word 12, 0.28 at 15, at tt), single bits agreeing to
+0.004 LSB, so a table centred on the model left the transistor trim near +0.17 LSB. The extracted
+cal_dac has up to 17 fF of wiring between neighbouring cal plates (calp3 to calp4), which acts
+as a parasitic while a neighbour is driven and drops out when both float. The fit now reads the
+wiring between every pair of cal plates from the netlist, keeps it as branches of its own and
+takes it out of each plate's fitted parasitic. The model's E at every word then agrees with the
+transistors' (make dac-weights at tt) within 0.015 LSB.

@@ -39,7 +39,7 @@ module sar_adc_model (
   real cap_lsb [11];       // LSB node to b0..b4 and the termination (index 10)
   real cap_iso, cap_bridge;
   real cap_cal [5], cap_plate [5];
-  real cap_couple [5][5];    // wiring between cal plates j < k
+  real cap_couple [10];      // wiring between cal plates j < k, pair k (k - 1) / 2 + j
   real cap_top_par, cap_cmp_par, cap_lsb_par;
   real units_msb [10], units_lsb [11], units_iso, units_cal [5];
   real unit_sigma, bridge_sigma, cal_unit_sigma;
@@ -111,9 +111,12 @@ module sar_adc_model (
       if (name == $sformatf("cap_cal%0d", k)) begin cap_cal[k] = value; return 1; end
       if (name == $sformatf("units_cal%0d", k)) begin units_cal[k] = value; return 1; end
       if (name == $sformatf("cap_plate%0d", k)) begin cap_plate[k] = value; return 1; end
-      for (int j = 0; j < k; j++)
-        if (name == $sformatf("cap_couple%0d%0d", j, k)) begin cap_couple[j][k] = value; return 1; end
     end
+    for (int n = 0; n < 25; n++)
+      if (n % 5 < n / 5 && name == $sformatf("cap_couple%0d%0d", n % 5, n / 5)) begin
+        cap_couple[(n / 5) * (n / 5 - 1) / 2 + n % 5] = value;
+        return 1;
+      end
     if (name == "cap_term") cap_lsb[10] = value;
     else if (name == "units_term") units_lsb[10] = value;
     else if (name == "cap_iso") cap_iso = value;
@@ -141,7 +144,6 @@ module sar_adc_model (
   // bridge, the three node parasitics, each cal capacitor with its plate's parasitic, then the
   // wiring between each pair of cal plates
   function automatic void build_branches();
-    int b;
     for (int k = 5; k <= 9; k++) connect(k - 5, TOP, -2 - k);
     connect(5, CMP, -2 - 9);
     for (int k = 0; k < 5; k++) connect(6 + k, LSB, -2 - k);
@@ -154,12 +156,8 @@ module sar_adc_model (
       connect(16 + 2 * k, LSB, PLATE + k);
       connect(17 + 2 * k, PLATE + k, GROUND);
     end
-    b = 26;
     for (int k = 1; k < 5; k++)
-      for (int j = 0; j < k; j++) begin
-        connect(b, PLATE + j, PLATE + k);
-        b++;
-      end
+      for (int j = 0; j < k; j++) connect(26 + k * (k - 1) / 2 + j, PLATE + j, PLATE + k);
   endfunction
 
   function automatic void connect(int b, int node, int other);
@@ -182,7 +180,6 @@ module sar_adc_model (
   // Seed 0 is the nominal die.
   task automatic draw_die(input int seed);
     real draw [BRANCHES];
-    int  wire_branch;
     die_state = seed;
     for (int side = 0; side < 2; side++) begin
       for (int k = 5; k <= 9; k++) draw[k - 5] = cap_msb[k] * scatter(seed, unit_sigma, units_msb[k]);
@@ -197,12 +194,7 @@ module sar_adc_model (
         draw[16 + 2 * k] = cap_cal[k] * scatter(seed, cal_unit_sigma, units_cal[k]);
         draw[17 + 2 * k] = cap_plate[k];
       end
-      wire_branch = 26;
-      for (int k = 1; k < 5; k++)
-        for (int j = 0; j < k; j++) begin
-          draw[wire_branch] = cap_couple[j][k];
-          wire_branch++;
-        end
+      for (int pair = 0; pair < 10; pair++) draw[26 + pair] = cap_couple[pair];
       for (int b = 0; b < BRANCHES; b++) branch_cap[side][b] = draw[b];
     end
     die_offset_v = offset_v;

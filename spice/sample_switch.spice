@@ -28,6 +28,10 @@ xmbl base sample_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p p
 * lift leaks down (about 5 mV/us at ff_hot) and boot is then held at vdd - vth until the first
 * falling sample lifts it again.
 xmch vdd lift boot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Diode from vdd, which keeps boot at vdd - vth or above when the doubler has not been lifted (at
+* power-up, or after an idle in which lift has leaked down), so that boot never floats and the
+* first sample has drive. Off while boot is above vdd, and long and narrow for its leakage then.
+xmt3 boot vdd vdd vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Clock doubler. Each side is recharged to vdd by the other while its capacitor's clock is low,
 * so lift sits near 2 vdd while sample is low and at vdd while it is high.

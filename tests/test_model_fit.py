@@ -24,6 +24,8 @@ KNOWN = {
     "top_par": 35.0,
     "cmp_par": 120.0,
     "lsb_par": 60.0,
+    # wiring between cal plates, as the extracted cal_dac has it
+    "couple": {(2, 3): 10.0, (3, 4): 17.0, (0, 4): 0.5},
 }
 
 
@@ -51,6 +53,9 @@ def cells_text():
     lines += [".ends", ".subckt cal_dac lsb_p lsb_n vss"]
     for k in range(5):
         add("lsb_p", f"calp{k}", 2 ** k, 2.88)
+    for number, ((j, k), value) in enumerate(KNOWN["couple"].items()):
+        lines.append(f"Cw{number} calp{k} calp{j} {value * 1e-15:.6e}")
+    lines.append("Cw9 caln3 caln4 17e-15")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -86,6 +91,10 @@ def top_response(moves, floated=(), sampled=0.0):
         branch("lsb", plate if k in floated else "held", KNOWN["cal"][k], moves.get(f"cal{k}", 0.0))
         if k in floated:
             branch(plate, "ground", KNOWN["plate"][k])
+    for (j, k), value in KNOWN["couple"].items():
+        ends = [f"plate{n}" if n in floated else "held" for n in (j, k)]
+        if ends != ["held", "held"]:
+            branch(*(ends if ends[0] != "held" else ends[::-1]), value)
     if sampled:
         # the sampled charge sits on the top plate's own capacitors against the held LSB node
         on_top = sum(KNOWN["msb"].values()) + CB + KNOWN["top_par"]
@@ -166,3 +175,28 @@ def test_swapped_float_step_fails():
     figures["step_lsb_side_float3"] = 2 * figures["step_lsb_side"] - figures["step_lsb_side_float3"]
     with pytest.raises(measure.MeasurementError):
         model_fit.fit(figures, cells_text())
+
+
+def test_wiring_between_cal_plates_is_read_and_kept_apart():
+    parameters = model_fit.fit(measured_figures(), cells_text())
+    for j in range(5):
+        for k in range(j + 1, 5):
+            assert parameters[f"cap_couple{j}{k}"] == pytest.approx(KNOWN["couple"].get((j, k), 0.0))
+    # each plate's parasitic to ground comes out net of its wiring to the others
+    assert parameters["cap_plate3"] == pytest.approx(KNOWN["plate"][3], rel=2e-2)
+    assert parameters["cap_plate4"] == pytest.approx(KNOWN["plate"][4], rel=2e-2)
+
+
+def test_wiring_values_in_any_form_and_twice_on_a_pair():
+    text = ".subckt cal_dac lsb_p lsb_n vss\nC1 calp1 calp0 2f\nc2 calp0 calp1 1.5e-15\nCw3 calp2 vss 9f\n.ends\n"
+    coupling = model_fit.plate_coupling(text)
+    assert coupling[(0, 1)] == pytest.approx(3.5)
+    assert coupling[(0, 2)] == 0.0 and len(coupling) == 10
+
+
+def test_schematic_has_no_wiring_and_a_garbled_value_fails():
+    assert set(model_fit.plate_coupling(".subckt cal_dac a b\n.ends\n").values()) == {0.0}
+    with pytest.raises(measure.MeasurementError):
+        model_fit.plate_coupling(".subckt cal_dac a b\nC1 calp1 calp0 two\n.ends\n")
+    with pytest.raises(measure.MeasurementError):
+        model_fit.plate_coupling(".subckt main_dac a b\n.ends\n")
