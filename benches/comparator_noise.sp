@@ -94,11 +94,6 @@ vsup2 vdd2 0 {vdd}
 x2 inp2 inn2 latch2 comp2 vdd2 0 comparator
 xload2 compl2 comp2 vdl 0 sg13g2_inv_1
 
-* The input gate's clock doubler leaves lift and lift_b held only by a diode's subthreshold
-* current at DC, and the operating point fails without a shunt. 1 TOhm from every node to
-* ground draws at most about 1 pA, far below the switches' own leakage.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 set filetype=ascii

@@ -17,11 +17,6 @@ vinn_src vinn_s 0 {vcm-vd/2}
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
-* The input gate's clock doubler leaves lift and lift_b held only by a diode's subthreshold
-* current at DC, and the operating point fails without a shunt. 1 TOhm from every node to
-* ground draws at most about 1 pA, far below the switches' own leakage.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 save v(xadc.top_p) v(xadc.top_n)
