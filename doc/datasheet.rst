@@ -16,7 +16,7 @@ Features
 - 59.3 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die, 58.95 dB median and
   58.05 dB worst over 200 drawn and trimmed dies (model)
 - 7.8 uW at tt and 100 kS/s: 4.18 uW analog, 3.67 uW logic
-- bootstrapped sampling gate, PMOS-input preamplifier and StrongARM latch, no bias loop
+- clock-bootstrapped sampling gate, PMOS-input preamplifier and StrongARM latch, no bias loop
 - common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
 
 Block diagram
@@ -173,88 +173,88 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - limit
      - from
    * - code error after endpoint fit, 8 inputs (LSB)
-     - 0.43
-     - 0.43
-     - 0.00
+     - 0.71
+     - 0.57
+     - 0.86
      - at most 1
      - transistors
    * - code plus residue after endpoint fit, 8 inputs (LSB)
-     - 0.080
-     - 0.022
-     - 0.051
+     - 0.267
+     - 0.137
+     - 0.238
      -
      - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
      - 0
      - 0
-     - 0
+     - 1
      - at most 1
      - transistors
    * - codes left at +/-0.8 V (LSB)
-     - 15
      - 17
-     - 12
+     - 18
+     - 14
      - at least 1
      - transistors
    * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on, nominal die (dB)
      - 59.3
-     - 59.3
-     - 58.8
+     - 59.1
+     - 59.0
      - at least 56
      - model
-   * - SNDR over 200 drawn and trimmed dies: median, worst (dB)
-     - 58.95, 58.05
-     - 59.04, 58.04
-     - 58.61, 57.91
+   * - SNDR over the first 200 drawn and trimmed dies: median, worst (dB)
+     - 58.97, 58.00
+     - 59.03, 58.05
+     - 58.52, 57.74
      -
      - model
    * - DNL, every code, nominal die without mismatch (LSB)
-     - 0.14
-     - 0.14
-     - 0.23
+     - 0.21
+     - 0.20
+     - 0.25
      - at most 0.5 (stretch)
      - model
-   * - DNL over 200 drawn and trimmed dies: median, 99th percentile, worst (LSB)
-     - 0.30, 0.65, 0.65
-     - 0.30, 0.66, 0.82
-     - 0.40, 0.75, 0.92
+   * - DNL over 1,000 drawn and trimmed dies, exact transition levels: median, 99th percentile, worst (LSB)
+     - 0.28, 0.63, 0.83
+     - 0.25, 0.61, 0.85
+     - 0.42, 0.86, 0.97
      - p99 at most 0.5 (own stretch row, missed)
      - model
    * - INL over the same dies, endpoint fit: median, 99th percentile, worst (LSB)
-     - 0.24, 0.46, 0.48
-     - 0.24, 0.46, 0.70
-     - 0.33, 0.56, 0.62
+     - 0.21, 0.40, 0.46
+     - 0.20, 0.40, 0.47
+     - 0.32, 0.54, 0.66
      - p99 at most 1.0 (own stretch row)
      - model
    * - largest model code difference from the transistors, 8 inputs (LSB)
+     - 1
      - 0
-     - 0
-     - 0
+     - 1
      - at most 1
      - model and transistors
    * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
-     - -105.7
-     - -103.2
-     - -95.3
+     - -113.0
+     - -105.0
+     - -122.5
      - at most -66
      - transistors
    * - sampling switch: largest junction forward bias (V)
-     - 0.304
-     - 0.316
-     - 0.319
-     - at most 0.3 (own row, pending)
+     - 0.073
+     - 0.096
+     - 0.058
+     - at most 0.3 (own row)
      - transistors
    * - sampling switch: largest terminal-pair voltage (V)
-     - 1.429
-     - 1.474
-     - 1.391
+     - 1.348
+     - 1.347
+     - 1.401
      - at most 1.5 (own row)
      - transistors
    * - sampling switch: longest time of a terminal pair above the corner's vdd (ns)
-     - 0.80
-     - 2.95
-     - 0.055
-     - at most 0.5 (own row, pending)
+     - 0.109
+     - 0.108
+     - 0.092
+     - at most 0.5 (own row)
      - transistors
    * - bridge error untrimmed, nominal (LSB)
      - -1.55
@@ -263,21 +263,21 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      -
      - transistors (make dac-weights, before the switch and driver changes)
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.140
+     - 0.111
      -
      -
      - at most 0.5
      - transistors
    * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile, mean (LSB)
-     - 0.420, 0.278, -0.081
-     - 0.466, 0.252, +0.034
-     - 0.488, 0.426, -0.205
-     - worst at most 0.45 (own row, pending)
+     - 0.264, 0.214, -0.073
+     - 0.449, 0.248, +0.118
+     - 0.459, 0.419, -0.222
+     - worst at most 0.45, \|mean\| at most 0.05 (own rows, pending)
      - model
    * - comparator noise, .noise estimate (mV rms)
      - 0.249
-     - 0.242
-     - 0.276
+     - 0.241
+     - 0.278
      - at most 0.4
      - transistors
    * - comparator offset sigma, 30 seeds (mV)
@@ -287,19 +287,19 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - at most 2 (stretch)
      - transistors
    * - analog power at 100 kS/s (uW)
-     - 4.18
+     - 4.17
      -
      -
      -
      - transistors
    * - logic power at 1.6 MHz (uW)
-     - 3.67
+     - 3.78
      -
      -
      -
      - routed netlist, OpenSTA
    * - total power (uW)
-     - 7.84
+     - 7.95
      -
      -
      - at most 20
@@ -312,15 +312,13 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - transistors (make dac-weights, before the switch and driver changes)
 
 The untrimmed bridge error and alpha come from ``make dac-weights`` at each corner, run before the
-sampling switch's turn-off, the b9 and b8 drivers and the iso timing last changed; it was not run
-again. Logic power is OpenSTA's at typical on the routed netlist with its parasitics and the
-switching activity of a gate-level run of the logic bench (trims, every code and resets). The DNL
-and INL over dies come from a noiseless ramp of about 1/11.5 LSB a step, so each die's figure
-moves in steps of about 0.09 LSB. The sampling switch's junction bias and its time above vdd miss
-on the present bootstrap, whose recharge PMOS sits in an n-well on the boost node; a standard
-clock-bootstrapped switch is to replace it. Over 1,000 dies the trim residual centres on
--0.205 LSB at ff_hot, because the trim table maps the search sums through the DAC bench's E(t)
-curves rather than the sums that the searches give over the dies.
+sampling switch, the b9 and b8 drivers and the iso timing last changed; it was not run again. Logic
+power is OpenSTA's at typical on the routed netlist with its parasitics and the switching activity
+of a gate-level run of the logic bench (trims, every code and resets). The DNL and INL over dies
+come from every transition level of each die, found within 1 uV by the model's own conversions.
+The trim table is built from the searches of 100,000 model dies at each corner, but the comparator
+noise during the search leaves the dies off centre by -0.07, +0.12 and -0.22 LSB at tt, ss_cold and
+ff_hot, and the worst die at ff_hot 0.459 LSB from zero.
 
 Sequencer
 ---------

@@ -29,7 +29,7 @@ sheet is doc/datasheet.rst.
                                            (from vrefp 0.9 V, vrefn 0.1 V)         +---------------+   trim[4:0], cal_done
 ```
 
-The input gate of each sample_switch is a bootstrapped NMOS. main_dac and cal_dac are drawn
+The input gate of each sample_switch is a clock-bootstrapped NMOS. main_dac and cal_dac are drawn
 (below); every other block is simulated from its schematic with estimated wire loads.
 
 ## Results
@@ -38,63 +38,57 @@ Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` 
 CI run recorded under "Run times", with main_dac and cal_dac extracted from their layout
 (capacitance only) and every other analog block as its schematic. Model rows come from the
 real-number model with its parameters fitted to the model bench's own block runs at the same
-corner. The run ends `SIGNOFF OPEN`: three own rows miss and stand in `signoff/pending` with their
-figures and causes (the sampling switch's junction bias and time above vdd, and the trim residual
-over 1,000 dies), and the stretch row dnl_dies misses. Every row of the specification is met at
-every corner.
+corner. The run ends `SIGNOFF OPEN`: the own rows trim_residual_mean and trim_residual_dies miss
+and stand in `signoff/pending` with their figures and causes, and the stretch row dnl_dies misses.
+Every row of the specification is met at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.43 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.43 | 0.43 | 0.00 | adc | transistors |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | transistors |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.140 (worst seed) | | | trim | transistors |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise | transistors |
-| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.18 | | | power | transistors |
-| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.67 | | | flow | routed netlist |
-| goal power_total_uw: analog and logic | at most 20 uW | 7.84 | | | | |
-| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.3 | 59.3 | 58.8 | model | model |
-| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 0 | 0 | 0 | model | model and transistors |
-| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.14 | 0.14 | 0.23 | model | model |
-| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.96 | | | comparator_offset | transistors |
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.71 | | | adc | transistors |
+| function_corners: the same at every corner | at most 1 LSB | 0.71 | 0.57 | 0.86 | adc | transistors |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 1 | adc | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.111 (worst seed) | | | trim | transistors |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.241 | 0.278 | comparator_noise | transistors |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.17 | | | power | transistors |
+| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.78 | | | flow | routed netlist |
+| goal power_total_uw: analog and logic | at most 20 uW | 7.95 | | | | |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.3 | 59.1 | 59.0 | model | model |
+| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 0 | 1 | model | model and transistors |
+| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.21 | 0.20 | 0.25 | model | model |
+| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.97 | | | comparator_offset | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
-| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.261 (slow), 0.088 (fast) | | | flow | routed netlist |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 15 | 17 | 12 | adc | transistors |
-| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -105.7 | -103.2 | -95.3 | sampler | transistors |
-| switch_junction_forward (own row, pending): largest forward bias of a junction in the sampling switches | at most 0.3 V | **0.304** | **0.316** | **0.319** | switch_stress | transistors |
-| switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.429 | 1.474 | 1.391 | switch_stress | transistors |
-| switch_time_above_vdd (own row, pending): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | **0.80** | **2.95** | 0.055 | switch_stress | transistors |
-| trim_residual_dies (own row, pending): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.420 | **0.466** | **0.488** | model | model |
-| dnl_dies (own stretch row): 99th percentile of the worst DNL over 200 drawn dies | at most 0.5 LSB | **0.652** | **0.655** | **0.751** | model | model |
-| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.456 | 0.464 | 0.556 | model | model |
+| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.265 (slow), 0.088 (fast) | | | flow | routed netlist |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 17 | 18 | 14 | adc | transistors |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.0 | -105.0 | -122.5 | sampler | transistors |
+| switch_junction_forward (own row): largest forward bias of a junction in the sampling switches | at most 0.3 V | 0.073 | 0.096 | 0.058 | switch_stress | transistors |
+| switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.348 | 1.347 | 1.401 | switch_stress | transistors |
+| switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.109 | 0.108 | 0.092 | switch_stress | transistors |
+| trim_residual_dies (own row, pending): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.264 | 0.449 | **0.459** | model | model |
+| trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | **0.073** | **0.118** | **0.222** | model | model |
+| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.631** | **0.610** | **0.856** | model | model |
+| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.398 | 0.399 | 0.539 | model | model |
 
-Figures in bold miss their limit. The switch rows miss on the kick-capacitor bootstrap: at the
-sampling edge with a 0.1 V input `boot` still follows the falling gate, which forward-biases the
-vdd side of its recharge PMOS (whose n-well is `boot`), and with a 0.9 V input the fixed kick
-lifts `pass` above `boot`. A standard clock-bootstrapped switch is to replace it (design review
-record, F6 and F8). The trim residual centres on -0.205 LSB at ff_hot (means -0.081 and +0.034 LSB
-at tt and ss_cold), because the table maps the search sums through the DAC bench's E(t) curves
-rather than the sums that the searches give over the dies (F9, F10). The DNL over dies is
-capacitor mismatch at the carries into the MSB segment; in the model it needs about three times
-the unit capacitor at tt, and the trim centred at ff_hot as well (F7, `make dnl-unit`).
+Figures in bold miss their limit. The sampling switch is the clock-bootstrapped switch of Abo and
+Gray (design review record, F8), and every stress row holds at every corner; its sampling pedestal
+is larger than the old switch's, which leaves make gate-charge at 0.246 LSB at ff_hot against the
+plan's 0.2 LSB (pending). The trim table is built from 100,000 searched model dies at each corner
+(`make trim-searches`, `make trim-table`), but the searches' sums are mostly comparator noise, so
+one table leaves each corner's dies off centre: the residual means are -0.073, +0.118 and -0.222
+LSB at tt, ss_cold and ff_hot (F10). The DNL over dies is capacitor mismatch at the carries into
+the MSB segment, with the trim's mean on top (F7, F11).
 
-Other figures of the same run: the fractional code error (code plus its residue, after the
-endpoint fit) is 0.080, 0.022 and 0.051 LSB at tt, ss_cold and ff_hot. The trim finds 16 and 15
-at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 13); the model's
-noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and
-13). Over the 10 seeds the search codes run from 8 to 23 and the untrimmed bridge error from
--1.61 to -1.48 LSB, and every seed trims to word 11 or 12. The power bench draws 0.593 uA from
-vrefp, and vdd alone takes 3.70 uW. Over 200 drawn and trimmed dies the model gives DNL median
-0.304, 0.297 and 0.399 LSB (worst 0.652, 0.817 and 0.924 LSB), INL median 0.243, 0.242 and 0.326
-LSB (worst 0.483, 0.699 and 0.623 LSB) and SNDR median 58.95, 59.04 and 58.61 dB (worst 58.05,
-58.04 and 57.91 dB) at tt, ss_cold and ff_hot. Over 1,000 dies the trim residual has a 99th
-percentile of 0.278, 0.252 and 0.426 LSB. The routed sequencer has 527 cells, 59 flip-flops and 5
-clock gates, and its clock tree takes 0.92 uW of the 3.67 uW. signoff notes that the operating
-points of the adc, sampler and switch_stress decks converge only through ngspice's transient
-fallback; each of those benches measures only after a settling interval (the reset and the trim,
-half an input period, or 1 us with `sample` off).
+Other figures of the same run: the trim finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 12); the model's noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.267, 0.137 and 0.238 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
+the search codes run from 10 to 21, the untrimmed bridge error from -1.61 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.280, 0.249 and 0.417 LSB (worst
+0.827, 0.848 and 0.969 LSB), INL median 0.208, 0.205 and 0.324 LSB (worst 0.464, 0.473 and 0.658 LSB) and, over the first 200 dies, SNDR
+median 58.97, 59.03 and 58.52 dB (worst 58.00, 58.05 and 57.74 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
+percentile of 0.214, 0.248 and 0.419 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
+own conversions. signoff notes that the operating points of the adc, sampler and switch_stress
+decks converge only through ngspice's transient fallback; each of those benches measures only
+after a settling interval (the reset and the trim, half an input period, or 1 us with `sample`
+off). Every deck runs with a 1 TOhm shunt on each node (`rshunt`), because the input gate's clock
+doubler stopped the trim bench's operating point outright on one seed.
 
 ![bridge error against trim word, and the trim over 1,000 dies](doc/plots/bridge_error.png)
 ![codes against input](doc/plots/transfer.png)
@@ -117,9 +111,10 @@ make adc     # the main job: the whole ADC at tt
 make test    # the tests
 ```
 
-Both were run so on a clean clone with an empty HOME and no pytest installed: `make test` passed
-236 tests and `make adc` gave the tt figures of the table below. `.ci/run` also installs the apt
-packages, builds everything from source, runs the tests and signs off every configuration.
+Both were run so on a clean clone with an empty HOME and no pytest installed, before the switch and
+trim-table changes of the design review's F8 to F11 (`make test` then passed 236 tests). The
+clean-clone CI run of the results table passes 285. `.ci/run` also installs the apt packages,
+builds everything from source, runs the tests and signs off every configuration.
 
 | command | what it does |
 |---|---|
@@ -134,25 +129,27 @@ packages, builds everything from source, runs the tests and signs off every conf
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
 Only a last line of `SIGNOFF PASS` is signed off. main_dac and cal_dac end in `SIGNOFF PASS`;
-badger_trim ends in `SIGNOFF OPEN` on the three own rows of `signoff/pending`, so it is not
+badger_trim ends in `SIGNOFF OPEN` on the two own rows of `signoff/pending`, so it is not
 signed off.
 
 Design runs outside CI, recorded in `doc/design_review.rst`: `make dac-weights` (E for every trim
 word, Cb/Cu, the search step, removal weights, alpha and trial settling, with the arrays
-extracted), `make trim-table` (regenerates `rtl/trim_table.svh` from the `data/dac_weights_*.txt` of tt, ss_cold and ff_hot),
+extracted), `make trim-searches CORNER=...` (the trim searches of 100,000 model dies at a corner,
+summed into `data/trim_searches_CORNER.txt`, after `make sim BENCH=model CORNER=...`), `make
+trim-table` (regenerates `rtl/trim_table.svh` from the three `data/trim_searches_*.txt`),
 `make gate-charge` (comparator gate charge against input), `make headroom` (preamplifier tail at
 ss_cold, 1.05 V, bias resistor low), `make plate-leak` (floated cal plates over 1,001 conversions
 at ff_hot), `make model-die` (fits the die of the sequencer's testbenches,
 tests/cases/model_die_tt.txt, to the model bench at tt), `make dnl-unit` (DNL and INL over the
-model's 200 dies with every capacitor one, two and three times its area, after `make sim
-BENCH=model`) and `make layout-plots` (the layout pictures below). `benches/crossings.toml` holds the
-three crossing corners outside CI.
+model's 1,000 dies with every capacitor one, two and three times its area, and with the MSB-side
+unit twice its area and the bridge resized, after `make sim BENCH=model`) and `make layout-plots` (the layout pictures below). `benches/crossings.toml` holds the
+three crossing corners outside CI, for switch_stress and the blocks' shortest benches.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| sample_switch | spice/sample_switch.spice | bootstrapped NMOS input gate with a 100 fF boost capacitor (vin to top), turned off from the clock side by a 14 fF kick from sample_b, with a cascoded pass pull-down and its base held at vss just after tracking starts; transmission gates vcm to top (cm), top to comparator (iso), vcm to comparator (hold). Two of its own stress rows are open (see Results) |
+| sample_switch | spice/sample_switch.spice | clock-bootstrapped NMOS input gate (Abo and Gray): a 100 fF boot capacitor recharged through an NMOS whose gate a clock doubler lifts, the boot-to-gate PMOS turned off from the clock side, a cascoded gate discharge, and a gate load that sets the drive near 0.8 vdd; transmission gates vcm to top (cm), top to comparator (iso), vcm to comparator (hold) |
 | main_dac | spice/main_dac.spice | both arrays: b9..b5 on the top plate (13 Cu of b9 there, 3 Cu behind iso), bridge Cb = 1.31 Cu (6.41 um), b4..b0 and Ct on the LSB node, Cu = 47.9 fF; drawn |
 | cal_dac | spice/cal_dac.spice | 16, 8, 4, 2, 1 u on each LSB node, u = 12.9 fF (0.26 LSB a search step); drawn |
 | ref_driver | spice/ref_driver.spice | bottom-plate inverter from vrefp to vrefn |
@@ -214,28 +211,29 @@ the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 807 s | 804 s | 798 s | one per corner |
-| model | 565 s | 537 s | 550 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 360 s of CPU) and the linearity over 200 dies (about 190 s of CPU) |
-| trim | 51 to 68 s each | | | 10 seeds at tt |
-| comparator_noise | 11 s | 11 s | 13 s | one per corner |
-| comparator_offset | 10 to 17 s each | | | 30 seeds at tt |
-| power | 160 s | | | tt only |
-| sampler | 38 s | 39 s | 39 s | one per corner |
-| switch_stress | 129 s | 123 s | 124 s | one per corner |
-| flow | 263 s | | | once, no corner |
-| logic | 32 s | | | once, no corner |
-| faults (four) | 312 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, the two switch faults on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
-| whole run | spec rows 808 s, faults 312 s | | | |
+| adc | 953 s | 969 s | 951 s | one per corner |
+| model | 687 s | 662 s | 670 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 400 s of CPU) and the exact transition levels of 1,000 dies with 200 sines (275 to 286 s of CPU) |
+| trim | 57 to 75 s each | | | 10 seeds at tt |
+| comparator_noise | 14 s | 18 s | 18 s | one per corner |
+| comparator_offset | 10 to 19 s each | | | 30 seeds at tt |
+| power | 187 s | | | tt only |
+| sampler | 44 s | 40 s | 40 s | one per corner |
+| switch_stress | 170 s | 179 s | 143 s | one per corner |
+| flow | 371 s | | | once, no corner |
+| logic | 51 s | | | once, no corner |
+| faults (four) | 344 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, boost_capacitor_small and switch_pull_up_missing on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
+| whole run | spec rows 970 s, faults 344 s | | | |
 
-`signoff run` of main_dac and of cal_dac takes about 10 s each, `make test` about 40 s,
-`make layout` under a second, building the d_cosim model about 15 s and the model's Verilator
-binary about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took
-20 min 18 s wall and 121 min 44 s CPU on 8 cores (user 7,258 s, system 46 s), with the figures
-above, and again after the model bench's ramp fits were shared with the unit-size run (the last
-change to code that CI runs) 21 min 17 s wall and 127 min 41 s CPU, with the same figures. The fault lsb_route_in_picofarads was caught by the model bench's sndr row before, which
-ran the whole model bench again at every corner; aimed at bridge_residual it costs the trim
-bench's 10 seeds. A clean-clone run before the change took 184 CPU-minutes (design review record,
-F12).
+`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 50 s, `make
+layout` under a second, building the d_cosim model about 15 s and the model's Verilator binary
+about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 25 min 25 s
+wall and 146 min 44 s CPU on 8 cores (user 8,747 s, system 57 s), with the figures above. The
+transistor ADC and the model bench are the longest runs, and the exact levels over 1,000 dies cost
+about 90 s of CPU a corner more than the old ramp over 200. An earlier clean-clone run of the same
+circuits without the 1 TOhm shunt took 27 min 35 s wall and 156 min 20 s CPU, and failed
+bridge_residual on one seed whose operating point did not converge. A clean-clone run before the
+fault lsb_route_in_picofarads was aimed at bridge_residual took 184 CPU-minutes (design review
+record, F12).
 
 ## Layout of the repository
 
@@ -247,9 +245,9 @@ F12).
 | flow/ | settings and constraints of the stock OpenROAD flow (scripts/flow.sh runs it) |
 | benches/ | ngspice decks of the benches and design runs, and their shared includes |
 | python/badger_trim/ | measurements (code error, ripple shift, bridge error, power, SNDR, DNL), the model fit, and the trim, model, logic and flow benches |
-| scripts/ | trim-table generator, DAC figure extraction, the unit-size design run, the kit-rule check, datasheet and layout plots |
+| scripts/ | trim searches and trim-table generator, DAC figure extraction, the unit-size design run, the kit-rule check, datasheet and layout plots |
 | layout/ | the Magic script that draws main_dac and cal_dac |
-| data/ | DAC figures that the trim table is generated from |
+| data/ | the trim searches that the trim table is generated from, and the DAC figures of make dac-weights |
 | tests/ | unit tests, the sequencer testbenches (tests/sequencer/), test inputs (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations (badger_trim, main_dac, cal_dac), the locked limits and the pending list |
 | doc/ | design review record, failure log, plots |
