@@ -354,3 +354,14 @@ as a parasitic while a neighbour is driven and drops out when both float. The fi
 wiring between every pair of cal plates from the netlist, keeps it as branches of its own and
 takes it out of each plate's fitted parasitic. The model's E at every word then agrees with the
 transistors' (make dac-weights at tt) within 0.015 LSB.
+
+Sampling pedestal from the base tie to the top plate
+----------------------------------------------------
+With ``base`` tied to the top plate through a 1 um device (``xmvt``), the gate-charge error rose
+from 0.090 to 0.246 LSB at ff_hot (make gate-charge, budget 0.2 LSB). At the sampling edge the
+falling gate drags ``base`` down through ``xcg`` and ``xmbl`` starts to pull it to vss, while
+``xmvt`` still joins it to the top plate. A copy of the gate-charge deck at ff_hot that read each
+top plate before and after the edge gave a pedestal of -2.7 mV at 0.1 V in to -5.3 mV at 0.9 V,
+bent in the input, against -1.0 to -1.3 mV with ``xmvt`` left out. Both base ties narrowed to 0.3
+um, which keeps ``base`` midway while an input step charges the array, bring the pedestal to -1.3
+to -2.6 mV and the error to 0.132 LSB at ff_hot; the stress rows do not move.

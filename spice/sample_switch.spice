@@ -17,9 +17,12 @@ xcg  gate base cap_cmim w=3.5u l=3.5u
 * Base to both sides of the switch while on. While an input step charges the array, the switch
 * drops a few hundred mV, and a base on the input alone put that drop on top of the full drive
 * between gate and top plate for over 2 ns at ss_cold. Tied to both, base sits midway and each
-* side sees half. Both as wide as the switch for the same drive.
-xmvb vin gate base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmvt top gate base vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* side sees half. Both narrow (0.3u), because at the sampling edge base is pulled down by xcg
+* and xmbl while xmvt still joins it to the top plate: at 1u each that drew 2.7 to 5.3 mV from
+* each top plate depending on the input (0.246 LSB of gate-charge error at ff_hot), at 0.3u
+* each 1.3 to 2.6 mV (the gate-charge deck at ff_hot). Equal widths keep base midway.
+xmvb vin gate base vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmvt top gate base vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Base to vss while off. Kept weak, so that at the sampling edge it draws little from the input
 * through xmvb before the gate has fallen.
 xmbl base sample_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

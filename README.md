@@ -71,9 +71,9 @@ Every row of the specification is met at every corner.
 | inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.398 | 0.399 | 0.539 | model | model |
 
 Figures in bold miss their limit. The sampling switch is the clock-bootstrapped switch of Abo and
-Gray (design review record, F8), and every stress row holds at every corner; its sampling pedestal
-is larger than the old switch's, which leaves make gate-charge at 0.246 LSB at ff_hot against the
-plan's 0.2 LSB (pending). The trim table is built from 100,000 searched model dies at each corner
+Gray (design review record, F8), and every stress row holds at every corner and crossing; with its
+base ties narrowed, make gate-charge gives 0.094, 0.172 and 0.132 LSB at tt, ss_cold and ff_hot
+(schematic with the arrays extracted) against the plan's 0.2 LSB. The trim table is built from 100,000 searched model dies at each corner
 (`make trim-searches`, `make trim-table`), but the searches' sums are mostly comparator noise, so
 one table leaves each corner's dies off centre: the residual means are -0.073, +0.118 and -0.222
 LSB at tt, ss_cold and ff_hot (F10). The DNL over dies is capacitor mismatch at the carries into
