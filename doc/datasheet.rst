@@ -173,51 +173,51 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - limit
      - from
    * - code error after endpoint fit, 8 inputs (LSB)
-     - 0.71
-     - 0.57
      - 0.86
+     - 0.86
+     - 0.57
      - at most 1
      - transistors
    * - code plus residue after endpoint fit, 8 inputs (LSB)
-     - 0.267
-     - 0.137
-     - 0.238
+     - 0.152
+     - 0.039
+     - 0.187
      -
      - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
      - at most 1
      - transistors
    * - codes left at +/-0.8 V (LSB)
-     - 17
+     - 16
      - 18
-     - 14
+     - 13
      - at least 1
      - transistors
    * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on, nominal die (dB)
-     - 59.3
      - 59.1
-     - 59.0
+     - 59.3
+     - 58.9
      - at least 56
      - model
    * - SNDR over the first 200 drawn and trimmed dies: median, worst (dB)
-     - 58.97, 58.00
-     - 59.03, 58.05
-     - 58.52, 57.74
+     - 58.97, 58.03
+     - 59.03, 58.18
+     - 58.55, 57.85
      -
      - model
    * - DNL, every code, nominal die without mismatch (LSB)
-     - 0.21
-     - 0.20
-     - 0.25
+     - 0.22
+     - 0.18
+     - 0.23
      - at most 0.5 (stretch)
      - model
    * - DNL over 1,000 drawn and trimmed dies, exact transition levels: median, 99th percentile, worst (LSB)
      - 0.28, 0.63, 0.83
      - 0.25, 0.61, 0.85
-     - 0.42, 0.86, 0.97
+     - 0.42, 0.85, 0.97
      - p99 at most 0.5 (own stretch row, missed)
      - model
    * - INL over the same dies, endpoint fit: median, 99th percentile, worst (LSB)
@@ -228,32 +228,32 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - model
    * - largest model code difference from the transistors, 8 inputs (LSB)
      - 1
-     - 0
+     - 1
      - 1
      - at most 1
      - model and transistors
    * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
-     - -113.0
-     - -105.0
-     - -122.5
+     - -113.4
+     - -103.9
+     - -125.5
      - at most -66
      - transistors
    * - sampling switch: largest junction forward bias (V)
      - 0.073
-     - 0.096
-     - 0.058
+     - 0.097
+     - 0.062
      - at most 0.3 (own row)
      - transistors
    * - sampling switch: largest terminal-pair voltage (V)
-     - 1.348
-     - 1.347
+     - 1.307
+     - 1.289
      - 1.401
      - at most 1.5 (own row)
      - transistors
    * - sampling switch: longest time of a terminal pair above the corner's vdd (ns)
      - 0.109
      - 0.108
-     - 0.092
+     - 0.091
      - at most 0.5 (own row)
      - transistors
    * - bridge error untrimmed, nominal (LSB)
@@ -263,7 +263,7 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      -
      - transistors (make dac-weights, before the switch and driver changes)
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.111
+     - 0.110
      -
      -
      - at most 0.5
@@ -276,12 +276,12 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - model
    * - comparator noise, .noise estimate (mV rms)
      - 0.249
-     - 0.241
-     - 0.278
+     - 0.242
+     - 0.276
      - at most 0.4
      - transistors
    * - comparator offset sigma, 30 seeds (mV)
-     - 0.96
+     - 0.97
      -
      -
      - at most 2 (stretch)

@@ -44,30 +44,30 @@ Every row of the specification is met at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.71 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.71 | 0.57 | 0.86 | adc | transistors |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 1 | adc | transistors |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.111 (worst seed) | | | trim | transistors |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.241 | 0.278 | comparator_noise | transistors |
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.86 | | | adc | transistors |
+| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.86 | 0.57 | adc | transistors |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 1 | 0 | 0 | adc | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.110 (worst seed) | | | trim | transistors |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise | transistors |
 | power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.17 | | | power | transistors |
 | power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.78 | | | flow | routed netlist |
 | goal power_total_uw: analog and logic | at most 20 uW | 7.95 | | | | |
-| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.3 | 59.1 | 59.0 | model | model |
-| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 0 | 1 | model | model and transistors |
-| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.21 | 0.20 | 0.25 | model | model |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.1 | 59.3 | 58.9 | model | model |
+| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 1 | 1 | model | model and transistors |
+| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.22 | 0.18 | 0.23 | model | model |
 | comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.97 | | | comparator_offset | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
 | slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.265 (slow), 0.088 (fast) | | | flow | routed netlist |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 17 | 18 | 14 | adc | transistors |
-| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.0 | -105.0 | -122.5 | sampler | transistors |
-| switch_junction_forward (own row): largest forward bias of a junction in the sampling switches | at most 0.3 V | 0.073 | 0.096 | 0.058 | switch_stress | transistors |
-| switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.348 | 1.347 | 1.401 | switch_stress | transistors |
-| switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.109 | 0.108 | 0.092 | switch_stress | transistors |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 16 | 18 | 13 | adc | transistors |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.4 | -103.9 | -125.5 | sampler | transistors |
+| switch_junction_forward (own row): largest forward bias of a junction in the sampling switches | at most 0.3 V | 0.073 | 0.097 | 0.062 | switch_stress | transistors |
+| switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.307 | 1.289 | 1.401 | switch_stress | transistors |
+| switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.109 | 0.108 | 0.091 | switch_stress | transistors |
 | trim_residual_dies (own row, pending): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.264 | 0.449 | **0.459** | model | model |
 | trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | **0.073** | **0.118** | **0.222** | model | model |
-| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.631** | **0.610** | **0.856** | model | model |
+| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.632** | **0.610** | **0.851** | model | model |
 | inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.398 | 0.399 | 0.539 | model | model |
 
 Figures in bold miss their limit. The sampling switch is the clock-bootstrapped switch of Abo and
@@ -79,10 +79,10 @@ one table leaves each corner's dies off centre: the residual means are -0.073, +
 LSB at tt, ss_cold and ff_hot (F10). The DNL over dies is capacitor mismatch at the carries into
 the MSB segment, with the trim's mean on top (F7, F11).
 
-Other figures of the same run: the trim finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 12); the model's noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.267, 0.137 and 0.238 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
+Other figures of the same run: the trim finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 12); the model's noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.152, 0.039 and 0.187 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
 the search codes run from 10 to 21, the untrimmed bridge error from -1.61 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.280, 0.249 and 0.417 LSB (worst
-0.827, 0.848 and 0.969 LSB), INL median 0.208, 0.205 and 0.324 LSB (worst 0.464, 0.473 and 0.658 LSB) and, over the first 200 dies, SNDR
-median 58.97, 59.03 and 58.52 dB (worst 58.00, 58.05 and 57.74 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
+0.827, 0.848 and 0.968 LSB), INL median 0.208, 0.205 and 0.324 LSB (worst 0.464, 0.473 and 0.657 LSB) and, over the first 200 dies, SNDR
+median 58.97, 59.03 and 58.55 dB (worst 58.03, 58.18 and 57.85 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
 percentile of 0.214, 0.248 and 0.419 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
 own conversions. signoff notes that the operating points of the adc, sampler and switch_stress
 decks converge only through ngspice's transient fallback; each of those benches measures only
@@ -211,23 +211,23 @@ the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 953 s | 969 s | 951 s | one per corner |
-| model | 687 s | 662 s | 670 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 400 s of CPU) and the exact transition levels of 1,000 dies with 200 sines (275 to 286 s of CPU) |
-| trim | 57 to 75 s each | | | 10 seeds at tt |
-| comparator_noise | 14 s | 18 s | 18 s | one per corner |
+| adc | 955 s | 912 s | 912 s | one per corner |
+| model | 609 s | 627 s | 623 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 400 s of CPU) and the exact transition levels of 1,000 dies with 200 sines (275 to 286 s of CPU) |
+| trim | 55 to 79 s each | | | 10 seeds at tt |
+| comparator_noise | 11 s | 14 s | 12 s | one per corner |
 | comparator_offset | 10 to 19 s each | | | 30 seeds at tt |
-| power | 187 s | | | tt only |
-| sampler | 44 s | 40 s | 40 s | one per corner |
-| switch_stress | 170 s | 179 s | 143 s | one per corner |
-| flow | 371 s | | | once, no corner |
-| logic | 51 s | | | once, no corner |
-| faults (four) | 344 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, boost_capacitor_small and switch_pull_up_missing on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
-| whole run | spec rows 970 s, faults 344 s | | | |
+| power | 177 s | | | tt only |
+| sampler | 40 s | 42 s | 37 s | one per corner |
+| switch_stress | 144 s | 163 s | 156 s | one per corner |
+| flow | 356 s | | | once, no corner |
+| logic | 50 s | | | once, no corner |
+| faults (four) | 358 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, boost_capacitor_small and switch_pull_up_missing on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
+| whole run | spec rows 956 s, faults 358 s | | | |
 
 `signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 50 s, `make
 layout` under a second, building the d_cosim model about 15 s and the model's Verilator binary
-about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 25 min 25 s
-wall and 146 min 44 s CPU on 8 cores (user 8,747 s, system 57 s), with the figures above. The
+about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 25 min 14 s
+wall and 141 min 0 s CPU on 8 cores (user 8,406 s, system 54 s), with the figures above. The
 transistor ADC and the model bench are the longest runs, and the exact levels over 1,000 dies cost
 about 90 s of CPU a corner more than the old ramp over 200. An earlier clean-clone run of the same
 circuits without the 1 TOhm shunt took 27 min 35 s wall and 156 min 20 s CPU, and failed
