@@ -3,6 +3,9 @@ badger-trim adc: start-up trim, 8 DC inputs, both full-scale ends, then the 8 in
 .include benches/sequencer_io.inc
 .include benches/adc_fixture.inc
 
+* start held high, so the conversions run back to back
+vstart start 0 {vdd}
+
 * timing
 .param tclk = 625n
 .param trst = {2.5*tclk}

@@ -12,15 +12,16 @@ vreset reset_source 0 pwl(0 0 1.2u 0 1.201u {vdd})
 rreset reset_source rst_n 100
 vcomp comp_source 0 pulse(0 {vdd} 700n 1n 1n 1.875u 3.75u)
 rcomp comp_source comp 100
+vstart start 0 {vdd}
 
 * Thresholds sit at mid supply on both sides, so the bridges never pass an unknown state.
-ainputs [comp rst_n clk] [d_comp d_rst_n d_clk] to_digital
+ainputs [start comp rst_n clk] [d_start d_comp d_rst_n d_clk] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
-* Node lists run in declaration order: in[2] (comp) first, then out_0[0] (sample) to out_2[17].
+* Node lists run in declaration order: in[3] (start) first, then out_0[0] (sample) to out_2[17].
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/sar_sequencer_cosim.so" delay=100p)
-adut [d_comp d_rst_n d_clk] [ d_sample d_sample_b d_cm d_cm_b d_iso d_iso_b d_hold d_hold_b
+adut [d_start d_comp d_rst_n d_clk] [ d_sample d_sample_b d_cm d_cm_b d_iso d_iso_b d_hold d_hold_b
 + d_latch d_drvp_b0 d_drvp_b1 d_drvp_b2 d_drvp_b3 d_drvp_b4 d_drvp_b5 d_drvp_b6 d_drvp_b7
 + d_drvp_b8 d_drvp_b9 d_drvp_b10 d_drvn_b0 d_drvn_b1 d_drvn_b2 d_drvn_b3 d_drvn_b4 d_drvn_b5
 + d_drvn_b6 d_drvn_b7 d_drvn_b8 d_drvn_b9 d_drvn_b10 d_calp_up_b0 d_calp_up_b1 d_calp_up_b2

@@ -3,6 +3,9 @@ badger-trim power: one trimmed conversion cycle at 100 kS/s
 .include benches/sequencer_io.inc
 .include benches/adc_fixture.inc
 
+* start held high, so the conversions run back to back
+vstart start 0 {vdd}
+
 * timing: the second conversion after the trim is measured
 .param tclk = 625n
 .param trst = {2.5*tclk}

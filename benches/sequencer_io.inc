@@ -1,13 +1,14 @@
-* sar_sequencer in d_cosim: clock, reset and decision in, switch controls and results out
+* sar_sequencer in d_cosim: clock, reset, decision and start in, switch controls and results out
+* The deck drives start (tied to vdd for back-to-back conversions).
 * The input vector is listed most significant bit first, the outputs in the wrapper's order
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_sequencer_cosim.so"
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 .model to_switch dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1e-15
 .model to_readout dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p input_load=1e-15
 
-abridge_in [clk rst_n comp] [clk_q rst_n_q comp_q] to_logic
+abridge_in [clk rst_n comp start] [clk_q rst_n_q comp_q start_q] to_logic
 
-aseq [comp_q rst_n_q clk_q]
+aseq [start_q comp_q rst_n_q clk_q]
 + [sample_q sample_b_q cm_q cm_b_q iso_q iso_b_q hold_q hold_b_q latch_q
 +  drvp_b0_q drvp_b1_q drvp_b2_q drvp_b3_q drvp_b4_q drvp_b5_q drvp_b6_q drvp_b7_q drvp_b8_q drvp_b9_q drvp_b10_q
 +  drvn_b0_q drvn_b1_q drvn_b2_q drvn_b3_q drvn_b4_q drvn_b5_q drvn_b6_q drvn_b7_q drvn_b8_q drvn_b9_q drvn_b10_q

@@ -26,8 +26,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # inputs
-set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports rst_n]
-set_input_delay -clock clk -min 0.0 [get_ports rst_n]
+set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {rst_n start}]
+set_input_delay -clock clk -min 0.0 [get_ports {rst_n start}]
 
 # comp is the comparator's decision, launched by the strobe half a clock before the rising
 # edge that registers it. We allow it 150 ns.

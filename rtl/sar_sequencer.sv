@@ -1,29 +1,51 @@
-// Start-up bridge trim and SAR conversion for the badger-trim ADC.
+// Start-up bridge trim and SAR conversion on request for the badger-trim ADC.
 // After reset two 7-clock passes of opposite swap polarity search the cal DAC on the same
-// comparator, and the trim word is looked up from the sum of the two codes. Conversion then
-// repeats every 16 clocks, and each result is loaded into data with a one-clock valid.
+// comparator, and the trim word is looked up from the sum of the two codes. After the trim each
+// request on start runs one 16-clock conversion, whose result is loaded into data with a one-clock
+// valid, and between conversions the sequencer idles with all but its request capture gated off.
 // Every output is a flop, a gate of signals that never change on the same edge, or the
 // inverse or mirror of such an output, so no output can glitch. The one exception is the
-// comparator strobe, clk low gated by latch_enable, a decode that settles while clk is high.
+// comparator strobe, the root clock low gated by latch_enable, a decode that settles while the
+// clock is high.
 //
 // No state is held twice: the code lives in the drive register (drvp_b = ~{1'b0, code}), which
-// holds the trim pattern during the trim, the search code is read back from the cal drive, and
-// cal_done is the mode flag. Registers that sit idle for most of a sample run on clocks gated
-// by the kit's clock-gating cell, each enabled only before the edges that can change it.
+// holds the trim pattern during the trim, the search code is read back from the cal drive,
+// cal_done is the mode flag, and idle is clock 0 with sample off. Registers that sit still for
+// most of a sample run on clocks gated by the kit's clock-gating cell, each enabled only before
+// the edges that can change it, and the root gate stops all of them in idle.
 //
 //   | clock  | registers (f: on its falling edge)               | rising edges that pass, after     |
 //   |--------|--------------------------------------------------|-----------------------------------|
-//   | clk    | count                                            | every clock                       |
-//   | switch | sample, iso_rise, track_reset, valid, hold_fall (f) | k = 3, 4, 14, 15, idle, trim 4, 5, 14, hand-over |
-//   | trim   | converting (cal_done), precharge_a, precharge_b, | idle, trim 1, 7, 8, 14            |
+//   | clk    | request, root gate                               | every clock                       |
+//   | root   | count, the five gates below, the strobe gate     | every clock but idle without request |
+//   | switch | sample, iso_rise, track_reset, valid, hold_fall (f) | k = 3, 4, 14, 15, idle, pre-trim, trim 4, 5, 14, hand-over |
+//   | trim   | converting (cal_done), precharge_a, precharge_b, | pre-trim, trim 1, 7, 8, 14        |
 //   |        | cal_a, cal_b, trim, precharge_fall (f)           |                                   |
-//   | drive  | drvp_b[9:0]                                      | k = 5..15, idle, trim 1, 8, hand-over |
-//   | cal    | calp_up_b, calp_down, drvp_b[10]                 | k = 15, 0, idle, every trim clock, hand-over |
+//   | drive  | drvp_b[9:0]                                      | k = 5..15, pre-trim, trim 1, 8, hand-over |
+//   | cal    | calp_up_b, calp_down, drvp_b[10]                 | k = 15, 0, idle, pre-trim, every trim clock, hand-over |
 //   | data   | data                                             | k = 14                            |
 //
 // Here k is the clock of a conversion and trim n the clock after reset, as in the tables
-// below, and idle is the clock between reset and trim 1. Every gate also passes while rst_n
+// below, and pre-trim is the clock between reset and trim 1. Every gate also passes while rst_n
 // is low. A falling-edge register sees the falling edge that follows each rising edge passed.
+//
+// Requests. start is captured at every rising edge of clk into request, and a conversion begins
+// (clock 0, sample on) at the edge after the one that captured start high. From that capturing
+// edge the sampling edge comes 5 clocks later and valid rises 16 clocks later.
+//
+//   | start captured high at the edge that begins     | effect                                      |
+//   |-------------------------------------------------|---------------------------------------------|
+//   | an idle clock                                   | clock 0 begins at the next edge             |
+//   | trim clock 1 to 14 or the hand-over             | kept, clock 0 begins right after the hand-over |
+//   | clock 0 to 14 of a conversion                   | ignored: the conversion is neither cut short nor queued |
+//   | clock 15 of a conversion                        | the next conversion follows back to back    |
+//
+// With start held high the conversions follow every 16 clocks from the hand-over on.
+//
+// Idle is clock 0 of a conversion with sample off, and the counter stays at 0 until the edge that
+// turns sample on. So in idle hold is on, iso and cm are off, the strobe is still, the DAC is at
+// mid code, every cal plate is driven at its kept level and the LSB nodes are held in reset, and a
+// conversion from idle runs clocks 0 to 15 exactly as a back-to-back one.
 //
 // Conversion, clock k of 16 (r = rising edge that starts clock k, f = falling edge inside it)
 //
@@ -39,9 +61,9 @@
 //   | 15    | r    | bit 0 resolved into data, valid on, D back to mid code       |
 //   | 15    | f    | iso off, hold on                                             |
 //
-// In every conversion each cal capacitor is driven to the kept level at k = 0, and those with
-// a trim bit set are floated again at k = 1, both under the LSB-node reset. A floated plate
-// leaks through its off tristate (about 14 pA at ff_hot), so it must never float for longer
+// In every conversion each cal capacitor is driven to the kept level at k = 0 (and in idle), and
+// those with a trim bit set are floated again at k = 1, both under the LSB-node reset. A floated
+// plate leaks through its off tristate (about 14 pA at ff_hot), so it must never float for longer
 // than one conversion.
 //
 // Trim, clocks 1 to 14 after reset (pass A 1..7, pass B 8..14), then one hand-over clock
@@ -54,11 +76,12 @@
 //   | 3             | r    | cal code to mid, search starts                        |
 //   | 3..7          | f    | latch high for cal bit 7-n (n = clock in pass)        |
 //   | hand-over     | r    | trim loaded, cal_done on                              |
-//   | hand-over     | f    | iso off, hold on, conversion starts at the next rising edge |
+//   | hand-over     | f    | iso off, hold on, conversion or idle from the next rising edge |
 
 module sar_sequencer (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        start,
   input  logic        comp,
 
   output logic        sample,
@@ -92,20 +115,23 @@ module sar_sequencer (
 
   localparam logic [9:0] MID_CODE   = 10'b10_0000_0000;
   localparam logic [4:0] CAL_MID    = 5'b10000;
-  localparam logic [3:0] IDLE_COUNT = 4'd15;
+  localparam logic [3:0] LAST_COUNT = 4'd15;
 
-  // Sequence state. Count 15 before any conversion is the idle clock after reset, and count 15
-  // after the trim is the hand-over clock.
+  // Sequence state. Count 15 before the trim is the pre-trim clock after reset, and count 15
+  // after it the hand-over clock or clock 15 of a conversion.
   logic       converting, converting_next;
   logic [3:0] count, count_next;
-  logic       idle, trimming, handing_over;
+  logic       pre_trim, trimming, handing_over, idle, idle_next;
+  logic       request;
 
-  assign idle         = !converting && count == IDLE_COUNT;
-  assign trimming     = !converting && count != IDLE_COUNT;
+  assign pre_trim     = !converting && count == LAST_COUNT;
+  assign trimming     = !converting && count != LAST_COUNT;
   assign handing_over = !converting && count == 4'd13;
+  assign idle         = converting && count == 4'd0 && !sample;
 
   assign converting_next = converting || handing_over;
-  assign count_next      = handing_over ? IDLE_COUNT : count + 4'd1;
+  assign count_next      = handing_over ? LAST_COUNT : idle ? 4'd0 : count + 4'd1;
+  assign idle_next       = converting_next && count_next == 4'd0 && !request;
 
   // Trim pass decode
   logic       pass_b, pass_b_next;
@@ -116,13 +142,24 @@ module sar_sequencer (
   assign pass_b_next = count_next >= 4'd7;
   assign step_next   = pass_b_next ? count_next - 4'd7 : count_next;
 
-  // Gated clocks. Each enable names the clocks whose closing edge can change its group. Every
-  // gate is also open while reset is asserted, so that a simulator that never sees rst_n fall
-  // (Verilator at time zero in d_cosim) still resets each register at the first clock edge.
-  logic switch_enable, trim_enable, drive_enable, cal_enable, data_enable;
-  logic switch_clk, trim_clk, drive_clk, cal_clk, data_clk;
+  // Request capture on the ungated clock. A request seen before the trim ends is kept until the
+  // hand-over.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      request <= 1'b0;
+    else
+      request <= start || (request && !converting);
+  end
 
-  assign switch_enable = !rst_n || handing_over ||
+  // Gated clocks. Each enable names the clocks whose closing edge can change its group, and the
+  // root gate closes only in idle without a request. Every gate is also open while reset is
+  // asserted, so that a simulator that never sees rst_n fall (Verilator at time zero in d_cosim)
+  // still resets each register at the first clock edge.
+  logic root_enable, switch_enable, trim_enable, drive_enable, cal_enable, data_enable;
+  logic root_clk, switch_clk, trim_clk, drive_clk, cal_clk, data_clk;
+
+  assign root_enable   = !rst_n || !idle || request;
+  assign switch_enable = !rst_n || handing_over || idle ||
                          count == 4'd3 || count == 4'd4 || count == 4'd14 || count == 4'd15;
   assign trim_enable   = !rst_n || (!converting && (count == 4'd15 || count == 4'd0 ||
                                                     count == 4'd6 || count == 4'd7 || count == 4'd13));
@@ -131,11 +168,12 @@ module sar_sequencer (
   assign cal_enable    = !rst_n || !converting || count == 4'd15 || count == 4'd0;
   assign data_enable   = !rst_n || (converting && count == 4'd14);
 
-  clock_gate switch_gate (.clk(clk), .enable(switch_enable), .gated_clk(switch_clk));
-  clock_gate trim_gate   (.clk(clk), .enable(trim_enable),   .gated_clk(trim_clk));
-  clock_gate drive_gate  (.clk(clk), .enable(drive_enable),  .gated_clk(drive_clk));
-  clock_gate cal_gate    (.clk(clk), .enable(cal_enable),    .gated_clk(cal_clk));
-  clock_gate data_gate   (.clk(clk), .enable(data_enable),   .gated_clk(data_clk));
+  clock_gate root_gate   (.clk(clk),      .enable(root_enable),   .gated_clk(root_clk));
+  clock_gate switch_gate (.clk(root_clk), .enable(switch_enable), .gated_clk(switch_clk));
+  clock_gate trim_gate   (.clk(root_clk), .enable(trim_enable),   .gated_clk(trim_clk));
+  clock_gate drive_gate  (.clk(root_clk), .enable(drive_enable),  .gated_clk(drive_clk));
+  clock_gate cal_gate    (.clk(root_clk), .enable(cal_enable),    .gated_clk(cal_clk));
+  clock_gate data_gate   (.clk(root_clk), .enable(data_enable),   .gated_clk(data_clk));
 
   // Cal search. During the search the cal drive holds the code, inverted in pass A.
   logic [4:0] cal_code, cal_trial, cal_resolved, cal_drive;
@@ -211,20 +249,21 @@ module sar_sequencer (
   end
 
   // Switch controls for the clock that starts at this edge
-  logic sample_next, iso_next, valid_next, iso_rise;
+  logic sample_next, track_reset_next, iso_next, valid_next, iso_rise;
   logic precharge_a, precharge_a_next, precharge_b, precharge_b_next;
   logic track_reset, hold_fall, precharge_fall, latch_enable;
 
-  assign sample_next      = converting_next && count_next <= 4'd3;
+  assign track_reset_next = converting_next && count_next <= 4'd3;
+  assign sample_next      = track_reset_next && !idle_next;
   assign iso_next         = !converting_next || count_next >= 4'd5;
   assign valid_next       = converting && count == 4'd14;
-  assign precharge_a_next = idle;
+  assign precharge_a_next = pre_trim;
   assign precharge_b_next = trimming && count == 4'd6;
 
-  // Every clock
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Root clock
+  always_ff @(posedge root_clk or negedge rst_n) begin
     if (!rst_n)
-      count <= IDLE_COUNT;
+      count <= LAST_COUNT;
     else
       count <= count_next;
   end
@@ -240,7 +279,7 @@ module sar_sequencer (
     end else begin
       sample      <= sample_next;
       iso_rise    <= iso_next;
-      track_reset <= sample_next;
+      track_reset <= track_reset_next;
       valid       <= valid_next;
     end
   end
@@ -301,7 +340,7 @@ module sar_sequencer (
     if (!rst_n)
       hold_fall <= 1'b1;
     else
-      hold_fall <= count == IDLE_COUNT || (converting && count <= 4'd3);
+      hold_fall <= count == LAST_COUNT || (converting && count <= 4'd3);
   end
 
   always_ff @(negedge trim_clk or negedge rst_n) begin
@@ -312,18 +351,19 @@ module sar_sequencer (
   end
 
   // The strobe is a gated clock, so its enable is a decode of rising-edge registers that
-  // settles while clk is high. In synthesis it is one kit cell, which the constraints name.
+  // settles while the clock is high. In synthesis it is one kit cell, which the constraints name.
+  // It hangs off the root clock, so it sees no clock in idle.
   assign latch_enable = (trimming && step >= 4'd2) ||
                         (converting && count >= 4'd5 && count <= 4'd14);
 
 `ifdef SYNTHESIS
   sg13g2_nor2b_1 latch_gate (
-    .A   (clk),
+    .A   (root_clk),
     .B_N (latch_enable),
     .Y   (latch)
   );
 `else
-  assign latch = latch_enable & ~clk;
+  assign latch = latch_enable & ~root_clk;
 `endif
 
   // In conversion iso stays on until hold closes at the falling edge of clock 15, so that the

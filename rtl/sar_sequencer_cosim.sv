@@ -5,7 +5,7 @@
 
 /* verilator lint_off ASCRANGE */
 module sar_sequencer_cosim (
-  input  logic [2:0]  in,
+  input  logic [3:0]  in,
   output logic [0:31] out_0,
   output logic [0:31] out_1,
   output logic [0:17] out_2
@@ -25,6 +25,7 @@ module sar_sequencer_cosim (
     .clk       (in[0]),
     .rst_n     (in[1]),
     .comp      (in[2]),
+    .start     (in[3]),
     .sample    (sample),
     .sample_b  (sample_b),
     .cm        (cm),

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the sequencer's self-checking testbench around the model, and its reset test, in Icarus."""
+"""Logic bench: the sequencer's self-checking testbenches around the model, and its reset test, in Icarus."""
 
 import os
 import re
@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["model/sar_adc_model.sv", "rtl/sar_sequencer.sv", "rtl/clock_gate.sv"]
-BENCHES = {"sar_sequencer_tb": "failures", "sar_sequencer_reset_tb": "reset_unknowns"}
+BENCHES = {"sar_sequencer_tb": "failures", "sar_sequencer_request_tb": "failures",
+           "sar_sequencer_reset_tb": "reset_unknowns"}
+REQUEST_TIMING = ["start_to_sample_on_clocks", "start_to_sampling_edge_clocks", "start_to_valid_clocks"]
 
 
 class BenchError(Exception):
@@ -44,15 +46,29 @@ def figure(log, name):
     return int(values[-1])
 
 
+def summary(logs):
+    """Each bench's figure added up over the benches, and the request timing, from their logs."""
+    figures = {}
+    for bench, name in BENCHES.items():
+        if bench not in logs:
+            raise BenchError(f"no log of {bench}")
+        figures[name] = figures.get(name, 0) + figure(logs[bench], name)
+    for name in REQUEST_TIMING:
+        figures[name] = figure(logs["sar_sequencer_request_tb"], name)
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
-        for bench, name in BENCHES.items():
-            log = run_bench(bench, folder)
-            for line in log.splitlines():
+        logs = {}
+        for bench in BENCHES:
+            logs[bench] = run_bench(bench, folder)
+            for line in logs[bench].splitlines():
                 if line.startswith("FAIL") or line.startswith("E added"):
                     print(line)
-            print(f"{name} = {figure(log, name)}")
+        for name, value in summary(logs).items():
+            print(f"{name} = {value}")
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,7 @@ SEARCH_DECK = """badger-trim trim: reset and the two trim passes
 .include {sar_adc}
 {sequencer_io}
 .include {root}/benches/adc_fixture.inc
+vstart start 0 {{vdd}}
 .param tclk = 625n
 .param trst = {{2.5*tclk}}
 .param tripple = 1

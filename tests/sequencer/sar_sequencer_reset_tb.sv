@@ -7,6 +7,7 @@ module sar_sequencer_reset_tb;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        start = 1'b1;
   logic        comp;
   logic        sample, sample_b, cm, cm_b, iso, iso_b, hold, hold_b, latch;
   logic [10:0] drvp_b, drvn_b;
