@@ -266,12 +266,77 @@ module sar_sequencer_tb;
     resets_checked++;
   endtask
 
+  // Activity windows for the power figures. Each window is 128 clocks long and starts a quarter
+  // clock before a rising edge, so it holds exactly 128 rising and 128 falling edges and no edge
+  // sits on its ends. Icarus takes one dump file a run, so a run dumps one window and stops.
+  int sample_rises = 0, valid_rises = 0, latch_rises = 0;
+
+  always @(posedge sample) sample_rises++;
+  always @(posedge valid) valid_rises++;
+  always @(posedge latch) latch_rises++;
+
+  task automatic dump_window(input string file, input int samples, input int strobes);
+    real first, last;
+    int  sample_start, valid_start, latch_start;
+    sample_start = sample_rises;
+    valid_start = valid_rises;
+    latch_start = latch_rises;
+    first = $realtime;
+    $dumpfile(file);
+    $dumpvars(0, dut);
+    #(128 * PERIOD);
+    last = $realtime;
+    $dumpflush;
+    if (sample_rises - sample_start != samples || valid_rises - valid_start != samples ||
+        latch_rises - latch_start != strobes)
+      fail($sformatf("window holds %0d samples, %0d valid pulses and %0d strobes",
+                     sample_rises - sample_start, valid_rises - valid_start, latch_rises - latch_start));
+    $display("vcd_file = %s", file);
+    $display("vcd_first_ns = %0.2f", first);
+    $display("vcd_last_ns = %0.2f", last);
+  endtask
+
+  // 8 whole conversions back to back, from a quarter clock before clock 0 of the third
+  // conversion after the trim
+  task automatic window_back_to_back(input string file);
+    int trim_clocks;
+    start = 1'b1;
+    start_up(0.0, 0.0, trim_clocks);
+    repeat (2) @(posedge valid);
+    #(0.75 * PERIOD);
+    dump_window(file, 8, 80);
+  endtask
+
+  // 128 idle clocks with start low, after one conversion and two idle clocks
+  task automatic window_idle(input string file);
+    int trim_clocks;
+    start = 1'b1;
+    start_up(0.0, 0.0, trim_clocks);
+    @(negedge clk) start = 1'b0;
+    @(posedge valid);
+    repeat (2) @(posedge clk);
+    #(0.75 * PERIOD);
+    dump_window(file, 0, 0);
+  endtask
+
   initial begin
-    int trim_clocks, code;
+    int    trim_clocks, code;
+    string back_to_back_file, idle_file;
+    bit    back_to_back_window, idle_window;
     if (!$value$plusargs("parameters=%s", parameters)) parameters = "tests/cases/model_die_tt.txt";
     rst_n = 1'bx;
     #1 rst_n = 1'b0;
     model.load(parameters);
+
+    back_to_back_window = $value$plusargs("vcd_back_to_back=%s", back_to_back_file);
+    idle_window = $value$plusargs("vcd_idle=%s", idle_file);
+    if (back_to_back_window && idle_window) $fatal(1, "sar_sequencer_tb: one VCD window a run");
+    if (back_to_back_window || idle_window) begin
+      if (back_to_back_window) window_back_to_back(back_to_back_file);
+      else window_idle(idle_file);
+      $display("failures = %0d", failures);
+      $finish;
+    end
 
     // trims with bridge errors and offsets of both signs
     check_trim(0.0, 1.0);
