@@ -2,7 +2,7 @@
 // After reset two 7-clock passes of opposite swap polarity search the cal DAC on the same
 // comparator, and the trim word is looked up from the sum of the two codes. After the trim each
 // request on start runs one 16-clock conversion, whose result is loaded into data with a one-clock
-// valid, and between conversions the sequencer idles with all but its request capture gated off.
+// valid, and between conversions the sequencer idles with everything behind a closed clock gate.
 // Every output is a flop, a gate of signals that never change on the same edge, or the
 // inverse or mirror of such an output, so no output can glitch. The one exception is the
 // comparator strobe, the root clock low gated by latch_enable, a decode that settles while the
@@ -16,13 +16,14 @@
 //
 //   | clock  | registers (f: on its falling edge)               | rising edges that pass, after     |
 //   |--------|--------------------------------------------------|-----------------------------------|
-//   | clk    | request, root gate                               | every clock                       |
-//   | root   | count, the five gates below, the strobe gate     | every clock but idle without request |
-//   | switch | sample, iso_rise, track_reset, valid, hold_fall (f) | k = 3, 4, 14, 15, idle, pre-trim, trim 4, 5, 14, hand-over |
+//   | clk    | root gate                                        | every clock                       |
+//   | root   | request, request_held (latch), count, the five   | every clock but idle, and in idle |
+//   |        | gates below, the strobe gate                     | those with start or request high  |
+//   | switch | sample, iso_rise, track_reset, valid, hold_fall (f) | k = 3, 4, 14, 15, idle with request, pre-trim, trim 4, 5, 14, hand-over |
 //   | trim   | converting (cal_done), precharge_a, precharge_b, | pre-trim, trim 1, 7, 8, 14        |
 //   |        | cal_a, cal_b, trim, precharge_fall (f)           |                                   |
 //   | drive  | drvp_b[9:0]                                      | k = 5..15, pre-trim, trim 1, 8, hand-over |
-//   | cal    | calp_up_b, calp_down, drvp_b[10]                 | k = 15, 0, idle, pre-trim, every trim clock, hand-over |
+//   | cal    | calp_up_b, calp_down, drvp_b[10]                 | k = 15, 0, pre-trim, every trim clock, hand-over |
 //   | data   | data                                             | k = 14                            |
 //
 // Here k is the clock of a conversion and trim n the clock after reset, as in the tables
@@ -31,7 +32,9 @@
 //
 // Requests. start is captured at every rising edge of clk into request, and a conversion begins
 // (clock 0, sample on) at the edge after the one that captured start high. From that capturing
-// edge the sampling edge comes 5 clocks later and valid rises 16 clocks later.
+// edge the sampling edge comes 5 clocks later and valid rises 16 clocks later. In idle the root
+// gate passes only the edges at which start is high, which are the only ones that can change
+// request there, so the ungated clock drives the root gate alone and needs no clock tree.
 //
 //   | start captured high at the edge that begins     | effect                                      |
 //   |-------------------------------------------------|---------------------------------------------|
@@ -122,7 +125,7 @@ module sar_sequencer (
   logic       converting, converting_next;
   logic [3:0] count, count_next;
   logic       pre_trim, trimming, handing_over, idle, idle_next;
-  logic       request;
+  logic       request, request_held;
 
   assign pre_trim     = !converting && count == LAST_COUNT;
   assign trimming     = !converting && count != LAST_COUNT;
@@ -131,7 +134,7 @@ module sar_sequencer (
 
   assign converting_next = converting || handing_over;
   assign count_next      = handing_over ? LAST_COUNT : idle ? 4'd0 : count + 4'd1;
-  assign idle_next       = converting_next && count_next == 4'd0 && !request;
+  assign idle_next       = converting_next && count_next == 4'd0 && !request_held;
 
   // Trim pass decode
   logic       pass_b, pass_b_next;
@@ -142,30 +145,21 @@ module sar_sequencer (
   assign pass_b_next = count_next >= 4'd7;
   assign step_next   = pass_b_next ? count_next - 4'd7 : count_next;
 
-  // Request capture on the ungated clock. A request seen before the trim ends is kept until the
-  // hand-over.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      request <= 1'b0;
-    else
-      request <= start || (request && !converting);
-  end
-
   // Gated clocks. Each enable names the clocks whose closing edge can change its group, and the
-  // root gate closes only in idle without a request. Every gate is also open while reset is
-  // asserted, so that a simulator that never sees rst_n fall (Verilator at time zero in d_cosim)
-  // still resets each register at the first clock edge.
+  // root gate closes only in idle with start and request low. Every gate is also open while reset
+  // is asserted, so that a simulator that never sees rst_n fall (Verilator at time zero in
+  // d_cosim) still resets each register at the first clock edge.
   logic root_enable, switch_enable, trim_enable, drive_enable, cal_enable, data_enable;
   logic root_clk, switch_clk, trim_clk, drive_clk, cal_clk, data_clk;
 
-  assign root_enable   = !rst_n || !idle || request;
-  assign switch_enable = !rst_n || handing_over || idle ||
+  assign root_enable   = !rst_n || !idle || start || request;
+  assign switch_enable = !rst_n || handing_over || (idle && request) ||
                          count == 4'd3 || count == 4'd4 || count == 4'd14 || count == 4'd15;
   assign trim_enable   = !rst_n || (!converting && (count == 4'd15 || count == 4'd0 ||
                                                     count == 4'd6 || count == 4'd7 || count == 4'd13));
   assign drive_enable  = !rst_n || (converting ? count >= 4'd5 :
                                     count == 4'd15 || count == 4'd0 || count == 4'd7);
-  assign cal_enable    = !rst_n || !converting || count == 4'd15 || count == 4'd0;
+  assign cal_enable    = !rst_n || !converting || count == 4'd15 || (count == 4'd0 && !idle);
   assign data_enable   = !rst_n || (converting && count == 4'd14);
 
   clock_gate root_gate   (.clk(clk),      .enable(root_enable),   .gated_clk(root_clk));
@@ -174,6 +168,21 @@ module sar_sequencer (
   clock_gate drive_gate  (.clk(root_clk), .enable(drive_enable),  .gated_clk(drive_clk));
   clock_gate cal_gate    (.clk(root_clk), .enable(cal_enable),    .gated_clk(cal_clk));
   clock_gate data_gate   (.clk(root_clk), .enable(data_enable),   .gated_clk(data_clk));
+
+  // Request capture. A request seen before the trim ends is kept until the hand-over.
+  always_ff @(posedge root_clk or negedge rst_n) begin
+    if (!rst_n)
+      request <= 1'b0;
+    else
+      request <= start || (request && !converting);
+  end
+
+  // The switch group reads the request through a latch that is shut while the root clock is high.
+  // Its gated clock arrives about 0.45 ns after the flop's, so read straight from the flop the
+  // request raced its own next value (0.07 ns hold slack at the fast corner, and a missed
+  // conversion in the gate-level run).
+  always_latch
+    if (!root_clk) request_held = request;
 
   // Cal search. During the search the cal drive holds the code, inverted in pass A.
   logic [4:0] cal_code, cal_trial, cal_resolved, cal_drive;

@@ -96,10 +96,12 @@ module sar_sequencer_request_tb;
       if (started_from_idle) idle_starts++;
     end
     #1;
-    check_edge(previous);
+    check_edge(previous, taken);
   end
 
-  task automatic check_edge(input int previous);
+  // In idle the root clock may pass only an edge that captures start high, and the group clocks
+  // none
+  task automatic check_edge(input int previous, input bit taken);
     bit latch_due;
     if (phase == RESET) return;
     if (sample !== (phase >= 0 && phase <= 3)) fail($sformatf("sample %b in phase %0d", sample, phase));
@@ -122,8 +124,8 @@ module sar_sequencer_request_tb;
     if (phase == IDLE) begin
       idle_clocks++;
       check_idle_outputs();
-      if (previous == IDLE && (root_edges != last_root || group_edges != last_group))
-        fail("a gated clock ran in idle");
+      if (previous == IDLE && group_edges != last_group) fail("a group clock ran in idle");
+      if (previous == IDLE && !taken && root_edges != last_root) fail("the root clock ran in idle");
     end
     last_root = root_edges;
     last_group = group_edges;

@@ -332,6 +332,12 @@ module sar_sequencer_tb;
     idle_window = $value$plusargs("vcd_idle=%s", idle_file);
     if (back_to_back_window && idle_window) $fatal(1, "sar_sequencer_tb: one VCD window a run");
     if (back_to_back_window || idle_window) begin
+      fork
+        begin
+          #(1000 * PERIOD);
+          $fatal(1, "sar_sequencer_tb: the window did not end within 1000 clocks");
+        end
+      join_none
       if (back_to_back_window) window_back_to_back(back_to_back_file);
       else window_idle(idle_file);
       $display("failures = %0d", failures);
