@@ -18,7 +18,9 @@ export SDC_FILE             = $(FLOW_DIR)/constraint.sdc
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
+# Behind the root gate every group's clock arrives later, and with a 0.1 ns margin the routed
+# removal slack of rst_n was 0.008 ns at the fast corner. 0.2 ns leaves 0.16 ns.
+export HOLD_SLACK_MARGIN = 0.2
 
 # At 1.6 MHz every path has hundreds of ns to spare, so ABC maps for area, which keeps decode
 # logic from being duplicated and lowers the fanout buffering and the power.
