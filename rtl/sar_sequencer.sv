@@ -178,9 +178,9 @@ module sar_sequencer (
   end
 
   // The switch group reads the request through a latch that is shut while the root clock is high.
-  // Its gated clock arrives about 0.45 ns after the flop's, so read straight from the flop the
-  // request raced its own next value (0.07 ns hold slack at the fast corner, and a missed
-  // conversion in the gate-level run).
+  // Its clock passes one more gate than the flop's, and read straight from the flop the request
+  // raced its own next value (0.07 ns of hold slack at the fast corner and a missed conversion in
+  // the gate-level run, with the flop still on clk).
   always_latch
     if (!root_clk) request_held = request;
 
