@@ -1,11 +1,14 @@
 comparator input-referred noise at the decision bias
 * noise_mv is a .noise estimate, because ngspice has no periodic noise analysis and its devices are
-* silent in transient. Two parts are summed in power by python/badger_trim/noise_post.py: the
-* preamplifier driven through the iso gates of the real sample switches, and the StrongARM's own
-* input pair at the start of evaluation, referred to the comparator input through the preamplifier
-* gain. Both are integrated from 10 kHz (one conversion) to 100 GHz, a decade above the latch
-* node's pole near 9 GHz and below the models' high-frequency floor.
+* silent in transient. The preamplifier integrates its differential drain current for a window T,
+* so its part is the .noise spectrum of that current at the decision bias, weighted by the window's
+* sinc^2 (a noise bandwidth of 1/2T) and referred to the input through its gm. The latch inputs
+* integrate on xp and xn in the same way for their own window, and are referred through the
+* integrator gain. python/badger_trim/noise_post.py sums the two in power, from 10 kHz (one
+* conversion) up. The windows, the drain level at the decision and the integrator gain come
+* from a transient of the real comparator.
 * The default solver stays: KLU breaks .noise.
+.csparam corner_vdd = {vdd}
 
 * inputs at the common mode, sample switches open
 vinp sp 0 {vcm}
@@ -49,38 +52,38 @@ xcisn2 cmp_n botn cap_cmim w=5.6u l=5.6u
 rholdp top_p vcm 100meg
 rholdn top_n vcm 100meg
 
-* latch low: the StrongARM in reset, as it is while the preamplifier settles
-rclk 0 clkb 1k
-xbuf latch clkb vdl 0 sg13g2_buf_1
-x1 cmp_p cmp_n latch comp vdd 0 comparator
-xload compl comp vdl 0 sg13g2_inv_1
+* preamplifier copy at the decision bias, sized as in the comparator
+* Tail on and the drains held at their level at the decision by sources whose currents, copied
+* into noiseless 1 Ohm transresistances, are the integrated currents. The integration capacitors
+* sit on held nodes, so they are left out.
+vasup a_vdd 0 {vdd}
+xa_tail a_cs 0 a_vdd a_vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_p a_dp cmp_p a_cs a_cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
+xa_n a_dn cmp_n a_cs a_cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
+xa_np a_dn cmp_p a_dn a_cs sg13_lv_pmos w=6.2u l=0.13u ng=1 as=2.11p ad=2.11p ps=13.1u pd=13.1u
+xa_nn a_dp cmp_n a_dp a_cs sg13_lv_pmos w=6.2u l=0.13u ng=1 as=2.11p ad=2.11p ps=13.1u pd=13.1u
+vadp a_dp 0 0.4
+vadn a_dn 0 0.4
+hap a_outp 0 vadp 1
+han a_outn 0 vadn 1
 
-* StrongARM copy at the start of evaluation, sized as in the comparator
-* Clock device on and reset devices held on: st is high, the outputs sit at reset and the input
-* pair, gated at the preamplifier's output common mode, carries its evaluation current in
-* saturation, as at the instant evaluation starts. The held reset devices give the drains a pole
-* near 9 GHz, close to the bandwidth of the integration, and add noise of their own, so this part
-* is an upper estimate.
+* latch input copy at the decision, sized as in the comparator
+* Inputs at the drain level of the decision and drains held at their precharge level, with the
+* drain currents copied as above. These devices integrate on xp and xn until the latch outputs split.
 vesup e_vdd 0 {vdd}
-vedp e_dp 0 0.35 ac 1
-vedn e_dn 0 0.35
-veon e_on_gate 0 0
-vereset e_reset 0 {vdd}
-xesat e_st e_on_gate e_vdd e_vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xesip e_xp e_dp e_st e_vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xesin e_xn e_dn e_st e_vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xescp e_op e_on e_xp e_vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xescn e_on e_op e_xn e_vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xesnp e_op e_on 0 0 sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xesnn e_on e_op 0 0 sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xesrop e_op e_reset 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xesron e_on e_reset 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xesrxp e_xp e_reset 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xesrxn e_xn e_reset 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vedp e_dp 0 0.4 ac 1
+vedn e_dn 0 0.4
+xelip e_xp e_dp 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xelin e_xn e_dn 0 0 sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vexp e_xp 0 {vdd}
+vexn e_xn 0 {vdd}
+hep e_outp 0 vexp 1
+hen e_outn 0 vexn 1
 
-* second copy for power, decision time and input capacitance
+* real comparator for the window, the gain, power, decision time and input capacitance
 * Its decisions alternate every clock, and a differential step of 10 mV at 3100 ns, with latch
-* low, gives the charge per side.
+* low, gives the charge per side. Half the difference of the two input currents is taken, because
+* cs still discharges through the pair then and draws a common-mode current through the gates.
 vinp2 sp2 0 pwl(0 {vcm+0.5m} 500n {vcm+0.5m} 501n {vcm-0.5m} 1100n {vcm-0.5m} 1101n {vcm+0.5m}
 + 1700n {vcm+0.5m} 1701n {vcm-0.5m} 2300n {vcm-0.5m} 2301n {vcm} 3100n {vcm} 3101n {vcm+5m})
 vinn2 sn2 0 pwl(0 {vcm-0.5m} 500n {vcm-0.5m} 501n {vcm+0.5m} 1100n {vcm+0.5m} 1101n {vcm-0.5m}
@@ -94,56 +97,106 @@ vsup2 vdd2 0 {vdd}
 x2 inp2 inn2 latch2 comp2 vdd2 0 comparator
 xload2 compl2 comp2 vdl 0 sg13g2_inv_1
 
+* third copy with latch held low, for the leakage
+rclk3 0 clkb3 1k
+xbuf3 latch3 clkb3 vdl 0 sg13g2_buf_1
+vsup3 vdd3 0 {vdd}
+x3 vcm vcm latch3 comp3 vdd3 0 comparator
+xload3 compl3 comp3 vdl 0 sg13g2_inv_1
+
 .control
 set num_threads=1
 set filetype=ascii
 
-* latch copy gates at the preamplifier's output common mode
-op
-let output_cm = (v(x1.dp) + v(x1.dn))/2
-set output_cm = $&output_cm
-alter @vedp[dc] = $output_cm
-alter @vedn[dc] = $output_cm
-op
-echo preamp_output_cm_v = $output_cm
-let top_offset = 1000*(v(top_p) - v(vcm))
-echo top_offset_mv = $&top_offset
-let pair_current = 1e6*@n.xesip.nsg13_lv_pmos[ids]
-let pair_vsd = abs(@n.xesip.nsg13_lv_pmos[vds])
-let pair_vdsat = abs(@n.xesip.nsg13_lv_pmos[vdss])
-echo latch_pair_current_ua = $&pair_current
-echo latch_pair_vsd_v = $&pair_vsd
-echo latch_pair_vdsat_v = $&pair_vdsat
-
-* low-frequency gains
-ac lin 1 10k 10k
-let preamp = abs(v(x1.dp) - v(x1.dn))/abs(v(top_p) - v(top_n))
-let latch = abs(v(e_xp) - v(e_xn))/abs(v(e_dp) - v(e_dn))
-echo preamp_gain = $&preamp
-echo latch_gain = $&latch
-
-* Per-device noise is kept (last argument 1), and each integrated plot is written in full for the
-* post script, which sums the parts and lists the largest contributors.
-noise v(x1.dp, x1.dn) vbotp dec 20 10k 100G 1
-write preamp_noise.raw
-noise v(e_xp, e_xn) vedp dec 20 10k 100G 1
-write latch_noise.raw
-
-* power over four clocks, decision time and input capacitance
-* trtol is tightened because at the default the StrongARM can resolve the wrong way with 1 ns steps.
+* windows, drain level and integrator gain from decisions at +1 mV (1350 ns) and -1 mV (1975 ns)
+* The preamplifier's window runs from the tail switch turning on to the first latch input drain
+* leaving its precharge by a tenth of vdd, and the latch's from there to the first output at half vdd.
+* trtol is tightened because at the default the latch can resolve the wrong way with 1 ns steps.
 option trtol=1
-tran 1n 3220n
+save vdd latch2 comp2 x2.latchb x2.dp x2.dn x2.xp x2.xn x2.op x2.on i(vsup2) i(vsup3) i(vinp2) i(vinn2) top_p top_n vcm a_outp a_outn e_outp e_outn e_dp e_dn
+tran 0.2n 3220n
+let tail_on = v(x2.latchb)/{vdd}
+let xlow = ((v(x2.xp) + v(x2.xn))/2 - abs(v(x2.xp) - v(x2.xn))/2)/{vdd}
+let olow = ((v(x2.op) + v(x2.on))/2 - abs(v(x2.op) - v(x2.on))/2)/{vdd}
+let drain_cm = (v(x2.dp) + v(x2.dn))/2
+let drain_diff = v(x2.dp) - v(x2.dn)
+meas tran start_plus when tail_on=0.5 fall=1 td=1300n
+meas tran decide_plus when xlow=0.9 fall=1 td=1300n
+meas tran start_minus when tail_on=0.5 fall=1 td=1925n
+meas tran decide_minus when xlow=0.9 fall=1 td=1925n
+meas tran split_plus when olow=0.5 fall=1 td=1300n
+meas tran split_minus when olow=0.5 fall=1 td=1925n
+meas tran level_plus find drain_cm at=$&decide_plus
+meas tran level_minus find drain_cm at=$&decide_minus
+meas tran diff_plus find drain_diff at=$&decide_plus
+meas tran diff_minus find drain_diff at=$&decide_minus
+let window = 0.5e9*(decide_plus - start_plus + decide_minus - start_minus)
+let decision_level = 0.5*(level_plus + level_minus)
+let integrator_gain = abs(diff_minus - diff_plus)/2e-3
+echo integration_time_ns = $&window
+let latch_window = 0.5e9*(split_plus - decide_plus + split_minus - decide_minus)
+echo latch_window_ns = $&latch_window
+echo decision_level_v = $&decision_level
+echo preamp_gain = $&integrator_gain
+
+* power over four decisions, and leakage with latch low
 meas tran supply_current avg i(vsup2) from=100n to=2600n
-let supply = -1e6*supply_current*mean(v(vdd2))
+let supply = -1e6*supply_current*corner_vdd
 echo supply_uw = $&supply
+let energy = supply*625e-9*1e9
+echo energy_per_decision_fj = $&energy
+meas tran idle_current avg i(vsup3) from=2000n to=3200n
+let idle = -1e9*idle_current
+echo idle_current_na = $&idle
+
+* decision time and input capacitance
 let latch_level = v(latch2)/{vdd}
 let comp_level = v(comp2)/{vdd}
 meas tran latch_to_comp trig latch_level val=0.5 td=1300n rise=1 targ comp_level val=0.5 td=1300n rise=1
 let decision_time = 1e9*latch_to_comp
 echo decision_time_ns = $&decision_time
-meas tran input_charge integ i(vinp2) from=3090n to=3220n
+let input_current = (i(vinp2) - i(vinn2))/2
+meas tran input_charge integ input_current from=3090n to=3220n
 let input_cap = -1e15*input_charge/5m
 echo input_cap_ff = $&input_cap
+
+* both copies at the drain level of the decision, every vector saved again for the noise runs
+delete all
+save all
+alter @vadp[dc] = $&decision_level
+alter @vadn[dc] = $&decision_level
+alter @vedp[dc] = $&decision_level
+alter @vedn[dc] = $&decision_level
+op
+let top_offset = 1000*(v(top_p) - v(vcm))
+echo top_offset_mv = $&top_offset
+let pair_current = 1e6*@n.xa_p.nsg13_lv_pmos[ids]
+let pair_vsd = abs(@n.xa_p.nsg13_lv_pmos[vds])
+let pair_vdsat = abs(@n.xa_p.nsg13_lv_pmos[vdss])
+echo pair_current_ua = $&pair_current
+echo pair_vsd_v = $&pair_vsd
+echo pair_vdsat_v = $&pair_vdsat
+let latch_pair_current = 1e6*@n.xelip.nsg13_lv_nmos[ids]
+let latch_pair_vsd = abs(@n.xelip.nsg13_lv_nmos[vds])
+let latch_pair_vdsat = abs(@n.xelip.nsg13_lv_nmos[vdss])
+echo latch_pair_current_ua = $&latch_pair_current
+echo latch_pair_vsd_v = $&latch_pair_vsd
+echo latch_pair_vdsat_v = $&latch_pair_vdsat
+
+* low-frequency transconductances
+ac lin 1 10k 10k
+let preamp_gm = 1e6*abs(v(a_outp) - v(a_outn))/abs(v(top_p) - v(top_n))
+let latch_gm = 1e6*abs(v(e_outp) - v(e_outn))/abs(v(e_dp) - v(e_dn))
+echo preamp_gm_us = $&preamp_gm
+echo latch_gm_us = $&latch_gm
+
+* Per-device noise is kept (last argument 1), and both spectra are written for the window weighting.
+noise v(a_outp, a_outn) vbotp dec 20 10k 100G 1
+setplot noise1
+write preamp_spectrum.raw
+noise v(e_outp, e_outn) vedp dec 20 10k 100G 1
+setplot noise3
+write latch_spectrum.raw
 
 .endc
 .end

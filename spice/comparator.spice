@@ -1,20 +1,21 @@
-* comparator: PMOS-input preamplifier, StrongARM latch, NOR output latch
+* comparator: clocked integrating PMOS-input preamplifier, latch fired by its outputs, NOR output latch
+* Topology after the double-tail latch-type sense amplifier (Schinkel et al., "A Double-Tail
+* Latch-Type Voltage Sense Amplifier with 18ps Setup+Hold Time"), mirrored for a PMOS input pair.
+* Neither stage draws current while latch is low.
 
 .subckt comparator inp inn latch comp vdd vss
 
-* bias
-* About 1 uA at tt. The bias and load resistors share the rhigh sheet, so the load drop tracks the bias.
-xrb pbias vss vss rhigh w=0.5u l=270u
-xmb pbias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* latch clock inverter
+xmli_p latchb latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmli_n latchb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail
-* Two copies of the bias device give 2 uA. W/L = 10 keeps the saturation voltage near 0.1 V.
-xmt1 cs pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmt2 cs pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* tail switch
+* Long and narrow, so that it limits the pair to a few uA in triode instead of handing it the full
+* supply. The pair then integrates in weak inversion, where the gain per volt of swing is highest.
+xmt cs latchb vdd vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair
-* The n-well is tied to cs to remove the body effect, so the pair works near weak inversion at a low
-* source-gate voltage and leaves the tail its headroom. WL = 12.5 um2 gives 0.9 mV offset sigma, and
+* The n-well is tied to cs to remove the body effect. WL = 12.5 um2 gives 0.9 mV offset sigma, and
 * L = 1 um keeps the width, and with it the Miller overlap, small.
 xmp dp inp cs cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
 xmn dn inn cs cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
@@ -25,34 +26,44 @@ xmn dn inn cs cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13
 xmnp dn inp dn cs sg13_lv_pmos w=6.2u l=0.13u ng=1 as=2.11p ad=2.11p ps=13.1u pd=13.1u
 xmnn dp inn dp cs sg13_lv_pmos w=6.2u l=0.13u ng=1 as=2.11p ad=2.11p ps=13.1u pd=13.1u
 
-* loads
-* 350 kohm for a gain near 8.5 and an output common mode near 0.35 V
-xrlp dp vss vss rhigh w=1u l=247u
-xrln dn vss vss rhigh w=1u l=247u
+* integration capacitors
+* About 40 fF of MIM beside the latch input gates sets the charge per volt of swing, which with
+* the pair's gm/I sets the noise. Smaller raises the noise, larger the energy per decision.
+xcdp dp vss cap_cmim w=5u l=5u
+xcdn dn vss cap_cmim w=5u l=5u
 
-* latch clock inverter
-xmli_p latchb latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmli_n latchb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* drain reset
+xmrp dp latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrn dn latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* StrongARM
-xsat st latchb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* latch devices sized for offset, which the preamplifier gain divides by about 8
-xsip xp dp st vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xsin xn dn st vdd sg13_lv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xscp op on xp vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xscn on op xn vdd sg13_lv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsnp op on vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsnn on op vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* latch inputs
+* They fire the latch when dp or dn nears the NMOS threshold, well below cs, so the pair is still in
+* saturation at the decision. W/L = 1/8 holds off the firing to about 0.45 V, which lets the pair
+* integrate to a gain near 7 and halves the crowbar through the latch against W/L = 4.
+xlip xp dp vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlin xn dn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* reset
-xsrop op latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsron on latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsrxp xp latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsrxn xn latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cross-coupled pair
+xlnp op on xp vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlnn on op xn vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpp op on vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlpn on op vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* latch precharge
+xpop op latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpon on latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpxp xp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpxn xn latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output inverters
+* The latch outputs see only these equal loads. A NAND pair on op and on loaded the side that had
+* switched last with its Miller capacitance, which gave the comparator several mV of memory at ff_hot.
+xiop opb op vdd vss sg13g2_inv_1
+xion onb on vdd vss sg13g2_inv_1
 
 * output latch
-* both StrongARM outputs reset low, which is the hold state of a NOR pair
-xnorq comp on compb vdd vss sg13g2_nor2_1
-xnorqb compb op comp vdd vss sg13g2_nor2_1
+* both inverter outputs sit low in reset, which is the hold state of a NOR pair
+xnorq comp opb compb vdd vss sg13g2_nor2_1
+xnorqb compb onb comp vdd vss sg13g2_nor2_1
 
 .ends comparator

@@ -184,9 +184,7 @@ def noise_figures(context):
     text = (ROOT / "benches/comparator_noise.sp").read_text()
     folder = context["folder"] / "noise"
     lines = simulate(with_models(text, context["header"], context["netlist"]), "run", folder)
-    preamp = noise_post.read_raw((folder / noise_post.PREAMP_RAW).read_text(), noise_post.PREAMP_RAW)
-    latch = noise_post.read_raw((folder / noise_post.LATCH_RAW).read_text(), noise_post.LATCH_RAW)
-    result, _ = noise_post.figures(lines, preamp, latch)
+    result, _ = noise_post.run_figures(folder, lines)
     return {"noise_v": 1e-3 * result["noise_mv"]}
 
 
