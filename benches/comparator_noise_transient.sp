@@ -33,6 +33,8 @@ xmrp dp latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xmrn dn latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlip xp dp vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlin xn dn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcxp xp vss cap_cmim w=3u l=3u
+xcxn xn vss cap_cmim w=3u l=3u
 xlnp op on xp vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlnn on op xn vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlpp op on vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -115,14 +117,16 @@ echo decision_level_v = $level_v
 * source densities at 10 MHz, in the white part, from the stage copies at that level
 * Half the power of the differential drain current is each pair device's own, without the tail's
 * common-mode share.
+delete all
+save all
 alter @vqdp[dc] = $level_v
 alter @vqdn[dc] = $level_v
 alter @vrin[dc] = $level_v
 noise v(q_outp, q_outn) vqin lin 1 10meg 10meg
-let pair_density = onoise_spectrum[0]/sqrt(2)
+let pair_density = onoise_spectrum/sqrt(2)
 set pair_density = $&pair_density
 noise v(r_outp) vrin lin 1 10meg 10meg
-let latch_density = onoise_spectrum[0]
+let latch_density = onoise_spectrum
 set latch_density = $&latch_density
 let pair_sigma = $pair_density/sqrt(2*$hold_s)
 let latch_sigma = $latch_density/sqrt(2*$hold_s)
@@ -176,11 +180,11 @@ let tstop = ($count + 2)*$clock_s
 tran $clock_s $&tstop 0 1n
 
 * comp holds each decision through the reset, so the sample at the start of clock k is the
-* decision of clock k-1; the first decision is dropped
+* decision of clock k-1, at a full logic level; the first decision is dropped
 linearize v(comp_a) v(comp_b)
 let last = $count + 1
-let ones_a = sum(v(comp_a)[2,$&last] gt 0.5*$supply_v)
-let ones_b = sum(v(comp_b)[2,$&last] gt 0.5*$supply_v)
+let ones_a = floor($count*mean(v(comp_a)[2,$&last])/$supply_v + 0.5)
+let ones_b = floor($count*mean(v(comp_b)[2,$&last])/$supply_v + 0.5)
 echo ones_a = $&ones_a
 echo ones_b = $&ones_b
 echo decisions_a = $count

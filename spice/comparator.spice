@@ -38,10 +38,16 @@ xmrn dn latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * latch inputs
 * They fire the latch when dp or dn nears the NMOS threshold, well below cs, so the pair is still in
-* saturation at the decision. W/L = 1/8 holds off the firing to about 0.45 V, which lets the pair
+* saturation at the decision. W/L = 1/8 holds off the firing to about 0.5 V, which lets the pair
 * integrate to a gain near 7 and halves the crowbar through the latch against W/L = 4.
 xlip xp dp vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlin xn dn vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* latch input integration capacitors
+* About 14 fF on xp and xn lengthens the latch inputs' own integration, which lowers their noise and
+* delays the firing further. Without them the latch part of the noise was 0.14 mV at ff_hot.
+xcxp xp vss cap_cmim w=3u l=3u
+xcxn xn vss cap_cmim w=3u l=3u
 
 * cross-coupled pair
 xlnp op on xp vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
