@@ -51,5 +51,8 @@ let kick_first = 1000*(vin_first + 1e-3)
 let kick_second = 1000*(vin_second - 1e-3)
 echo "kick_first_mv = $&kick_first"
 echo "kick_second_mv = $&kick_second"
+* Those two decisions must follow their inputs (0 then vdd), whatever came before them.
+meas tran comp_first find v(comp) at=1.6u
+meas tran comp_second find v(comp) at=2.2u
 .endc
 .end

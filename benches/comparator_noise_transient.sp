@@ -69,7 +69,9 @@ rinn_b sn_b inn_b 10k
 xcinp_b inp_b 0 cap_cmim w=32u l=32u
 xcinn_b inn_b 0 cap_cmim w=32u l=32u
 
-vclk clk 0 pulse(0 {vdd} 100n 2n 2n 310.5n {tdecide})
+* The edges sit off the noise sources' 2 ns grid. A clock edge within femtoseconds of a noise step
+* stopped an earlier run with a time step too small after 320 decisions.
+vclk clk 0 pulse(0 {vdd} 100.3n 2n 2n 310.5n {tdecide})
 rclk clk clkb 1k
 xbuf latch clkb vdl 0 sg13g2_buf_1
 vsup vdd 0 {vdd}
@@ -182,12 +184,16 @@ tran $clock_s $&tstop 0 1n
 * comp holds each decision through the reset, so the sample at the start of clock k is the
 * decision of clock k-1, at a full logic level; the first decision is dropped
 linearize v(comp_a) v(comp_b)
-let last = $count + 1
-let ones_a = floor($count*mean(v(comp_a)[2,$&last])/$supply_v + 0.5)
-let ones_b = floor($count*mean(v(comp_b)[2,$&last])/$supply_v + 0.5)
+let available = length(v(comp_a)) - 2
+if available > $count
+  let available = $count
+end
+let last = available + 1
+let ones_a = floor(available*mean(v(comp_a)[2,$&last])/$supply_v + 0.5)
+let ones_b = floor(available*mean(v(comp_b)[2,$&last])/$supply_v + 0.5)
 echo ones_a = $&ones_a
 echo ones_b = $&ones_b
-echo decisions_a = $count
-echo decisions_b = $count
+echo decisions_a = $&available
+echo decisions_b = $&available
 .endc
 .end

@@ -159,6 +159,12 @@ def test_largest_contributor_comes_first_in_either_order(order):
     assert ranked[0][2] == pytest.approx(0.25 / 0.34, rel=1e-6)
 
 
+def test_silent_devices_are_not_listed():
+    devices = [("n.xa" + MOS, {"idid": 0.3e-12}), ("r.xc.r1", {"thermal": 0.0})]
+    _, power = noise_post.windowed_noise(spectrum(devices), 50e-9, "test")
+    assert [device for device, _, _ in noise_post.largest(power, gain=1.0)] == ["xa"]
+
+
 def test_contributors_are_listed_per_part_and_input_referred():
     _, contributors = run()
     preamp, latch = contributors.values()

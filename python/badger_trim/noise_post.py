@@ -215,7 +215,8 @@ def part_mv(power, devices, gain, what):
 def largest(power, gain, count=LISTED):
     """The largest contributors, referred to the comparator input, as (device, mV rms, share)."""
     total = sum(power.values())
-    ranked = sorted(power.items(), key=lambda item: (-item[1], item[0]))[:count]
+    ranked = sorted(((device, value) for device, value in power.items() if value > 0),
+                    key=lambda item: (-item[1], item[0]))[:count]
     return [(device, 1000 * math.sqrt(value) / gain, value / total) for device, value in ranked]
 
 
