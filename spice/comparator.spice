@@ -6,6 +6,7 @@
 .subckt comparator inp inn latch comp vdd vss
 
 * latch clock inverter
+* Small, since it drives only the tail switch and the two drain resets.
 xmli_p latchb latch vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmli_n latchb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -33,6 +34,7 @@ xcdp dp vss cap_cmim w=5u l=5u
 xcdn dn vss cap_cmim w=5u l=5u
 
 * drain reset
+* Minimum devices clear about 60 fF from vdd in about a nanosecond, far inside the reset half clock.
 xmrp dp latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrn dn latchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -50,12 +52,15 @@ xcxp xp vss cap_cmim w=3u l=3u
 xcxn xn vss cap_cmim w=3u l=3u
 
 * cross-coupled pair
+* L = 0.4 um for matching, since the integrator gain divides their offset only once. 1 um width
+* keeps op and on light, so the regeneration takes well under the half clock.
 xlnp op on xp vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlnn on op xn vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlpp op on vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlpn on op vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch precharge
+* Minimum size, since they only restore op, on, xp and xn within the reset half clock.
 xpop op latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpon on latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpxp xp latch vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
