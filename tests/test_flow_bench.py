@@ -141,3 +141,117 @@ def test_other_unconstrained_ports_and_unclocked_registers_are_reported():
 def test_a_short_check_setup_list_fails():
     with pytest.raises(BenchError):
         flow_bench.setup_warnings("Warning: There are 2 unconstrained endpoints.\n  latch\n")
+
+
+# Power by mode
+
+def test_mode_figures_are_energy_over_one_conversion_and_idle_power():
+    back_to_back = flow_bench.power_table(case("flow_power.rpt"))
+    idle = flow_bench.power_table(case("flow_power_idle.rpt"))
+    figures = flow_bench.mode_figures(back_to_back, idle)
+    # 5.61071 uW over 16 clocks of 625 ns
+    assert figures["logic_energy_pj"] == pytest.approx(56.1071, rel=1e-6)
+    assert figures["logic_idle_uw"] == pytest.approx(0.2)
+    assert figures["logic_idle_stopped_uw"] == pytest.approx(0.08)
+    assert figures["clock_share_conversion_pct"] == pytest.approx(100 * 1.11082 / 5.61071, rel=1e-6)
+    assert figures["clock_share_idle_pct"] == pytest.approx(60.0)
+    assert figures["clock_share_stopped_pct"] == pytest.approx(12.5)
+
+
+def test_mode_figures_follow_their_windows():
+    back_to_back = flow_bench.power_table(case("flow_power.rpt"))
+    idle = flow_bench.power_table(case("flow_power_idle.rpt"))
+    swapped = flow_bench.mode_figures(idle, back_to_back)
+    assert swapped["logic_energy_pj"] == pytest.approx(2.0)
+    assert swapped["logic_idle_uw"] == pytest.approx(5.61071, rel=1e-6)
+
+
+def test_a_report_without_leakage_has_no_stopped_share():
+    idle = flow_bench.power_table(case("flow_power_idle.rpt"))
+    idle["Total"]["leakage"] = 0.0
+    with pytest.raises(BenchError):
+        flow_bench.share_pct(idle, "leakage")
+
+
+def test_the_old_power_figures_are_unchanged_by_the_table():
+    groups = flow_bench.power_groups(case("flow_power_idle.rpt"))
+    assert groups["Total"] == pytest.approx(2.0e-7)
+    assert groups["Clock"] == pytest.approx(1.2e-7)
+
+
+# Activity windows
+
+def window_vcd(clocks=128, period_ps=625000, start_ps=10**9, scope=("sar_sequencer_tb", "dut"),
+               timescale="1ps", dumpoff=False):
+    """A VCD with a clock of the given count and period in the scope, and one quiet bus."""
+    lines = ["$date test $end", f"$timescale\n\t{timescale}\n$end"]
+    for name in scope:
+        lines.append(f"$scope module {name} $end")
+    lines += ['$var wire 1 " clk $end', "$var wire 1 # start $end", "$var wire 4 $ count [3:0] $end"]
+    lines += ["$upscope $end"] * len(scope)
+    lines += ["$enddefinitions $end", f"#{start_ps}", "$dumpvars", '0"', "0#", "b1111 $", "$end"]
+    for k in range(clocks):
+        t = start_ps + k * period_ps
+        lines += [f"#{t + period_ps // 2}", '1"', f"#{t + period_ps}", '0"']
+    if dumpoff:
+        end = start_ps + clocks * period_ps
+        lines += [f"#{end + 5 * period_ps}", "$dumpoff", 'x"', "x#", "bx $", "$end"]
+    return "\n".join(lines) + "\n"
+
+
+SCOPE = ["sar_sequencer_tb", "dut"]
+
+
+def test_a_window_spans_its_timestamps():
+    _, span = flow_bench.vcd_window(window_vcd(clocks=128))
+    assert span == pytest.approx(80e-6)
+    _, span = flow_bench.vcd_window(window_vcd(clocks=64, period_ps=62500, timescale="10ps"))
+    assert span == pytest.approx(40e-6)
+
+
+def test_a_window_ends_where_dumping_stops():
+    text, span = flow_bench.vcd_window(window_vcd(clocks=128, dumpoff=True))
+    # dumping stops five clocks after the last edge
+    assert span == pytest.approx(83.125e-6)
+    assert "$dumpoff" not in text and "x#" not in text
+
+
+def test_a_window_dumped_again_after_dumpoff_fails():
+    with pytest.raises(BenchError):
+        flow_bench.vcd_window(window_vcd(dumpoff=True) + "#2000000000\n$dumpon\n1#\n$end\n")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    window_vcd().replace("$timescale\n\t1ps\n$end", ""),
+    window_vcd().replace("$enddefinitions $end", ""),
+    window_vcd(clocks=0).split("$dumpvars")[0],
+])
+def test_a_garbled_or_empty_window_fails(text):
+    with pytest.raises(BenchError):
+        flow_bench.vcd_window(text)
+
+
+def test_clock_edges_are_counted_in_the_named_scope_only():
+    assert flow_bench.vcd_rising_edges(window_vcd(clocks=128), SCOPE, "clk") == 128
+    assert flow_bench.vcd_rising_edges(window_vcd(clocks=128), SCOPE, "start") == 0
+    with pytest.raises(BenchError):
+        flow_bench.vcd_rising_edges(window_vcd(), ["sar_sequencer_tb"], "clk")
+
+
+def test_check_window_passes_the_idle_window():
+    text = flow_bench.check_window(window_vcd(clocks=128), "idle", SCOPE)
+    assert text.count('1"') == 128
+
+
+def test_check_window_refuses_a_window_of_half_or_twice_the_length():
+    with pytest.raises(BenchError, match="spans"):
+        flow_bench.check_window(window_vcd(clocks=64), "idle", SCOPE)
+    with pytest.raises(BenchError, match="spans"):
+        flow_bench.check_window(window_vcd(clocks=256), "back_to_back", SCOPE)
+
+
+def test_check_window_refuses_a_stopped_clock():
+    stopped = window_vcd(clocks=64, period_ps=1250000)
+    with pytest.raises(BenchError, match="rises 64 times"):
+        flow_bench.check_window(stopped, "idle", SCOPE)

@@ -149,6 +149,59 @@ def test_power_post_fails_without_a_source():
         power_post.figures(lines, power_post.source_volts(lines))
 
 
+def power_post_module():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
+    import power_post
+    return power_post
+
+
+def power_log(replace=None):
+    lines = (CASES / "power_run.log").read_text().splitlines()
+    for old, new in (replace or {}).items():
+        lines = [new if line.startswith(old) else line for line in lines]
+    return [line for line in lines if line is not None]
+
+
+def test_power_post_energy_is_the_conversion_power_over_one_conversion():
+    result = power_post_module().figures(power_log(), power_post_module().source_volts(power_log()))
+    # 3.931 uW over 10 us
+    assert result["analog_energy_pj"] == pytest.approx(39.31)
+
+
+def test_power_post_idle_power_from_the_idle_window():
+    result = power_post_module().idle_figures(power_log())
+    # 1.2 V x 2.4 pC + 0.9 V x 0.1 pC - 0.1 V x 0.1 pC + 0.5 V x 0.02 pC in 20 us
+    assert result["analog_idle_uw"] == pytest.approx((2.88 + 0.09 - 0.01 + 0.01) / 20)
+
+
+def test_power_post_idle_counts_returned_reference_charge_against_the_total():
+    lines = power_log({"q_idle_vrefp": "q_idle_vrefp = 1.0e-13", "q_idle_vrefn": "q_idle_vrefn = -1.0e-13"})
+    result = power_post_module().idle_figures(lines)
+    assert result["analog_idle_uw"] == pytest.approx((2.88 - 0.09 + 0.01 + 0.01) / 20)
+
+
+@pytest.mark.parametrize("replace, message", [
+    ({"idle_to_s": "idle_to_s = 5.125E-05"}, "under 20 us"),
+    ({"last_valid_s": "last_valid_s = 3.3e-05"}, "10 us"),
+    ({"idle_latch_max_v": "idle_latch_max_v = 1.2"}, "strobed"),
+    ({"idle_sample_max_v": "idle_sample_max_v = 1.19"}, "sampled"),
+    ({"q_idle_vcm": None}, "q_idle_vcm"),
+    ({"q_idle_vdd": "q_idle_vdd = nan"}, "q_idle_vdd"),
+])
+def test_power_post_idle_refuses_a_short_late_busy_or_garbled_window(replace, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        power_post_module().idle_figures(power_log(replace))
+
+
+def test_power_post_prints_every_figure(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "power_run.log").read_text())
+    assert measure.post_main("power_post", power_post_module().all_figures, [str(log)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("analog_uw", "analog_energy_pj", "analog_idle_uw"):
+        assert f"{name} = " in printed
+
+
 def test_adc_post_from_a_log():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
     import adc_post

@@ -40,6 +40,14 @@ EXPECTED_SETUP_WARNINGS = {
     "unconstrained endpoint": {"latch"},
 }
 
+# Activity windows of the gate-level run: plusarg and the clocks each spans
+CLOCK_PERIOD_S = 625e-9
+CONVERSION_CLOCKS = 16
+WINDOWS = {
+    "back_to_back": ("vcd_back_to_back", 8 * CONVERSION_CLOCKS),
+    "idle": ("vcd_idle", 128),
+}
+
 FLIP_FLOP = re.compile(r"^sg13g2_s?df\w+$")
 CLOCK_GATE = re.compile(r"^sg13g2_s?lgcp_\d+$")
 PHYSICAL_ONLY = re.compile(r"^sg13g2_(fill|decap)_\d+$")
@@ -80,8 +88,8 @@ def worst_slack(text, kind):
     return value
 
 
-def power_groups(text):
-    """Total power of each group in the first report_power table, in W."""
+def power_table(text):
+    """Internal, switching, leakage and total power of each group in the first report_power table, in W."""
     lines = text.splitlines()
     start = next((i for i, line in enumerate(lines) if re.match(r"^Group\s+Internal", line)), None)
     if start is None:
@@ -99,11 +107,16 @@ def power_groups(text):
             raise BenchError(f"unreadable report_power row: {line.strip()!r}") from None
         if not all(math.isfinite(value) and value >= 0.0 for value in values):
             raise BenchError(f"unreadable report_power row: {line.strip()!r}")
-        groups[fields[0]] = values[3]
+        groups[fields[0]] = dict(zip(("internal", "switching", "leakage", "total"), values))
     for name in ("Sequential", "Combinational", "Clock", "Total"):
         if name not in groups:
             raise BenchError(f"report_power has no {name} row")
     return groups
+
+
+def power_groups(text):
+    """Total power of each group in the first report_power table, in W."""
+    return {name: columns["total"] for name, columns in power_table(text).items()}
 
 
 def setup_warnings(text):
@@ -136,6 +149,88 @@ def corner_slack(log):
 
 def power_figures(groups):
     return {"logic_power_uw": groups["Total"] * 1e6, "clock_tree_power_uw": groups["Clock"] * 1e6}
+
+
+def share_pct(groups, column):
+    total = groups["Total"][column]
+    if total <= 0.0:
+        raise BenchError(f"no {column} power in the report")
+    return 100.0 * groups["Clock"][column] / total
+
+
+def mode_figures(back_to_back, idle):
+    """Energy per conversion and idle power from the report_power tables of the two windows.
+
+    The back-to-back window's power over one conversion of 16 clocks is the energy of a
+    conversion. With the clock stopped in idle only leakage is left, and it is read from the
+    idle window, whose state probabilities set it.
+    """
+    conversion_s = CONVERSION_CLOCKS * CLOCK_PERIOD_S
+    return {
+        "logic_energy_pj": back_to_back["Total"]["total"] * conversion_s * 1e12,
+        "logic_idle_uw": idle["Total"]["total"] * 1e6,
+        "logic_idle_stopped_uw": idle["Total"]["leakage"] * 1e6,
+        "clock_share_conversion_pct": share_pct(back_to_back, "total"),
+        "clock_share_idle_pct": share_pct(idle, "total"),
+        "clock_share_stopped_pct": share_pct(idle, "leakage"),
+    }
+
+
+def vcd_window(text):
+    """The part of a VCD that OpenSTA should read, and its span in seconds.
+
+    A $dumpoff section sets every variable to x, which OpenSTA counts as half a transition of
+    each, so the text is cut where it begins and the window ends at its timestamp.
+    """
+    match = re.search(r"^\$dumpoff\b", text, re.MULTILINE)
+    if match:
+        if re.search(r"^\$dumpon\b", text[match.end():], re.MULTILINE):
+            raise BenchError("the VCD is dumped again after $dumpoff")
+        text = text[:match.start()]
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not scale:
+        raise BenchError("the VCD has no readable $timescale")
+    unit = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale.group(2)]
+    if "$enddefinitions" not in text:
+        raise BenchError("the VCD has no $enddefinitions")
+    times = [int(t) for t in re.findall(r"^#(\d+)\s*$", text.split("$enddefinitions", 1)[1], re.MULTILINE)]
+    if len(times) < 2:
+        raise BenchError("the VCD has fewer than two timestamps")
+    return text, (max(times) - min(times)) * int(scale.group(1)) * unit
+
+
+def vcd_rising_edges(text, scope, name):
+    """Rising edges of the one-bit variable name in the scope (a list of module instance names)."""
+    header, _, body = text.partition("$enddefinitions")
+    path, code = [], None
+    for token in re.finditer(r"\$scope\s+\S+\s+(\S+)\s+\$end|\$upscope\s+\$end|"
+                             r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", header):
+        if token.group(0).startswith("$scope"):
+            path.append(token.group(1))
+        elif token.group(0).startswith("$upscope"):
+            path.pop()
+        elif path == scope and token.group(3) == name:
+            code = token.group(2)
+    if code is None:
+        raise BenchError(f"the VCD has no variable {'.'.join(scope + [name])}")
+    edges, level = 0, None
+    for value in re.findall(rf"^([01xXzZ]){re.escape(code)}\s*$", body, re.MULTILINE):
+        if value == "1" and level == "0":
+            edges += 1
+        level = value
+    return edges
+
+
+def check_window(text, name, scope):
+    """The window's VCD text, checked to span its clocks with the clock running."""
+    text, span = vcd_window(text)
+    clocks = WINDOWS[name][1]
+    if abs(span - clocks * CLOCK_PERIOD_S) > CLOCK_PERIOD_S:
+        raise BenchError(f"the {name} window spans {span * 1e6:.3f} us, not {clocks} clocks")
+    edges = vcd_rising_edges(text, scope, "clk")
+    if abs(edges - clocks) > 1:
+        raise BenchError(f"the clock rises {edges} times in the {name} window of {clocks} clocks")
+    return text
 
 
 def netlist_figures(netlist):
@@ -230,40 +325,58 @@ def slack(odb, corner):
     return corner_slack(log)
 
 
-def gate_level_vcd(netlist):
+def gate_level_image(netlist):
     models = BENCH / "sg13g2_stdcell_icarus.v"
     models.write_text(icarus_models(require(CELL_MODELS / "sg13g2_stdcell.v").read_text()))
-    vcd = BENCH / "sar_sequencer_tb.vcd"
     dump = BENCH / "vcd_dump.sv"
     dump.write_text(
         "module vcd_dump;\n"
-        "  initial begin\n"
-        f'    $dumpfile("{vcd}");\n'
-        f"    $dumpvars(0, {TESTBENCH_TOP}.{DUT});\n"
-        "  end\n"
+        "  string file;\n"
+        "  initial\n"
+        '    if ($value$plusargs("vcd_whole=%s", file)) begin\n'
+        "      $dumpfile(file);\n"
+        f"      $dumpvars(0, {TESTBENCH_TOP}.{DUT});\n"
+        "    end\n"
         "endmodule\n")
     image = BENCH / "sar_sequencer_tb.vvp"
     run(["iverilog", "-g2012", "-gspecify", "-Wno-timescale", "-Irtl", "-o", str(image),
          "-s", TESTBENCH_TOP, "-s", "vcd_dump", str(netlist), str(models),
          str(require(CELL_MODELS / "sg13g2_udp.v")), *TESTBENCH, str(dump)],
         BENCH / "iverilog.log")
-    log = run(["vvp", "-n", str(image)], BENCH / "gate_level.log")
+    return image
+
+
+def gate_level_vcd(image, name, plusarg):
+    """One run of the testbench on the routed netlist, dumping the VCD that the plusarg names."""
+    vcd = BENCH / f"{name}.vcd"
+    log = run(["vvp", "-n", str(image), f"+{plusarg}={vcd}"], BENCH / f"gate_level_{name}.log")
     failures = figure(log, "failures")
     if failures != 0:
         raise BenchError(f"the testbench failed {failures:g} checks on the routed netlist")
     return require(vcd)
 
 
-def power(odb, vcd):
+def power(odb, vcd, name, window=False):
     liberty, rules = CORNERS["typical"]
-    log = openroad("power.tcl", BENCH / "power.log", odb=odb,
+    log_path = BENCH / f"power_{name}.log"
+    log = openroad("power.tcl", log_path, odb=odb,
                    liberty=require(LIBERTY / liberty), rc_rules=require(RC_RULES / rules),
-                   spef=BENCH / "typical.spef", sdc=SDC, vcd=vcd,
+                   spef=BENCH / f"typical_{name}.spef", sdc=SDC, vcd=vcd,
                    vcd_scope=f"{TESTBENCH_TOP}/{DUT}")
     unannotated = re.findall(r"^unannotated\s+(\d+)", log, re.MULTILINE)
     if not unannotated or int(unannotated[0]) != 0:
-        raise BenchError(f"pins without activity from the VCD, log {BENCH / 'power.log'}")
-    return power_groups(log)
+        raise BenchError(f"pins without activity from the VCD, log {log_path}")
+    if window and re.search(r"^\[WARNING STA-145[0-3]\]", log, re.MULTILINE):
+        raise BenchError(f"OpenSTA doubts the VCD's clock or time span, log {log_path}")
+    return power_table(log)
+
+
+def window_power(odb, image, name):
+    """report_power table of one activity window of the gate-level run."""
+    vcd = gate_level_vcd(image, name, WINDOWS[name][0])
+    checked = BENCH / f"{name}_window.vcd"
+    checked.write_text(check_window(vcd.read_text(), name, [TESTBENCH_TOP, DUT]))
+    return power(odb, checked, name, window=True)
 
 
 def main():
@@ -285,7 +398,11 @@ def main():
             "slack_slow_ns": slack(odb, "slow"),
             "slack_fast_ns": slack(odb, "fast"),
         }
-        figures.update(power_figures(power(odb, gate_level_vcd(netlist))))
+        image = gate_level_image(netlist)
+        whole = power(odb, gate_level_vcd(image, "whole", "vcd_whole"), "whole")
+        figures.update(power_figures({name: columns["total"] for name, columns in whole.items()}))
+        figures.update(mode_figures(window_power(odb, image, "back_to_back"),
+                                    window_power(odb, image, "idle")))
         figures.update(netlist_figures(netlist.read_text()))
     except (BenchError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -91,12 +91,17 @@ def endpoint_error_lsb(inputs_v, codes):
     return error
 
 
+def code_shift_lsb(reference_codes, shifted_codes):
+    """Largest shift of a code against the reference code of the same input."""
+    if len(reference_codes) != len(shifted_codes) or not reference_codes:
+        raise MeasurementError("reference and shifted codes must pair up")
+    return max(abs(finite(s, "shifted code") - finite(r, "reference code"))
+               for r, s in zip(reference_codes, shifted_codes))
+
+
 def ripple_shift_lsb(clean_codes, ripple_codes):
     """Largest shift of a code under supply ripple against the ripple-free code of the same input."""
-    if len(clean_codes) != len(ripple_codes) or not clean_codes:
-        raise MeasurementError("clean and ripple codes must pair up")
-    return max(abs(finite(r, "ripple code") - finite(c, "clean code"))
-               for c, r in zip(clean_codes, ripple_codes))
+    return code_shift_lsb(clean_codes, ripple_codes)
 
 
 def range_margin_lsb(code_at_low_end, code_at_high_end, bits=10):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Average analog power and reference current from the power bench's charges."""
+"""Analog power, energy per conversion and idle power from the power bench's charges."""
 
 import sys
 from pathlib import Path
@@ -17,6 +17,10 @@ SOURCES = {
     "vinn": "q_vinn",
 }
 
+IDLE_WINDOW_S = 20e-6
+IDLE_DELAY_S = 10e-6
+EDGE_TOLERANCE_S = 1e-9
+
 
 def figures(lines, volts):
     values = measure.read_figures(lines, list(SOURCES.values()) + ["period_s"])
@@ -28,7 +32,27 @@ def figures(lines, volts):
         "vrefp_current_ua": 1e6 * drawn["vrefp"] / period,
         "vrefn_current_ua": 1e6 * drawn["vrefn"] / period,
         "vdd_uw": measure.average_power_uw([(volts["vdd"], drawn["vdd"])], period),
+        "analog_energy_pj": power * period * 1e6,
     }
+
+
+def idle_figures(lines):
+    """Average power over the idle window, once the window is shown to hold no conversion."""
+    names = [f"q_idle_{name}" for name in SOURCES] + [f"idle_{name}_v" for name in SOURCES]
+    names += ["idle_from_s", "idle_to_s", "last_valid_s", "clock_period_s",
+              "idle_sample_max_v", "idle_latch_max_v"]
+    values = measure.read_figures(lines, names)
+    window = values["idle_to_s"] - values["idle_from_s"]
+    if window < IDLE_WINDOW_S - EDGE_TOLERANCE_S:
+        raise measure.MeasurementError(f"idle window of {window * 1e6:.3g} us, under 20 us")
+    last_end = values["last_valid_s"] + values["clock_period_s"]
+    if values["idle_from_s"] - last_end < IDLE_DELAY_S - EDGE_TOLERANCE_S:
+        raise measure.MeasurementError("the idle window starts less than 10 us after the last conversion")
+    half = values["idle_vdd_v"] / 2
+    if values["idle_sample_max_v"] > half or values["idle_latch_max_v"] > half:
+        raise measure.MeasurementError("the input was sampled or the comparator strobed in the idle window")
+    sources = [(values[f"idle_{name}_v"], -values[f"q_idle_{name}"]) for name in SOURCES]
+    return {"analog_idle_uw": measure.average_power_uw(sources, window)}
 
 
 def source_volts(lines):
@@ -38,8 +62,14 @@ def source_volts(lines):
     return {name[:-2]: values[name] for name in names}
 
 
+def all_figures(lines):
+    result = figures(lines, source_volts(lines))
+    result.update(idle_figures(lines))
+    return result
+
+
 def main():
-    return measure.post_main("power_post", lambda lines: figures(lines, source_volts(lines)))
+    return measure.post_main("power_post", all_figures)
 
 
 if __name__ == "__main__":
