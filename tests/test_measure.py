@@ -202,6 +202,19 @@ def test_power_post_prints_every_figure(tmp_path, capsys):
         assert f"{name} = " in printed
 
 
+def test_power_post_keeps_the_conversion_figures_when_the_idle_window_is_refused(capsys):
+    result = power_post_module().all_figures(power_log({"idle_latch_max_v": "idle_latch_max_v = 1.2"}))
+    assert result["analog_uw"] == pytest.approx(3.931)
+    assert "analog_idle_uw" not in result
+    assert "strobed" in capsys.readouterr().err
+
+
+def test_power_post_without_the_conversion_charges_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(power_log({"q_vdd ": None})) + "\n")
+    assert measure.post_main("power_post", power_post_module().all_figures, [str(log)]) == 1
+
+
 def test_adc_post_from_a_log():
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python" / "badger_trim"))
     import adc_post

@@ -63,8 +63,13 @@ def source_volts(lines):
 
 
 def all_figures(lines):
+    """Every figure of the run. An idle window that can't be judged leaves out the idle power
+    alone, so that its rows read as not measured while the conversion's power still stands."""
     result = figures(lines, source_volts(lines))
-    result.update(idle_figures(lines))
+    try:
+        result.update(idle_figures(lines))
+    except measure.MeasurementError as error:
+        print(f"power_post: no idle power: {error}", file=sys.stderr)
     return result
 
 
