@@ -255,3 +255,16 @@ def test_check_window_refuses_a_stopped_clock():
     stopped = window_vcd(clocks=64, period_ps=1250000)
     with pytest.raises(BenchError, match="rises 64 times"):
         flow_bench.check_window(stopped, "idle", SCOPE)
+
+
+def test_vcd_warnings_of_the_main_clock_or_span_are_doubts():
+    assert flow_bench.vcd_doubts("[WARNING STA-1452] clock clk vcd period 1250.000 differs from SDC clock period 625.000\n")
+    assert flow_bench.vcd_doubts("[WARNING STA-1453] clock clk pin clk has no vcd transitions.\n")
+    assert flow_bench.vcd_doubts("[WARNING STA-1450] VCD max time is zero.\n")
+
+
+def test_vcd_warnings_of_the_strobe_clock_are_expected():
+    log = ("[WARNING STA-1452] clock latch vcd period 1000.000 differs from SDC clock period 0.000\n"
+           "[WARNING STA-1453] clock latch pin latch_gate/Y has no vcd transitions.\n"
+           "Annotated 1751 pin activities.\n")
+    assert not flow_bench.vcd_doubts(log)

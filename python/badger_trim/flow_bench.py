@@ -221,6 +221,14 @@ def vcd_rising_edges(text, scope, name):
     return edges
 
 
+def vcd_doubts(log):
+    """read_vcd's warnings of a zero span, an unread bus, or a main clock off its period or still.
+
+    The strobe's generated clock has no period of its own in the constraints and is still in
+    idle, so its warnings are expected."""
+    return re.findall(r"^\[WARNING STA-(?:145[01]\] .*|145[23]\] clock clk .*)$", log, re.MULTILINE)
+
+
 def check_window(text, name, scope):
     """The window's VCD text, checked to span its clocks with the clock running."""
     text, span = vcd_window(text)
@@ -366,7 +374,7 @@ def power(odb, vcd, name, window=False):
     unannotated = re.findall(r"^unannotated\s+(\d+)", log, re.MULTILINE)
     if not unannotated or int(unannotated[0]) != 0:
         raise BenchError(f"pins without activity from the VCD, log {log_path}")
-    if window and re.search(r"^\[WARNING STA-145[0-3]\]", log, re.MULTILINE):
+    if window and vcd_doubts(log):
         raise BenchError(f"OpenSTA doubts the VCD's clock or time span, log {log_path}")
     return power_table(log)
 

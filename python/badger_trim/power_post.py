@@ -19,7 +19,7 @@ SOURCES = {
 
 IDLE_WINDOW_S = 20e-6
 IDLE_DELAY_S = 10e-6
-EDGE_TOLERANCE_S = 1e-9
+EDGE_TOLERANCE_S = 5e-9
 
 
 def figures(lines, volts):
