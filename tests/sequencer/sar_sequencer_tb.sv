@@ -312,11 +312,6 @@ module sar_sequencer_tb;
     int trim_clocks;
     start = 1'b1;
     start_up(0.0, 0.0, trim_clocks);
-    // Start falls only once the conversion has begun. The flow bench runs this window on the
-    // routed netlist with the kit's zero-delay cell models, where request, on the ungated clock,
-    // changes a few delta cycles before the gated sample register samples it. A request that
-    // falls at the edge that consumes it then races, and no conversion starts.
-    @(posedge sample);
     @(negedge clk) start = 1'b0;
     @(posedge valid);
     repeat (2) @(posedge clk);
