@@ -4,7 +4,7 @@ badger-trim idle: two inputs converted back-to-back, 100 us idle with start low,
 .include benches/adc_fixture.inc
 
 * timing. Start falls inside the third conversion after the trim and rises 160.5 clocks after
-* that conversion ends; the sequencer sees it at the next rising edge and starts a conversion
+* that conversion ends. The sequencer sees it at the next rising edge and starts a conversion
 * one clock later (latency), so the ADC idles for 162 clocks.
 .param tclk = 625n
 .param trst = {2.5*tclk}

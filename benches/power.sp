@@ -30,7 +30,7 @@ vinn_src vinn_s 0 {vcm-0.15}
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
-* conversion requests held through the trim and two conversions
+* conversion requests held through the trim and into the measured conversion
 vstart start_src 0 pwl(0 {vdd} {tstart_low} {vdd} {tstart_low+2n} 0)
 rstart start_src start 50
 cstart start 0 20f
