@@ -57,7 +57,9 @@ rholdn top_n vcm 100meg
 * into noiseless 1 Ohm transresistances, are the integrated currents. The integration capacitors
 * sit on held nodes, so they are left out.
 vasup a_vdd 0 {vdd}
-xa_tail a_cs 0 a_vdd a_vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_tail a_cs 0 a_tail a_vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_cutp a_tail 0 a_tail_mid a_vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_cutn a_tail_mid 0 a_vdd a_vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa_p a_dp cmp_p a_cs a_cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
 xa_n a_dn cmp_n a_cs a_cs sg13_lv_pmos w=12.5u l=1u ng=2 as=4.25p ad=2.38p ps=26.4u pd=13.3u
 xa_np a_dn cmp_p a_dn a_cs sg13_lv_pmos w=6.2u l=0.13u ng=1 as=2.11p ad=2.11p ps=13.1u pd=13.1u

@@ -11,12 +11,14 @@ Features
 --------
 
 - 10 bits at 100 kS/s from a 1.6 MHz clock, 16 clocks a sample
+- conversion on request, sampling 5 clocks and ``valid`` 16 clocks after ``start`` is captured,
+  idle in between with the trim held
 - 1.6 Vpp differential full scale at a 0.5 V common mode, references 0.9 V and 0.1 V
 - start-up bridge trim in 14 clocks, held until the next reset
-- 59.3 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die, 58.95 dB median and
-  58.05 dB worst over 200 drawn and trimmed dies (model)
-- 7.8 uW at tt and 100 kS/s: 4.18 uW analog, 3.67 uW logic
-- clock-bootstrapped sampling gate, PMOS-input preamplifier and StrongARM latch, no bias loop
+- {SNDR_TT} dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die (model)
+- {E_TOTAL} pJ a conversion at tt ({E_ANALOG} pJ analog, {E_LOGIC} pJ logic), {IDLE_TOTAL} uW in idle with the
+  clock running and {STOPPED_TOTAL} uW with it stopped, so {P_1K} uW at 1 kS/s
+- clock-bootstrapped sampling gate and a clocked comparator with no static current
 - common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
 
 Block diagram
@@ -87,6 +89,9 @@ Ports
      - in
      - active-low reset; the input gates are held off while it is low, and the trim runs on the 14
        clocks after its release
+   * - start
+     - in
+     - conversion request, sampled at the rising clock edge (see Modes)
    * - data[9:0]
      - out
      - output code, straight binary, 1023 at the most positive input
@@ -129,6 +134,47 @@ trim clocks and one hand-over clock).
      - data loaded, valid high, DAC back to mid code
    * - 15 (falling)
      - iso opens and hold closes
+
+Modes
+-----
+
+After the trim the ADC converts on request. ``start`` is sampled at every rising clock edge, and
+a conversion (clock 0 above) begins at the edge after the one that captured it high. With
+``start`` held high the conversions follow every 16 clocks, which is how every specification
+bench runs it (back to back, 100 kS/s). Between conversions the ADC is idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``start`` captured high at the edge that begins
+     - effect
+   * - an idle clock
+     - clock 0 begins at the next edge: sample on 1 clock, sampling edge 5 clocks and ``valid``
+       16 clocks after the capturing edge
+   * - a trim clock or the hand-over
+     - kept, and the first conversion begins right after the hand-over
+   * - clock 0 to 14 of a conversion
+     - ignored: the running conversion is neither cut short nor queued
+   * - clock 15 of a conversion
+     - the next conversion follows back to back
+
+In idle the input switches are off, hold is on, the comparator inputs sit at vcm, the DAC is at
+mid code, every cal capacitor is driven at its kept level and the LSB nodes are held at their reset
+levels, so an idle of any length leaves the next code as after back-to-back conversions. The trim
+word is held, and leaving idle needs no new trim. The comparator is clocked and draws only
+leakage while it is not strobed. In the sequencer one clock gate at the root stops every register
+group, and in idle the clock reaches only that gate, which opens at the edges that capture a
+request. The clock may be stopped, high or low, in idle. The top plates float in idle and are
+sampled again at clock 0.
+
+Power then follows the rate, P(f) = E f + P_idle. At tt a conversion takes {E_TOTAL} pJ ({E_ANALOG} pJ analog from
+the power bench's transient, {E_LOGIC} pJ logic from OpenSTA on the routed netlist with the activity of
+eight back-to-back conversions), and idle takes {IDLE_TOTAL} uW with the clock running ({IDLE_ANALOG} uW analog,
+{IDLE_LOGIC} uW logic) or {STOPPED_TOTAL} uW with it stopped. The analog idle power is {IDLE_HOT} uW at ff_hot,
+where leakage is largest. The Walden figure of merit P/(2^ENOB f), with the {SNDR_TT} dB SNDR of the
+model's nominal die at tt, is {FOM_100K} fJ a step at 100 kS/s and {FOM_1K} fJ a step at 1 kS/s.
+
+.. image:: plots/power_rate.png
 
 Start-up trim
 -------------

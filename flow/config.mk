@@ -30,12 +30,14 @@ export ABC_AREA = 1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 
-# Liberty's fanout limit of 8 binds the clock tree too. Small buffers serve at 1.6 MHz, and
-# -no_insertion_delay keeps the tree from padding every branch with delay buffers to match
-# the clock gates. CTS_ARGS replaces the flow's own argument list, so it carries the others.
+# Liberty's fanout limit of 8 binds the clock tree too. The smallest buffer serves at 1.6 MHz
+# (with sg13g2_buf_2 allowed, CTS took it everywhere and the logic drew 0.9 pJ more a
+# conversion), and -no_insertion_delay keeps the tree from padding every branch with delay
+# buffers to match the clock gates. CTS_ARGS replaces the flow's own argument list, so it
+# carries the others.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST     = sg13g2_buf_1 sg13g2_buf_2
+export CTS_BUF_LIST     = sg13g2_buf_1
 export CTS_ARGS         = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
                           -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                           -distance_between_buffers $(CTS_BUF_DISTANCE) \

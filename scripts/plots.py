@@ -131,6 +131,23 @@ def transfer(run_log, output):
     figure.savefig(output)
 
 
+def power_rate(analog_energy_pj, logic_energy_pj, idle_uw, idle_stopped_uw, output):
+    rates = np.logspace(2, 5, 61)
+    energy = analog_energy_pj + logic_energy_pj
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.loglog(rates, 1e-6 * energy * rates + idle_uw, label="idle with the clock running")
+    axis.loglog(rates, 1e-6 * energy * rates + idle_stopped_uw, "--", label="idle with the clock stopped")
+    axis.loglog(rates, 1e-6 * analog_energy_pj * rates, ":", color="0.5", label="analog conversions alone")
+    axis.plot([1e3], [0.3], "v", color="C3", label="goal at 1 kS/s")
+    axis.set_xlabel("sample rate (S/s)")
+    axis.set_ylabel("power (uW)")
+    axis.set_title(f"Power against rate at tt, {energy:.1f} pJ a conversion", fontsize=9)
+    axis.grid(True, which="both", color="0.9")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dac-figures", type=pathlib.Path, default=pathlib.Path("data/dac_weights_tt.txt"))
@@ -152,6 +169,13 @@ def main(argv=None):
                  model_bench.SINE_CYCLES, args.out / "spectrum.png")
         power(args.run / "power" / "tt" / "run.log", flow["logic_power_uw"], flow["clock_tree_power_uw"],
               args.out / "power.png")
+        modes = measure.read_figures((args.run / "power" / "tt" / "post.log").read_text().splitlines(),
+                                     ["analog_energy_pj", "analog_idle_uw"])
+        logic = measure.read_figures((args.run / "flow" / "tt" / "command.log").read_text().splitlines(),
+                                     ["logic_energy_pj", "logic_idle_uw", "logic_idle_stopped_uw"])
+        power_rate(modes["analog_energy_pj"], logic["logic_energy_pj"],
+                   modes["analog_idle_uw"] + logic["logic_idle_uw"],
+                   modes["analog_idle_uw"] + logic["logic_idle_stopped_uw"], args.out / "power_rate.png")
     except (OSError, KeyError, measure.MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,14 @@ xmli_n latchb latch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 * tail switch
 * Long and narrow, so that it limits the pair to a few uA in triode instead of handing it the full
 * supply. The pair then integrates in weak inversion, where the gain per volt of swing is highest.
-xmt cs latchb vdd vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmt cs latchb tail vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail cut
+* Once either latch output has fallen, its inverter turns one of these off, so the drains stop
+* charging towards vdd for the rest of the half clock. Wide against xmt, so that they add little
+* to the tail's resistance before the decision.
+xmcp tail opb tail_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcn tail_mid onb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair
 * The n-well is tied to cs to remove the body effect. WL = 12.5 um2 gives 0.9 mV offset sigma, and
