@@ -55,7 +55,8 @@ cstart start 0 20f
 set num_threads=1
 save v(valid) v(cal_done) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 10n $&tstop
+* A 100 ns step limit lets the idle pass in long steps; the codes at tt were those of a 10 ns limit.
+tran 10n $&tstop 0 100n
 
 * readout bits are 0 or 1 V
 let code = v(data0) + 2*v(data1) + 4*v(data2) + 8*v(data3) + 16*v(data4) + 32*v(data5) + 64*v(data6) + 128*v(data7) + 256*v(data8) + 512*v(data9)

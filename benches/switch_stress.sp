@@ -73,7 +73,9 @@ save v(vinp) v(vinn) v(top_p) v(top_n) v(cmp_p) v(cmp_n) v(vcm) v(vdd)
 + v(sample) v(sample_b) v(cm) v(cm_b) v(iso) v(iso_b) v(hold) v(hold_b)
 + v(xsw_p.gate) v(xsw_p.boot) v(xsw_p.base) v(xsw_p.pass) v(xsw_p.mid) v(xsw_p.lift) v(xsw_p.lift_b)
 + v(xsw_n.gate) v(xsw_n.boot) v(xsw_n.base) v(xsw_n.pass) v(xsw_n.mid) v(xsw_n.lift) v(xsw_n.lift_b)
-tran 0.1n $&tstop 0 1n
+* A 2 ns step limit gives the same three figures as 1 ns to four digits at tt and ss_cold, in half
+* the time; the edges are resolved by the error control either way.
+tran 0.1n $&tstop 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata switch_wave.txt all

@@ -365,3 +365,51 @@ top plate before and after the edge gave a pedestal of -2.7 mV at 0.1 V in to -5
 bent in the input, against -1.0 to -1.3 mV with ``xmvt`` left out. Both base ties narrowed to 0.3
 um, which keeps ``base`` midway while an input step charges the array, bring the pedestal to -1.3
 to -2.6 mV and the error to 0.132 LSB at ff_hot; the stress rows do not move.
+
+Clock tree on the ungated clock in idle
+---------------------------------------
+With the ``start`` capture flop on ``clk`` beside the root clock gate, CTS built a tree of three
+buffers on ``clk`` for its two sinks, and OpenSTA on the gate-level idle window gave 463 nW of logic
+power in idle (the buffers 194 nW, the capture flop 85 nW), over the 0.25 uW idle goal on the logic
+alone. The capture flop now sits behind the root gate, whose enable takes ``start``, so in idle the
+gate passes exactly the edges at which ``start`` is high. ``clk`` then has one sink, CTS builds no
+tree on it, and the logic draws 120 nW in idle, 90 nW of it leakage.
+
+Request raced into the switch group
+-----------------------------------
+The first cut read the captured request straight into ``sample``. STA passed (0.070 ns of hold
+slack at the fast corner, on exactly that path), but the gate-level idle run missed the first
+conversion after the trim. With ``start`` falling in the hand-over clock, the capture flop's new
+value reached ``sample`` before its later, twice-gated clock edge. ``sample`` now reads the request
+through a latch that is shut while the clock is high, which makes the path a half-clock one.
+Moving the flop behind the root gate then left 0.008 ns of removal slack on ``rst_n`` at the fast
+corner, and the timing repair's hold margin is now 0.2 ns.
+
+Comparator with memory at ff_hot
+--------------------------------
+With a NAND output latch straight on the clocked comparator's latch outputs, every decision at
+ff_hot came out 0 for inputs of +/-1 mV, although the integrated drain difference had the right
+sign. The NAND input whose gate had switched last carried its Miller load, so the side that lost
+one decision lost the next. An inverter on each latch output, then a NOR latch, gives both outputs
+equal loads, and the trip point no longer depends on the previous decision.
+
+Clocked comparator that fired too early
+---------------------------------------
+The first cut drove the latch inputs (4 um / 1 um) straight from the preamplifier's drains, so the
+latch fired at a drain level of 0.23 V, with an integrator gain of 3.4 and 0.249 mV of noise at
+tt. Latch inputs of 0.5 um / 4 um fire near 0.5 V (gain 7.8), and 14 fF on their own drains
+lengthens their integration, which brought ff_hot from 0.261 to 0.220 mV.
+
+Noise cross-check stopped on a clock edge
+-----------------------------------------
+The first transient run with seeded noise sources stopped with "timestep too small" after 320
+decisions, at a clock edge that fell within femtoseconds of a step of the 2 ns noise grid. The
+clock now starts off that grid, and the post counts the decisions the run reached, so a short
+run fails instead of being miscounted.
+
+Power post refused a good idle window
+-------------------------------------
+The power bench's post checked that the idle window starts at least a clock after the last
+``valid`` edge, within 1 ns, and the valid bridge's delay put that edge 2.2 ns late. The tolerance
+is now 5 ns, as in the idle bench's post, and a refused idle window leaves out only the idle power,
+so the conversion figures and their rows still stand.

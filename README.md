@@ -25,7 +25,8 @@ sheet is doc/datasheet.rst.
                                +- iso -- cmp_n (+ 3 Cu of b9) --+         ^ latch           v
  vinn -[sample_switch]- top_n -+- main_dac N (mirror)                     |        +---------------+
          ^ sample cm iso hold          ^ bottom plates, cal, LSB reset    +--------| sar_sequencer |<- clk, rst_n
-         +-----------------------------+-- ref_driver / ref_tristate <-- buffers --|  (d_cosim)    |-> data[9:0], valid,
+         +-----------------------------+-- ref_driver / ref_tristate <-- buffers --|  (d_cosim)    |<- start
+                                                                                   |               |-> data[9:0], valid,
                                            (from vrefp 0.9 V, vrefn 0.1 V)         +---------------+   trim[4:0], cal_done
 ```
 
@@ -154,7 +155,7 @@ three crossing corners outside CI, for switch_stress and the blocks' shortest be
 | cal_dac | spice/cal_dac.spice | 16, 8, 4, 2, 1 u on each LSB node, u = 12.9 fF (0.26 LSB a search step); drawn |
 | ref_driver | spice/ref_driver.spice | bottom-plate inverter from vrefp to vrefn |
 | ref_tristate | spice/ref_tristate.spice | separately gated pull-up to vrefp and pull-down to vrefn |
-| comparator | spice/comparator.spice | PMOS-input preamplifier (gain 8.6), StrongARM latch, NOR output latch |
+| comparator | spice/comparator.spice | clocked integrating PMOS-input preamplifier fired into an NMOS-input latch (double-tail latch-type sense amplifier, Schinkel et al.), tail cut after the decision, NOR output latch; no static current |
 | sar_adc | spice/sar_adc.spice | the level above: both arrays, 22 drivers, 12 tristates, the comparator, a kit buffer on each of the 55 controls, and the estimated route loads outside the arrays (array_routes) |
 | sar_sequencer | rtl/sar_sequencer.sv | trim, trim map (rtl/trim_table.svh, generated), SAR conversion, output register; five register groups behind kit clock gates (rtl/clock_gate.sv) |
 | sar_adc_model | model/sar_adc_model.sv | real-number model of every analog block: each side's capacitor network solved by charge conservation on every control change, kT/C, comparator offset and seeded noise, the sampler's tracking error |
@@ -196,6 +197,21 @@ capacitors that it removes, drives them again at clock 0 of every conversion and
 clock 1, so that a long hold cannot leak them past the rails, and holds until the next reset. At
 tt the nominal die finds 16 and 15 and trims with word 11. In `make dac-weights` at tt, with the arrays extracted, that word takes
 the bridge error from -1.55 LSB at the search to -0.08 LSB.
+
+After the trim the ADC converts on request. `start` is sampled at each rising clock edge, and a
+conversion begins at the edge after the one that captured it high: sampling 5 clocks and `valid` 16
+clocks after that edge. With `start` held high (as in every specification bench) the conversions
+follow back to back at 100 kS/s. A request captured during clocks 0 to 14 of a conversion is
+ignored, one at clock 15 starts the next conversion back to back, and one during the trim is kept
+until the hand-over. In idle the input switches are off, the comparator draws only leakage, every
+cal plate and LSB node is driven at its conversion-start level, the trim word is held, and in the
+sequencer only the root clock gate sees the clock, which may also be stopped. At tt a conversion
+costs {E_TOTAL} pJ ({E_ANALOG} analog, {E_LOGIC} logic) and idle {IDLE_TOTAL} uW with the clock running or
+{STOPPED_TOTAL} uW with it stopped, so the ADC draws {P_1K} uW at 1 kS/s. With the {SNDR_TT} dB SNDR of the
+model's nominal die at tt, the Walden figure of merit is {FOM_100K} fJ a step at 100 kS/s and {FOM_1K} fJ a
+step at 1 kS/s (datasheet, Modes).
+
+![power against sample rate at tt](doc/plots/power_rate.png)
 
 Three of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
 DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 15
