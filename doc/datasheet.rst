@@ -15,9 +15,9 @@ Features
   idle in between with the trim held
 - 1.6 Vpp differential full scale at a 0.5 V common mode, references 0.9 V and 0.1 V
 - start-up bridge trim in 14 clocks, held until the next reset
-- {SNDR_TT} dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die (model)
-- {E_TOTAL} pJ a conversion at tt ({E_ANALOG} pJ analog, {E_LOGIC} pJ logic), {IDLE_TOTAL} uW in idle with the
-  clock running and {STOPPED_TOTAL} uW with it stopped, so {P_1K} uW at 1 kS/s
+- 59.6 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die (model)
+- 49.9 pJ a conversion at tt (8.48 pJ analog, 41.39 pJ logic), 0.128 uW in idle with the
+  clock running and 0.102 uW with it stopped, so 0.178 uW at 1 kS/s
 - clock-bootstrapped sampling gate and a clocked comparator with no static current
 - common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
 
@@ -167,14 +167,17 @@ group, and in idle the clock reaches only that gate, which opens at the edges th
 request. The clock may be stopped, high or low, in idle. The top plates float in idle and are
 sampled again at clock 0.
 
-Power then follows the rate, P(f) = E f + P_idle. At tt a conversion takes {E_TOTAL} pJ ({E_ANALOG} pJ analog from
-the power bench's transient, {E_LOGIC} pJ logic from OpenSTA on the routed netlist with the activity of
-eight back-to-back conversions), and idle takes {IDLE_TOTAL} uW with the clock running ({IDLE_ANALOG} uW analog,
-{IDLE_LOGIC} uW logic) or {STOPPED_TOTAL} uW with it stopped. The analog idle power is {IDLE_HOT} uW at ff_hot,
-where leakage is largest. The Walden figure of merit P/(2^ENOB f), with the {SNDR_TT} dB SNDR of the
-model's nominal die at tt, is {FOM_100K} fJ a step at 100 kS/s and {FOM_1K} fJ a step at 1 kS/s.
+Power then follows the rate, P(f) = E f + P_idle. At tt a conversion takes 49.9 pJ (8.48 pJ analog from
+the power bench's transient, 41.39 pJ logic from OpenSTA on the routed netlist with the activity of
+eight back-to-back conversions), and idle takes 0.128 uW with the clock running (0.0076 uW analog,
+0.120 uW logic) or 0.102 uW with it stopped. The analog idle power is 0.282 uW at ff_hot,
+where leakage is largest. The Walden figure of merit P/(2^ENOB f), with the 59.6 dB SNDR of the
+model's nominal die at tt, is 64 fJ a step at 100 kS/s and 228 fJ a step at 1 kS/s.
 
 .. image:: plots/power_rate.png
+
+Power against sample rate at tt from the measured energy and idle power of the clean-clone run
+(power bench on transistors with the arrays extracted, flow bench on the routed netlist).
 
 Start-up trim
 -------------
@@ -221,19 +224,19 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
    * - code error after endpoint fit, 8 inputs (LSB)
      - 0.86
      - 0.86
-     - 0.57
+     - 0.71
      - at most 1
      - transistors
    * - code plus residue after endpoint fit, 8 inputs (LSB)
-     - 0.152
-     - 0.039
-     - 0.187
+     - 0.145
+     - 0.041
+     - 0.172
      -
      - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
+     - 0
+     - 0
      - 1
-     - 0
-     - 0
      - at most 1
      - transistors
    * - codes left at +/-0.8 V (LSB)
@@ -243,33 +246,33 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - at least 1
      - transistors
    * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on, nominal die (dB)
-     - 59.1
-     - 59.3
-     - 58.9
+     - 59.6
+     - 59.6
+     - 59.5
      - at least 56
      - model
    * - SNDR over the first 200 drawn and trimmed dies: median, worst (dB)
-     - 58.97, 58.03
-     - 59.03, 58.18
-     - 58.55, 57.85
+     - 59.47, 58.40
+     - 59.44, 58.39
+     - 59.17, 58.29
      -
      - model
    * - DNL, every code, nominal die without mismatch (LSB)
-     - 0.22
-     - 0.18
-     - 0.23
+     - 0.25
+     - 0.19
+     - 0.26
      - at most 0.5 (stretch)
      - model
    * - DNL over 1,000 drawn and trimmed dies, exact transition levels: median, 99th percentile, worst (LSB)
-     - 0.28, 0.63, 0.83
-     - 0.25, 0.61, 0.85
-     - 0.42, 0.85, 0.97
+     - 0.28, 0.63, 0.87
+     - 0.25, 0.62, 0.85
+     - 0.34, 0.75, 1.08
      - p99 at most 0.5 (own stretch row, missed)
      - model
    * - INL over the same dies, endpoint fit: median, 99th percentile, worst (LSB)
-     - 0.21, 0.40, 0.46
-     - 0.20, 0.40, 0.47
-     - 0.32, 0.54, 0.66
+     - 0.21, 0.40, 0.47
+     - 0.21, 0.40, 0.48
+     - 0.24, 0.49, 0.56
      - p99 at most 1.0 (own stretch row)
      - model
    * - largest model code difference from the transistors, 8 inputs (LSB)
@@ -309,47 +312,77 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      -
      - transistors (make dac-weights, before the switch and driver changes)
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.110
+     - 0.156
      -
      -
      - at most 0.5
      - transistors
    * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile, mean (LSB)
-     - 0.264, 0.214, -0.073
-     - 0.449, 0.248, +0.118
-     - 0.459, 0.419, -0.222
-     - worst at most 0.45, \|mean\| at most 0.05 (own rows, pending)
+     - 0.251, 0.231, -0.004
+     - 0.424, 0.351, +0.144
+     - 0.410, 0.373, -0.136
+     - worst at most 0.45, \|mean\| at most 0.05 (own rows, the mean pending)
      - model
    * - comparator noise, .noise estimate (mV rms)
-     - 0.249
-     - 0.242
-     - 0.276
+     - 0.192
+     - 0.192
+     - 0.219
      - at most 0.4
      - transistors
    * - comparator offset sigma, 30 seeds (mV)
-     - 0.97
+     - 0.89
      -
      -
      - at most 2 (stretch)
      - transistors
    * - analog power at 100 kS/s (uW)
-     - 4.17
+     - 0.85
      -
      -
      -
      - transistors
    * - logic power at 1.6 MHz (uW)
-     - 3.78
+     - 4.23
      -
      -
      -
      - routed netlist, OpenSTA
    * - total power (uW)
-     - 7.95
+     - 5.07
      -
      -
      - at most 20
      -
+   * - energy of one conversion, analog and logic (pJ)
+     - 49.87
+     -
+     -
+     - at most 50 (own goal)
+     - power bench (transistors) and OpenSTA
+   * - idle power, clock running, analog and logic (uW)
+     - 0.128
+     -
+     -
+     - at most 0.25 (own goal)
+     - power bench and OpenSTA
+   * - idle power, clock stopped (uW)
+     - 0.102
+     -
+     -
+     - at most 0.12 (own goal)
+     - power bench and OpenSTA
+   * - analog idle power (uW)
+     - 0.0076
+     -
+     - 0.282
+     - at most 0.25 at tt (own row; ff_hot printed)
+     - transistors
+   * - code shift after 100 us of idle, 2 inputs (LSB)
+     - 0
+     - 0
+     - 0
+     - at most 1 (own row)
+     - transistors
    * - array attenuation alpha
      - 0.889
      - 0.909
@@ -358,13 +391,14 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - transistors (make dac-weights, before the switch and driver changes)
 
 The untrimmed bridge error and alpha come from ``make dac-weights`` at each corner, run before the
-sampling switch, the b9 and b8 drivers and the iso timing last changed; it was not run again. Logic
-power is OpenSTA's at typical on the routed netlist with its parasitics and the switching activity
-of a gate-level run of the logic bench (trims, every code and resets). The DNL and INL over dies
-come from every transition level of each die, found within 1 uV by the model's own conversions.
-The trim table is built from the searches of 100,000 model dies at each corner, but the comparator
-noise during the search leaves the dies off centre by -0.07, +0.12 and -0.22 LSB at tt, ss_cold and
-ff_hot, and the worst die at ff_hot 0.459 LSB from zero.
+sampling switch, the b9 and b8 drivers, the iso timing and the comparator last changed; it was not
+run again. Logic power is OpenSTA's at typical on the routed netlist with its parasitics and the
+switching activity of a gate-level run of the logic bench (trims, every code and resets), and the
+logic's energy and idle power come from windows of that run (8 back-to-back conversions, 128 idle
+clocks). The DNL and INL over dies come from every transition level of each die, found within 1
+uV by the model's own conversions. The trim table is built from the searches of 100,000 model dies
+at each corner, but the comparator noise during the search leaves the dies off centre by -0.00,
++0.14 and -0.14 LSB at tt, ss_cold and ff_hot.
 
 Sequencer
 ---------
@@ -375,18 +409,20 @@ Sequencer
    * - figure
      - value
    * - cells, flip-flops, clock gates (routed)
-     - 527, 59, 5
+     - 577, 60, 6
    * - routing violations
      - 0
    * - worst setup or hold slack with 5% derate, slow and fast corners (ns)
-     - 0.261, 0.088
+     - 0.333, 0.158
    * - power at 1.6 MHz, of it clock tree (uW)
-     - 3.67, 0.92
+     - 4.23, 0.98
 
 The comparator strobe ``latch = latch_enable & ~clk`` leaves the sequencer as a gated clock and is
 constrained as a generated clock on its gate. The trim registers, the cal drive, the switch
 controls, the driver register and the data register each sit behind a kit clock gate that opens
-only before the edges that can change them.
+only before the edges that can change them, and all of them, the counter and the ``start`` capture
+sit behind one root gate, so that in idle the clock reaches only that gate. Of the logic's
+conversion energy the clock tree takes 23 %.
 
 Curves
 ------

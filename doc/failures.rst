@@ -413,3 +413,12 @@ The power bench's post checked that the idle window starts at least a clock afte
 ``valid`` edge, within 1 ns, and the valid bridge's delay put that edge 2.2 ns late. The tolerance
 is now 5 ns, as in the idle bench's post, and a refused idle window leaves out only the idle power,
 so the conversion figures and their rows still stand.
+
+CI over its wall time with the power benches
+--------------------------------------------
+The first clean-clone run with the clocked comparator, the idle bench and the power bench by mode
+took 34 min 36 s wall and 174 CPU-minutes. A planted fault runs its rows on one thread, and the
+LSB-route fault ran the trim bench's ten seeds one after another (651 s), while switch_stress at
+three corners took 418 s for the pull-up fault. The LSB-route fault now aims at a new row on the
+trim bench's nominal die (one run), switch_stress runs at a 2 ns step limit and the idle bench at
+100 ns, each of which gave the same figures as before at the corners tried.

@@ -39,52 +39,63 @@ Every figure comes from the sign-off run `signoff run signoff/badger_trim.toml` 
 CI run recorded under "Run times", with main_dac and cal_dac extracted from their layout
 (capacitance only) and every other analog block as its schematic. Model rows come from the
 real-number model with its parameters fitted to the model bench's own block runs at the same
-corner. The run ends `SIGNOFF OPEN`: the own rows trim_residual_mean and trim_residual_dies miss
-and stand in `signoff/pending` with their figures and causes, and the stretch row dnl_dies misses.
+corner. The run ends `SIGNOFF OPEN`: the own row trim_residual_mean misses and stands in
+`signoff/pending` with its figures and cause, and the stretch rows dnl_dies and idle_analog_hot miss.
 Every row of the specification is met at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
 | function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.86 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.86 | 0.57 | adc | transistors |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 1 | 0 | 0 | adc | transistors |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.110 (worst seed) | | | trim | transistors |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.249 | 0.242 | 0.276 | comparator_noise | transistors |
-| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 4.17 | | | power | transistors |
-| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 3.78 | | | flow | routed netlist |
-| goal power_total_uw: analog and logic | at most 20 uW | 7.95 | | | | |
-| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.1 | 59.3 | 58.9 | model | model |
+| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.86 | 0.71 | adc | transistors |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 1 | adc | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.156 (worst seed) | | | trim | transistors |
+| bridge_residual_nominal (own row): the same on the nominal die | at most 0.5 LSB | 0.076 | | | trim_nominal | transistors |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.192 | 0.192 | 0.219 | comparator_noise | transistors |
+| power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 0.85 | | | power | transistors |
+| power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 4.23 | | | flow | routed netlist |
+| goal power_total_uw: analog and logic | at most 20 uW | 5.07 | | | | |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.6 | 59.6 | 59.5 | model | model |
 | model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 1 | 1 | model | model and transistors |
-| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.22 | 0.18 | 0.23 | model | model |
-| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.97 | | | comparator_offset | transistors |
+| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.25 | 0.19 | 0.26 | model | model |
+| comparator_offset (stretch): sigma of 30 seeds | at most 2 mV | 0.89 | | | comparator_offset | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
-| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.265 (slow), 0.088 (fast) | | | flow | routed netlist |
+| slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.333 (slow), 0.158 (fast) | | | flow | routed netlist |
 | full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 16 | 18 | 13 | adc | transistors |
 | sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.4 | -103.9 | -125.5 | sampler | transistors |
 | switch_junction_forward (own row): largest forward bias of a junction in the sampling switches | at most 0.3 V | 0.073 | 0.097 | 0.062 | switch_stress | transistors |
 | switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.307 | 1.289 | 1.401 | switch_stress | transistors |
 | switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.109 | 0.108 | 0.091 | switch_stress | transistors |
-| trim_residual_dies (own row, pending): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.264 | 0.449 | **0.459** | model | model |
-| trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | **0.073** | **0.118** | **0.222** | model | model |
-| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.632** | **0.610** | **0.851** | model | model |
-| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.398 | 0.399 | 0.539 | model | model |
+| trim_residual_dies (own row): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.251 | 0.424 | 0.410 | model | model |
+| trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | 0.004 | **0.144** | **0.136** | model | model |
+| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.634** | **0.619** | **0.753** | model | model |
+| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.401 | 0.405 | 0.491 | model | model |
+| idle_code_shift (own row): codes after 100 us of idle against back to back, 2 inputs | at most 1 LSB | 0 | 0 | 0 | idle | transistors |
+| energy_analog, energy_logic (stretch, parts of the goal below): one conversion | | 8.48 (analog), 41.39 (logic) | | | power, flow | transistors, routed netlist |
+| goal energy_per_conversion_pj: analog and logic | at most 50 pJ | 49.87 | | | | |
+| idle_analog (own row): analog power in idle, 20 us window | at most 0.25 uW | 0.0076 | | | power | transistors |
+| idle_analog_hot (stretch): the same at ff_hot | at most 0.25 uW | | | **0.282** | power | transistors |
+| idle_logic, idle_logic_stopped (stretch): logic in idle, clock running and stopped | | 0.120, 0.095 | | | flow | routed netlist |
+| goals power_idle_uw, power_idle_stopped_uw, power_1k_uw | at most 0.25, 0.12, 0.3 uW | 0.128, 0.102, 0.178 | | | | |
 
 Figures in bold miss their limit. The sampling switch is the clock-bootstrapped switch of Abo and
 Gray (design review record, F8), and every stress row holds at every corner and crossing; with its
 base ties narrowed, make gate-charge gives 0.094, 0.172 and 0.132 LSB at tt, ss_cold and ff_hot
 (schematic with the arrays extracted) against the plan's 0.2 LSB. The trim table is built from 100,000 searched model dies at each corner
-(`make trim-searches`, `make trim-table`), but the searches' sums are mostly comparator noise, so
-one table leaves each corner's dies off centre: the residual means are -0.073, +0.118 and -0.222
-LSB at tt, ss_cold and ff_hot (F10). The DNL over dies is capacitor mismatch at the carries into
-the MSB segment, with the trim's mean on top (F7, F11).
+with the clocked comparator (`make trim-searches`, `make trim-table`). Its noise (0.19 mV) is lower
+than the static preamplifier's, and the worst die now meets trim_residual_dies at every corner,
+but the searches' sums still carry that noise, so one table leaves ss_cold and ff_hot off centre:
+the residual means are -0.004, +0.144 and -0.136 LSB at tt, ss_cold and ff_hot (F10). The DNL over
+dies is capacitor mismatch at the carries into the MSB segment, with the trim's mean on top (F7,
+F11). The power rows come from the clocked comparator, which draws no static current, and the
+sequencer's root clock gate (design review record, Conversion on request and idle).
 
-Other figures of the same run: the trim finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 14 and 14 at ff_hot (word 12); the model's noiseless searches on the nominal die find 15 and 16, 16 and 16, and 14 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.152, 0.039 and 0.187 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
-the search codes run from 10 to 21, the untrimmed bridge error from -1.61 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.280, 0.249 and 0.417 LSB (worst
-0.827, 0.848 and 0.968 LSB), INL median 0.208, 0.205 and 0.324 LSB (worst 0.464, 0.473 and 0.657 LSB) and, over the first 200 dies, SNDR
-median 58.97, 59.03 and 58.55 dB (worst 58.03, 58.18 and 57.85 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
-percentile of 0.214, 0.248 and 0.419 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
+Other figures of the same run: the transistor trim in the model bench's ADC finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 15 and 15 at ff_hot (word 12); the model's noiseless searches on the nominal die find 16 and 16, 16 and 16, and 15 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.145, 0.041 and 0.172 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
+the search codes run from 10 to 21, the untrimmed bridge error from -1.62 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.282, 0.250 and 0.335 LSB (worst
+0.868, 0.846 and 1.078 LSB), INL median 0.208, 0.215 and 0.244 LSB (worst 0.466, 0.484 and 0.562 LSB) and, over the first 200 dies, SNDR
+median 59.47, 59.44 and 59.17 dB (worst 58.40, 58.39 and 58.29 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
+percentile of 0.231, 0.351 and 0.373 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
 own conversions. signoff notes that the operating points of the adc, sampler and switch_stress
 decks converge only through ngspice's transient fallback; each of those benches measures only
 after a settling interval (the reset and the trim, half an input period, or 1 us with `sample`
@@ -114,7 +125,7 @@ make test    # the tests
 
 Both were run so on a clean clone with an empty HOME and no pytest installed, before the switch and
 trim-table changes of the design review's F8 to F11 (`make test` then passed 236 tests). The
-clean-clone CI run of the results table passes 285. `.ci/run` also installs the apt packages,
+clean-clone CI run of the results table passes 355. `.ci/run` also installs the apt packages,
 builds everything from source, runs the tests and signs off every configuration.
 
 | command | what it does |
@@ -125,21 +136,21 @@ builds everything from source, runs the tests and signs off every configuration.
 | `make layout` | draws main_dac and cal_dac from the kit's cap_cmim generator into build/layout/ |
 | `make flow` | runs the sequencer through the kit's stock OpenROAD flow into build/flow/ (the `flow` bench also times it and takes its power) |
 | `make rules` | the project's own check of the kit rules LU.b and wide-line spacing on the drawn arrays |
-| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 27 minutes on 8 cores) |
+| `make signoff` | `signoff run signoff/badger_trim.toml`, every bench at every corner (about 23 minutes on 8 cores) |
 | `make plots` | the datasheet's curves from the last `make signoff` |
 | `make sim BENCH=trim CORNER=ss_cold` | one bench at one corner |
 
 Only a last line of `SIGNOFF PASS` is signed off. main_dac and cal_dac end in `SIGNOFF PASS`;
-badger_trim ends in `SIGNOFF OPEN` on the two own rows of `signoff/pending`, so it is not
-signed off.
+badger_trim ends in `SIGNOFF OPEN` on the own row trim_residual_mean of `signoff/pending`, so it
+is not signed off.
 
 Design runs outside CI, recorded in `doc/design_review.rst`: `make dac-weights` (E for every trim
 word, Cb/Cu, the search step, removal weights, alpha and trial settling, with the arrays
 extracted), `make trim-searches CORNER=...` (the trim searches of 100,000 model dies at a corner,
 summed into `data/trim_searches_CORNER.txt`, after `make sim BENCH=model CORNER=...`), `make
 trim-table` (regenerates `rtl/trim_table.svh` from the three `data/trim_searches_*.txt`),
-`make gate-charge` (comparator gate charge against input), `make headroom` (preamplifier tail at
-ss_cold, 1.05 V, bias resistor low), `make plate-leak` (floated cal plates over 1,001 conversions
+`make gate-charge` (comparator gate charge against input), `make headroom` (the clocked preamplifier's
+pair and tail at the decision, ss_cold, 1.05 V), `make plate-leak` (floated cal plates over 1,001 conversions
 at ff_hot), `make model-die` (fits the die of the sequencer's testbenches,
 tests/cases/model_die_tt.txt, to the model bench at tt), `make dnl-unit` (DNL and INL over the
 model's 1,000 dies with every capacitor one, two and three times its area, and with the MSB-side
@@ -206,9 +217,9 @@ ignored, one at clock 15 starts the next conversion back to back, and one during
 until the hand-over. In idle the input switches are off, the comparator draws only leakage, every
 cal plate and LSB node is driven at its conversion-start level, the trim word is held, and in the
 sequencer only the root clock gate sees the clock, which may also be stopped. At tt a conversion
-costs {E_TOTAL} pJ ({E_ANALOG} analog, {E_LOGIC} logic) and idle {IDLE_TOTAL} uW with the clock running or
-{STOPPED_TOTAL} uW with it stopped, so the ADC draws {P_1K} uW at 1 kS/s. With the {SNDR_TT} dB SNDR of the
-model's nominal die at tt, the Walden figure of merit is {FOM_100K} fJ a step at 100 kS/s and {FOM_1K} fJ a
+costs 49.9 pJ (8.48 analog, 41.39 logic) and idle 0.128 uW with the clock running or
+0.102 uW with it stopped, so the ADC draws 0.178 uW at 1 kS/s. With the 59.6 dB SNDR of the
+model's nominal die at tt, the Walden figure of merit is 64 fJ a step at 100 kS/s and 228 fJ a
 step at 1 kS/s (datasheet, Modes).
 
 ![power against sample rate at tt](doc/plots/power_rate.png)
@@ -227,29 +238,31 @@ the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 955 s | 912 s | 912 s | one per corner |
-| model | 609 s | 627 s | 623 s | one per corner, the transistor ADC on 8 inputs beside the block runs (about 400 s of CPU) and the exact transition levels of 1,000 dies with 200 sines (275 to 286 s of CPU) |
-| trim | 55 to 79 s each | | | 10 seeds at tt |
-| comparator_noise | 11 s | 14 s | 12 s | one per corner |
-| comparator_offset | 10 to 19 s each | | | 30 seeds at tt |
-| power | 177 s | | | tt only |
-| sampler | 40 s | 42 s | 37 s | one per corner |
-| switch_stress | 144 s | 163 s | 156 s | one per corner |
-| flow | 356 s | | | once, no corner |
-| logic | 50 s | | | once, no corner |
-| faults (four) | 358 s in all | | | lsb_route_in_picofarads on the trim bench's 10 seeds at tt, boost_capacitor_small and switch_pull_up_missing on the sampler and switch_stress benches at every corner, the logic fault on the logic bench |
-| whole run | spec rows 956 s, faults 358 s | | | |
+| adc | 977 s | 957 s | 934 s | one per corner |
+| model | 654 s | 671 s | 685 s | one per corner, the transistor ADC on 8 inputs beside the block runs and the exact transition levels of 1,000 dies with 200 sines |
+| trim | 54 to 57 s each | | | 10 seeds at tt |
+| trim_nominal | 79 s | | | tt only |
+| comparator_noise | 40 s | 42 s | 39 s | one per corner, a transient of the comparator for its window and gain, then .noise |
+| comparator_offset | 11 to 20 s each | | | 30 seeds at tt |
+| power | 176 s | | 137 s | tt, and ff_hot for the idle power |
+| idle | 278 s | 263 s | 275 s | one per corner |
+| sampler | 39 s | 59 s | 45 s | one per corner |
+| switch_stress | 100 s | 102 s | 96 s | one per corner |
+| flow | 219 s | | | once, no corner |
+| logic | 95 s | | | once, no corner |
+| faults (six) | 214 s in all | | | each on one thread: switch_pull_up_missing (212 s, switch_stress at every corner), comparator_enabled_in_idle (144 s, power at tt), boost_capacitor_small (93 s, sampler at every corner), lsb_route_in_picofarads (71 s, trim_nominal), the two logic faults on the logic bench |
+| whole run | spec rows 1,095 s, faults 214 s | | | |
 
-`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 50 s, `make
+`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 60 s, `make
 layout` under a second, building the d_cosim model about 15 s and the model's Verilator binary
-about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 25 min 14 s
-wall and 141 min 0 s CPU on 8 cores (user 8,406 s, system 54 s), with the figures above. The
-transistor ADC and the model bench are the longest runs, and the exact levels over 1,000 dies cost
-about 90 s of CPU a corner more than the old ramp over 200. An earlier clean-clone run of the same
-circuits without the 1 TOhm shunt took 27 min 35 s wall and 156 min 20 s CPU, and failed
-bridge_residual on one seed whose operating point did not converge. A clean-clone run before the
-fault lsb_route_in_picofarads was aimed at bridge_residual took 184 CPU-minutes (design review
-record, F12).
+about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 24 min 47 s
+wall and 146 min 7 s CPU on 8 cores (user 8,718 s, system 49 s), with the figures above. The
+transistor ADC and the model bench are the longest runs. The clean-clone run before it, of the
+same circuits, took 34 min 36 s wall and 174 CPU-minutes, because each planted fault runs its rows
+on one thread and the LSB-route fault ran the trim bench's ten seeds one after another (651 s);
+the fault now aims at the nominal-die row, switch_stress runs at a 2 ns step limit and the idle
+bench at 100 ns (failure log). A clean-clone run before the fault lsb_route_in_picofarads was first
+aimed at the trim bench took 184 CPU-minutes (design review record, F12).
 
 ## Layout of the repository
 
