@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
 from badger_trim import noise_post  # noqa: E402
 from badger_trim.measure import MeasurementError  # noqa: E402
 
@@ -266,3 +267,31 @@ def test_main_fails_on_a_missing_raw_file(tmp_path, capsys):
     write_run(tmp_path, latch=False)
     assert noise_post.main([str(tmp_path)]) == 1
     assert "noise_mv" not in capsys.readouterr().out
+
+
+# stage copies in the noise decks and the comparator devices they stand for
+STAGE_COPIES = {
+    "benches/comparator_noise.sp": {"xa_tail": "xmt", "xa_cutp": "xmcp", "xa_cutn": "xmcn", "xa_p": "xmp",
+                                    "xa_n": "xmn", "xa_np": "xmnp", "xa_nn": "xmnn", "xelip": "xlip",
+                                    "xelin": "xlin"},
+    "benches/comparator_noise_transient.sp": {"xq_tail": "xmt", "xq_cutp": "xmcp", "xq_cutn": "xmcn",
+                                              "xq_p": "xmp", "xq_n": "xmn", "xr_lip": "xlip"},
+}
+
+
+def device_sizes(text):
+    """Model and size of every device line, by instance name."""
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][:1] in ("x", "X") and fields[5].startswith("sg13_"):
+            sizes[fields[0]] = fields[5:]
+    return sizes
+
+
+@pytest.mark.parametrize("deck", sorted(STAGE_COPIES))
+def test_stage_copies_are_sized_as_the_comparator(deck):
+    product = device_sizes((ROOT / "spice/comparator.spice").read_text())
+    copies = device_sizes((ROOT / deck).read_text())
+    for copy, device in STAGE_COPIES[deck].items():
+        assert copies[copy] == product[device], f"{deck}: {copy} differs from {device}"
