@@ -4,8 +4,8 @@ badger-trim datasheet
 badger-trim is a 10-bit, 100 kS/s differential SAR ADC hard block on IHP SG13G2 for a wearable
 biopotential monitor. It samples on the top plates of a 5+5-bit split-capacitor DAC and trims the
 bridge capacitor of both arrays once after reset, with two searches of a 5-bit calibration array
-in opposite polarity so that the comparator offset cancels. One SystemVerilog sequencer runs the
-trim and the conversions.
+in opposite polarity so that a comparator offset within the search range cancels. One
+SystemVerilog sequencer runs the trim and the conversions.
 
 Features
 --------
@@ -186,7 +186,9 @@ The bridge error E is the weight of the whole LSB side (b4..b0 and the terminati
 MSB-side unit, in LSB. After reset the sequencer measures it twice with opposite swap polarity and a
 5-bit search of the cal array in steps of about 0.26 LSB, then looks up the trim word from the sum
 of the two codes. The word floats the cal capacitors it removes, which are driven again for one
-clock at the start of every conversion, until the next reset.
+clock at the start of every conversion, until the next reset. The comparator offset cancels only
+while both codes stay inside 0 to 31; a die whose search ends at 0 or 31 gets the table's word for
+the clipped sum.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +229,8 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - 0.71
      - at most 1
      - transistors
-   * - code plus residue after endpoint fit, 8 inputs (LSB)
+   * - code plus residue after endpoint fit, the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V
+       steps (LSB)
      - 0.145
      - 0.041
      - 0.172

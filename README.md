@@ -3,9 +3,10 @@
 badger-trim is a 10-bit, 100 kS/s differential SAR ADC hard block on IHP SG13G2 (sg13_lv MOS and
 cap_cmim at 1.2 V) for a wearable biopotential monitor. It samples on the top plates of two 5+5-bit
 split-capacitor arrays and trims its own bridge-capacitor error once after reset. The trim runs two
-successive-approximation searches of a 5-bit calibration array in opposite polarity, so the
-comparator offset cancels, and a generated table turns the two codes into the trim word. One
-SystemVerilog sequencer runs the trim and the conversions, 16 clocks of 1.6 MHz a sample.
+successive-approximation searches of a 5-bit calibration array in opposite polarity, so that a
+comparator offset within the search range cancels, and a generated table turns the two codes into
+the trim word. One SystemVerilog sequencer runs the trim and the conversions, 16 clocks of 1.6 MHz
+a sample.
 
 Every analog block is in transistors, the capacitor arrays (main_dac and cal_dac) are drawn and
 signed off as layout, and the whole ADC converts at every corner with the arrays extracted. A
@@ -91,7 +92,7 @@ dies is capacitor mismatch at the carries into the MSB segment, with the trim's 
 F11). The power rows come from the clocked comparator, which draws no static current, and the
 sequencer's root clock gate (design review record, Conversion on request and idle).
 
-Other figures of the same run: the transistor trim in the model bench's ADC finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 15 and 15 at ff_hot (word 12); the model's noiseless searches on the nominal die find 16 and 16, 16 and 16, and 15 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) is 0.145, 0.041 and 0.172 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
+Other figures of the same run: the transistor trim in the model bench's ADC finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 15 and 15 at ff_hot (word 12); the model's noiseless searches on the nominal die find 16 and 16, 16 and 16, and 15 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) at the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V steps, is 0.145, 0.041 and 0.172 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
 the search codes run from 10 to 21, the untrimmed bridge error from -1.62 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.282, 0.250 and 0.335 LSB (worst
 0.868, 0.846 and 1.078 LSB), INL median 0.208, 0.215 and 0.244 LSB (worst 0.466, 0.484 and 0.562 LSB) and, over the first 200 dies, SNDR
 median 59.47, 59.44 and 59.17 dB (worst 58.40, 58.39 and 58.29 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
