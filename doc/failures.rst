@@ -422,3 +422,17 @@ LSB-route fault ran the trim bench's ten seeds one after another (651 s), while 
 three corners took 418 s for the pull-up fault. The LSB-route fault now aims at a new row on the
 trim bench's nominal die (one run), switch_stress runs at a 2 ns step limit and the idle bench at
 100 ns, each of which gave the same figures as before at the corners tried.
+
+Comparator offset through the iso gate at ss_cold
+-------------------------------------------------
+The comparator offset deck fed each input through 10 kOhm onto 1.5 pF at the comparator pin and
+ran its 30 seeds at tt only, so it missed what the comparator sees inside the ADC: the top plate
+behind the sample_switch's iso gate. With the deck rebuilt that way (the iso gate from a 1.6 pF
+top plate, the 3 Cu of b9 on the comparator node, the kit buffer on latch), the sigma was 0.96 mV
+at tt and 3.77 mV at ss_cold. The waveforms of the worst seed at ss_cold showed the comparator
+node kicked up about 65 mV when latch rose, and held there through the integration, with 1.7 to
+3.3 mV more difference than the top plates: at 1 um the iso gate (both devices near threshold at
+mid supply, 1.08 V, 0 C) could not drain the preamplifier's kickback to the top plate in time. Both
+iso devices widened to 4 um: the kickback falls to about 20 mV and drains within the integration,
+and the sigma at ss_cold is 0.89 mV (1.72 mV at 2 um). At ff_hot the sigma is 1.59 mV at both
+widths, the comparator's own.

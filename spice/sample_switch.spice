@@ -69,9 +69,13 @@ xmgh mid sample_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 xmcn vcm cm top vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcp vcm cm_b top vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* isolation gate: only the comparator input behind it, about 100 fF
-xmin top iso cmp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmip top iso_b cmp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Isolation gate, on through the conversion. At ss_cold (1.08 V, 0 C) both devices sit near
+* threshold at mid supply. The preamplifier's common-mode kickback when latch rises (about 65 mV
+* on the comparator node, which holds only the 3 Cu of b9 and the pair's gates) must drain to the
+* 1.6 pF top plate within the integration, or the pair's mismatch turns it into offset: sigma at
+* ss_cold 3.8 mV at 1u, 1.7 mV at 2u, 0.89 mV at 4u, the comparator's own (comparator offset deck).
+xmin top iso cmp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmip top iso_b cmp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold gate: minimum useful size to keep leakage into the comparator input low
 xmhn vcm hold cmp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

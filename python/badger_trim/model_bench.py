@@ -16,7 +16,8 @@ from badger_trim.measure import MeasurementError  # noqa: E402
 from badger_trim.trim_bench import ERROR  # noqa: E402
 
 INPUTS = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
-OFFSET_SEEDS = range(1, 9)
+# the 30 seeds of the comparator offset row, so that the model's dies carry its figure
+OFFSET_SEEDS = range(1, 31)
 CLEAN_CONVERSIONS = 8
 
 # -1 dBFS at 1999/4096 of the sample rate, 48.8 kHz
@@ -374,6 +375,7 @@ def main():
             print(f"{name}_v = {measured[name]:.6g}")
 
         figures, model, words = model_figures(measured, context, timer)
+        figures["offset_sigma_mv"] = 1e3 * measured["offset_sigma_v"]
         adc_lines, adc_seconds = adc.finish()
         timer.add("adc", adc_seconds)
         transistor = adc_figures(adc_lines)
