@@ -38,9 +38,11 @@ $(COSIM): $(RTL)
 # real-number model with the sequencer, for the model bench's long records
 model: $(MODEL)
 
+# C++ at -O2 rather than Verilator's -Os: the same records of 20 dies in about two thirds of the time
 $(MODEL): $(MODEL_SV) $(RTL)
 	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
 	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module model_tb \
+	    -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
 	    -Mdir $(BUILD)/model/obj --build-jobs 2 -o ../model_tb $(MODEL_SV) rtl/sar_sequencer.sv rtl/clock_gate.sv \
 	    > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 

@@ -333,9 +333,9 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - at most 0.4
      - transistors
    * - comparator offset sigma, 30 seeds, inputs through the iso gates from 1.6 pF top plates (mV)
-     - 0.89
-     - 0.89
-     - 1.59
+     - 1.20
+     - 1.14
+     - 1.38
      - at most 2 (stretch)
      - transistors
    * - analog power at 100 kS/s (uW)

@@ -435,4 +435,8 @@ node kicked up about 65 mV when latch rose, and held there through the integrati
 mid supply, 1.08 V, 0 C) could not drain the preamplifier's kickback to the top plate in time. Both
 iso devices widened to 4 um: the kickback falls to about 20 mV and drains within the integration,
 and the sigma at ss_cold is 0.89 mV (1.72 mV at 2 um). At ff_hot the sigma is 1.59 mV at both
-widths, the comparator's own.
+widths, the comparator's own. The deck now copies the two iso devices instead of the whole
+sample_switch, at half the time: over 90 seeds at ss_cold the copies give 1.05 mV and the whole
+cell 1.00 mV. A seed's mismatch draws follow the instances, so the two decks' 30-seed figures
+differ by their sampling spread: with the copies 1.20, 1.14 and 1.38 mV at tt, ss_cold and
+ff_hot, and 3.39 and 1.80 mV at ss_cold with 1 um and 2 um devices.

@@ -73,7 +73,7 @@ xmcp vcm cm_b top vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * threshold at mid supply. The preamplifier's common-mode kickback when latch rises (about 65 mV
 * on the comparator node, which holds only the 3 Cu of b9 and the pair's gates) must drain to the
 * 1.6 pF top plate within the integration, or the pair's mismatch turns it into offset: sigma at
-* ss_cold 3.8 mV at 1u, 1.7 mV at 2u, 0.89 mV at 4u, the comparator's own (comparator offset deck).
+* ss_cold 3.4 mV at 1u, 1.8 mV at 2u and 1.1 mV at 4u over 30 seeds (comparator offset deck).
 xmin top iso cmp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmip top iso_b cmp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

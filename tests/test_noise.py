@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -295,3 +296,23 @@ def test_stage_copies_are_sized_as_the_comparator(deck):
     copies = device_sizes((ROOT / deck).read_text())
     for copy, device in STAGE_COPIES[deck].items():
         assert copies[copy] == product[device], f"{deck}: {copy} differs from {device}"
+
+
+# the comparator offset deck's copies of the sample_switch's iso gate
+ISO_COPIES = {"xmin_p": "xmin", "xmin_n": "xmin", "xmip_p": "xmip", "xmip_n": "xmip"}
+
+
+def test_offset_deck_iso_copies_are_sized_as_the_sample_switch():
+    product = device_sizes((ROOT / "spice/sample_switch.spice").read_text())
+    copies = device_sizes((ROOT / "benches/comparator_offset.sp").read_text())
+    for copy, device in ISO_COPIES.items():
+        assert copies[copy] == product[device], f"{copy} differs from the sample_switch's {device}"
+
+
+def test_a_resized_iso_copy_is_caught():
+    product = device_sizes((ROOT / "spice/sample_switch.spice").read_text())
+    lines = (ROOT / "benches/comparator_offset.sp").read_text().splitlines()
+    resized = [re.sub(r"\bw=\S+", "w=9u", line) if line.startswith("xmin_n ") else line for line in lines]
+    copies = device_sizes("\n".join(resized))
+    assert copies["xmin_n"] != product["xmin"]
+    assert copies["xmin_p"] == product["xmin"]

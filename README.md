@@ -58,8 +58,8 @@ Every row of the specification is met at every corner.
 | sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.6 | 59.6 | 59.5 | model | model |
 | model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 1 | 1 | model | model and transistors |
 | dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.25 | 0.19 | 0.26 | model | model |
-| comparator_offset (stretch): sigma of 30 seeds, driven as in the ADC | at most 2 mV | 0.89 | | | comparator_offset | transistors |
-| comparator_offset_corners (own stretch row): the same deck and seeds at every corner | at most 2 mV | 0.89 | 0.89 | 1.59 | model | transistors |
+| comparator_offset (stretch): sigma of 30 seeds, driven as in the ADC | at most 2 mV | 1.20 | | | comparator_offset | transistors |
+| comparator_offset_corners (own stretch row): the same deck and seeds at every corner | at most 2 mV | 1.20 | 1.14 | 1.38 | model | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
