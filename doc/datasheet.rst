@@ -15,8 +15,8 @@ Features
   idle in between with the trim held
 - 1.6 Vpp differential full scale at a 0.5 V common mode, references 0.9 V and 0.1 V
 - start-up bridge trim in 14 clocks, held until the next reset
-- 59.6 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die (model)
-- 49.9 pJ a conversion at tt (8.48 pJ analog, 41.39 pJ logic), 0.128 uW in idle with the
+- 59.7 dB SNDR at tt for a -1 dBFS sine at 48.8 kHz on the nominal die (model)
+- 49.9 pJ a conversion at tt (8.47 pJ analog, 41.39 pJ logic), 0.128 uW in idle with the
   clock running and 0.102 uW with it stopped, so 0.178 uW at 1 kS/s
 - clock-bootstrapped sampling gate and a clocked comparator with no static current
 - common-centroid capacitor arrays with dummies, drawn in Magic from the kit's cap_cmim
@@ -167,12 +167,12 @@ group, and in idle the clock reaches only that gate, which opens at the edges th
 request. The clock may be stopped, high or low, in idle. The top plates float in idle and are
 sampled again at clock 0.
 
-Power then follows the rate, P(f) = E f + P_idle. At tt a conversion takes 49.9 pJ (8.48 pJ analog from
+Power then follows the rate, P(f) = E f + P_idle. At tt a conversion takes 49.9 pJ (8.47 pJ analog from
 the power bench's transient, 41.39 pJ logic from OpenSTA on the routed netlist with the activity of
 eight back-to-back conversions), and idle takes 0.128 uW with the clock running (0.0076 uW analog,
 0.120 uW logic) or 0.102 uW with it stopped. The analog idle power is 0.282 uW at ff_hot,
-where leakage is largest. The Walden figure of merit P/(2^ENOB f), with the 59.6 dB SNDR of the
-model's nominal die at tt, is 64 fJ a step at 100 kS/s and 228 fJ a step at 1 kS/s.
+where leakage is largest. The Walden figure of merit P/(2^ENOB f), with the 59.7 dB SNDR of the
+model's nominal die at tt, is 64 fJ a step at 100 kS/s and 224 fJ a step at 1 kS/s.
 
 .. image:: plots/power_rate.png
 
@@ -224,70 +224,70 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - limit
      - from
    * - code error after endpoint fit, 8 inputs (LSB)
-     - 0.86
-     - 0.86
-     - 0.71
+     - 0.57
+     - 0.43
+     - 0.00
      - at most 1
      - transistors
    * - code plus residue after endpoint fit, the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V
        steps (LSB)
-     - 0.145
-     - 0.041
-     - 0.172
+     - 0.080
+     - 0.039
+     - 0.206
      -
      - transistors
    * - code shift under 30 mV ripple at 370 kHz (LSB)
      - 0
      - 0
-     - 1
+     - 0
      - at most 1
      - transistors
    * - codes left at +/-0.8 V (LSB)
+     - 14
      - 16
-     - 18
-     - 13
+     - 12
      - at least 1
      - transistors
    * - SNDR, -1 dBFS at 48.8 kHz, 4,096 samples, noise on, nominal die (dB)
-     - 59.6
-     - 59.6
-     - 59.5
+     - 59.7
+     - 60.0
+     - 59.4
      - at least 56
      - model
    * - SNDR over the first 200 drawn and trimmed dies: median, worst (dB)
-     - 59.47, 58.40
-     - 59.44, 58.39
-     - 59.17, 58.29
+     - 59.55, 58.36
+     - 59.66, 58.61
+     - 59.22, 57.92
      -
      - model
    * - DNL, every code, nominal die without mismatch (LSB)
-     - 0.25
-     - 0.19
-     - 0.26
+     - 0.21
+     - 0.23
+     - 0.21
      - at most 0.5 (stretch)
      - model
    * - DNL over 1,000 drawn and trimmed dies, exact transition levels: median, 99th percentile, worst (LSB)
-     - 0.28, 0.63, 0.87
+     - 0.27, 0.64, 0.83
      - 0.25, 0.62, 0.85
-     - 0.34, 0.75, 1.08
+     - 0.34, 0.81, 0.97
      - p99 at most 0.5 (own stretch row, missed)
      - model
    * - INL over the same dies, endpoint fit: median, 99th percentile, worst (LSB)
      - 0.21, 0.40, 0.47
-     - 0.21, 0.40, 0.48
-     - 0.24, 0.49, 0.56
+     - 0.21, 0.42, 0.48
+     - 0.25, 0.49, 0.66
      - p99 at most 1.0 (own stretch row)
      - model
    * - largest model code difference from the transistors, 8 inputs (LSB)
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - at most 1
      - model and transistors
    * - sampler tracking THD, -1 dBFS at 48.8 kHz (dB)
      - -113.4
      - -103.9
-     - -125.5
+     - -125.1
      - at most -66
      - transistors
    * - sampling switch: largest junction forward bias (V)
@@ -303,7 +303,7 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - at most 1.5 (own row)
      - transistors
    * - sampling switch: longest time of a terminal pair above the corner's vdd (ns)
-     - 0.109
+     - 0.070
      - 0.108
      - 0.091
      - at most 0.5 (own row)
@@ -315,21 +315,21 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      -
      - transistors (make dac-weights, before the switch and driver changes)
    * - bridge error trimmed, worst of 10 seeds (LSB)
-     - 0.156
+     - 0.163
      -
      -
      - at most 0.5
      - transistors
    * - bridge error trimmed, 1,000 dies with noise: worst, 99th percentile, mean (LSB)
-     - 0.251, 0.231, -0.004
-     - 0.424, 0.351, +0.144
-     - 0.410, 0.373, -0.136
+     - 0.276, 0.229, -0.004
+     - 0.435, 0.305, +0.142
+     - 0.416, 0.374, -0.140
      - worst at most 0.45, \|mean\| at most 0.05 (own rows, the mean pending)
      - model
    * - comparator noise, .noise estimate (mV rms)
-     - 0.192
-     - 0.192
-     - 0.219
+     - 0.185
+     - 0.164
+     - 0.217
      - at most 0.4
      - transistors
    * - comparator offset sigma, 30 seeds, inputs through the iso gates from 1.6 pF top plates (mV)
@@ -357,7 +357,7 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - at most 20
      -
    * - energy of one conversion, analog and logic (pJ)
-     - 49.87
+     - 49.86
      -
      -
      - at most 50 (own goal)

@@ -440,3 +440,14 @@ sample_switch, at half the time: over 90 seeds at ss_cold the copies give 1.05 m
 cell 1.00 mV. A seed's mismatch draws follow the instances, so the two decks' 30-seed figures
 differ by their sampling spread: with the copies 1.20, 1.14 and 1.38 mV at tt, ss_cold and
 ff_hot, and 3.39 and 1.80 mV at ss_cold with 1 um and 2 um devices.
+
+CI over its budget with the offset deck in the model bench
+----------------------------------------------------------
+The first clean-clone run with the offset deck driven as in the ADC took 40 min 5 s wall and 243
+CPU-minutes: the model bench ran the deck (the whole sample_switch, 573 s) on 30 seeds at each
+corner beside its transistor ADC. With the two iso devices copied in place of the cell (8.6 s a
+seed against 18 s) and the model built at -O2, the next run took 37 min 48 s and 224
+CPU-minutes, still over the 30 minutes and 180 CPU-minutes. This machine runs the unchanged adc
+bench in 1,483 to 1,546 s, against 934 to 977 s in the last run inside the budget; at that ratio
+the last run inside the budget would take about 38 minutes and 220 CPU-minutes here (an estimate,
+not a run). Not mended here: the CI time stays open.

@@ -46,36 +46,36 @@ Every row of the specification is met at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.86 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.86 | 0.86 | 0.71 | adc | transistors |
-| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 1 | adc | transistors |
-| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.156 (worst seed) | | | trim | transistors |
-| bridge_residual_nominal (own row): the same on the nominal die | at most 0.5 LSB | 0.076 | | | trim_nominal | transistors |
-| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.192 | 0.192 | 0.219 | comparator_noise | transistors |
+| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.57 | | | adc | transistors |
+| function_corners: the same at every corner | at most 1 LSB | 0.57 | 0.43 | 0.00 | adc | transistors |
+| supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | transistors |
+| bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.163 (worst seed) | | | trim | transistors |
+| bridge_residual_nominal (own row): the same on the nominal die | at most 0.5 LSB | 0.172 | | | trim_nominal | transistors |
+| comparator_noise: input-referred, .noise estimate | at most 0.4 mV rms | 0.185 | 0.164 | 0.217 | comparator_noise | transistors |
 | power_analog: supply, references, vcm and inputs at 100 kS/s | at most 20 uW | 0.85 | | | power | transistors |
 | power_logic: OpenSTA on the routed netlist at 1.6 MHz | at most 20 uW | 4.23 | | | flow | routed netlist |
 | goal power_total_uw: analog and logic | at most 20 uW | 5.07 | | | | |
-| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.6 | 59.6 | 59.5 | model | model |
-| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 1 | 1 | model | model and transistors |
-| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.25 | 0.19 | 0.26 | model | model |
+| sndr: -1 dBFS sine at 48.8 kHz, 4,096 samples, noise on, nominal die | at least 56 dB | 59.7 | 60.0 | 59.4 | model | model |
+| model_agreement: model against transistor codes, 8 inputs | at most 1 LSB | 1 | 0 | 0 | model | model and transistors |
+| dnl (stretch): every code, ramp of 150,000 samples, nominal die (no mismatch) | at most 0.5 LSB | 0.21 | 0.23 | 0.21 | model | model |
 | comparator_offset (stretch): sigma of 30 seeds, driven as in the ADC | at most 2 mV | 1.20 | | | comparator_offset | transistors |
 | comparator_offset_corners (own stretch row): the same deck and seeds at every corner | at most 2 mV | 1.20 | 1.14 | 1.38 | model | transistors |
 | logic_bench: failures of the sequencer's testbench | 0 | 0 | | | logic | RTL and model |
 | logic_reset: output bits unknown after reset (Icarus) | 0 | 0 | | | logic | RTL |
 | route_violations | 0 | 0 | | | flow | routed layout |
 | slack_slow, slack_fast: worst setup or hold slack, 5% derate | at least 0 ns | 0.333 (slow), 0.158 (fast) | | | flow | routed netlist |
-| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 16 | 18 | 13 | adc | transistors |
-| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.4 | -103.9 | -125.5 | sampler | transistors |
+| full_scale_range (own row): codes left at +/-0.8 V | at least 1 LSB | 14 | 16 | 12 | adc | transistors |
+| sampling_distortion (own row): tracking THD, -1 dBFS at 48.8 kHz | at most -66 dB | -113.4 | -103.9 | -125.1 | sampler | transistors |
 | switch_junction_forward (own row): largest forward bias of a junction in the sampling switches | at most 0.3 V | 0.073 | 0.097 | 0.062 | switch_stress | transistors |
 | switch_peak_voltage (own row): largest terminal-pair voltage in the sampling switches | at most 1.5 V | 1.307 | 1.289 | 1.401 | switch_stress | transistors |
-| switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.109 | 0.108 | 0.091 | switch_stress | transistors |
-| trim_residual_dies (own row): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.251 | 0.424 | 0.410 | model | model |
-| trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | 0.004 | **0.144** | **0.136** | model | model |
-| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.634** | **0.619** | **0.753** | model | model |
-| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.401 | 0.405 | 0.491 | model | model |
+| switch_time_above_vdd (own row): longest time a terminal pair is above the corner's vdd | at most 0.5 ns | 0.070 | 0.108 | 0.091 | switch_stress | transistors |
+| trim_residual_dies (own row): worst bridge error after the trim over 1,000 dies | at most 0.45 LSB | 0.276 | 0.435 | 0.416 | model | model |
+| trim_residual_mean (own row, pending): \|mean\| of the same residuals | at most 0.05 LSB | 0.004 | **0.142** | **0.140** | model | model |
+| dnl_dies (own stretch row): 99th percentile of the worst DNL over 1,000 dies, exact transition levels | at most 0.5 LSB | **0.636** | **0.622** | **0.808** | model | model |
+| inl_dies (own stretch row): 99th percentile of the worst INL over the same dies | at most 1.0 LSB | 0.404 | 0.415 | 0.491 | model | model |
 | idle_code_shift (own row): codes after 100 us of idle against back to back, 2 inputs | at most 1 LSB | 0 | 0 | 0 | idle | transistors |
-| energy_analog, energy_logic (stretch, parts of the goal below): one conversion | | 8.48 (analog), 41.39 (logic) | | | power, flow | transistors, routed netlist |
-| goal energy_per_conversion_pj: analog and logic | at most 50 pJ | 49.87 | | | | |
+| energy_analog, energy_logic (stretch, parts of the goal below): one conversion | | 8.47 (analog), 41.39 (logic) | | | power, flow | transistors, routed netlist |
+| goal energy_per_conversion_pj: analog and logic | at most 50 pJ | 49.86 | | | | |
 | idle_analog (own row): analog power in idle, 20 us window | at most 0.25 uW | 0.0076 | | | power | transistors |
 | idle_analog_hot (stretch): the same at ff_hot | at most 0.25 uW | | | **0.282** | power | transistors |
 | idle_logic, idle_logic_stopped (stretch): logic in idle, clock running and stopped | | 0.120, 0.095 | | | flow | routed netlist |
@@ -83,21 +83,21 @@ Every row of the specification is met at every corner.
 
 Figures in bold miss their limit. The sampling switch is the clock-bootstrapped switch of Abo and
 Gray (design review record, F8), and every stress row holds at every corner and crossing; with its
-base ties narrowed, make gate-charge gives 0.094, 0.172 and 0.132 LSB at tt, ss_cold and ff_hot
-(schematic with the arrays extracted) against the plan's 0.2 LSB. The trim table is built from 100,000 searched model dies at each corner
+base ties narrowed and the 4 um iso gate, make gate-charge gives 0.113, 0.172 and 0.128 LSB at tt,
+ss_cold and ff_hot (schematic with the arrays extracted) against the plan's 0.2 LSB. The trim table is built from 100,000 searched model dies at each corner
 with the clocked comparator (`make trim-searches`, `make trim-table`). Its noise (0.19 mV) is lower
 than the static preamplifier's, and the worst die now meets trim_residual_dies at every corner,
 but the searches' sums still carry that noise, so one table leaves ss_cold and ff_hot off centre:
-the residual means are -0.004, +0.144 and -0.136 LSB at tt, ss_cold and ff_hot (F10). The DNL over
+the residual means are -0.004, +0.142 and -0.140 LSB at tt, ss_cold and ff_hot (F10). The DNL over
 dies is capacitor mismatch at the carries into the MSB segment, with the trim's mean on top (F7,
 F11). The power rows come from the clocked comparator, which draws no static current, and the
 sequencer's root clock gate (design review record, Conversion on request and idle).
 
-Other figures of the same run: the transistor trim in the model bench's ADC finds 16 and 15 at tt (word 11), 16 and 16 at ss_cold (word 11) and 15 and 15 at ff_hot (word 12); the model's noiseless searches on the nominal die find 16 and 16, 16 and 16, and 15 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) at the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V steps, is 0.145, 0.041 and 0.172 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
-the search codes run from 10 to 21, the untrimmed bridge error from -1.62 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.282, 0.250 and 0.335 LSB (worst
-0.868, 0.846 and 1.078 LSB), INL median 0.208, 0.215 and 0.244 LSB (worst 0.466, 0.484 and 0.562 LSB) and, over the first 200 dies, SNDR
-median 59.47, 59.44 and 59.17 dB (worst 58.40, 58.39 and 58.29 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
-percentile of 0.231, 0.351 and 0.373 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
+Other figures of the same run: the transistor trim in the model bench's ADC finds 15 and 15 at tt (word 12), 16 and 16 at ss_cold (word 11) and 15 and 15 at ff_hot (word 12); the model's noiseless searches on the nominal die find 15 and 16, 16 and 16, and 15 and 15 (words 11, 11 and 12). The fractional code error (code plus its residue, after the endpoint fit) at the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V steps, is 0.080, 0.039 and 0.206 LSB at tt, ss_cold and ff_hot. Over the 10 seeds of the trim bench
+the search codes run from 10 to 21, the untrimmed bridge error from -1.62 to -1.49 LSB, and every seed trims to word 11 or 12. Over 1,000 drawn and trimmed dies the model gives DNL median 0.274, 0.249 and 0.340 LSB (worst
+0.829, 0.846 and 0.969 LSB), INL median 0.207, 0.213 and 0.246 LSB (worst 0.466, 0.484 and 0.658 LSB) and, over the first 200 dies, SNDR
+median 59.55, 59.66 and 59.22 dB (worst 58.36, 58.61 and 57.92 dB) at tt, ss_cold and ff_hot; the trim residual has a 99th
+percentile of 0.229, 0.305 and 0.374 LSB. Each transition level is found within 1 uV (0.0006 LSB) by the model's
 own conversions. signoff notes that the operating points of the adc, sampler and switch_stress
 decks converge only through ngspice's transient fallback; each of those benches measures only
 after a settling interval (the reset and the trim, half an input period, or 1 us with `sample`
@@ -219,16 +219,16 @@ ignored, one at clock 15 starts the next conversion back to back, and one during
 until the hand-over. In idle the input switches are off, the comparator draws only leakage, every
 cal plate and LSB node is driven at its conversion-start level, the trim word is held, and in the
 sequencer only the root clock gate sees the clock, which may also be stopped. At tt a conversion
-costs 49.9 pJ (8.48 analog, 41.39 logic) and idle 0.128 uW with the clock running or
-0.102 uW with it stopped, so the ADC draws 0.178 uW at 1 kS/s. With the 59.6 dB SNDR of the
-model's nominal die at tt, the Walden figure of merit is 64 fJ a step at 100 kS/s and 228 fJ a
+costs 49.9 pJ (8.47 analog, 41.39 logic) and idle 0.128 uW with the clock running or
+0.102 uW with it stopped, so the ADC draws 0.178 uW at 1 kS/s. With the 59.7 dB SNDR of the
+model's nominal die at tt, the Walden figure of merit is 64 fJ a step at 100 kS/s and 224 fJ a
 step at 1 kS/s (datasheet, Modes).
 
 ![power against sample rate at tt](doc/plots/power_rate.png)
 
 Three of the sixteen b9 units sit behind iso. They switch with b9 but never sample the input, so the
-DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 15
-and 1008 at -0.8 V and +0.8 V at tt).
+DAC can cancel more than the sampled charge and the full 1.6 Vpp converts without clipping (codes 14
+and 1009 at -0.8 V and +0.8 V at tt).
 
 ## Run times
 
@@ -240,31 +240,33 @@ the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 977 s | 957 s | 934 s | one per corner |
-| model | 654 s | 671 s | 685 s | one per corner, the transistor ADC on 8 inputs beside the block runs and the exact transition levels of 1,000 dies with 200 sines |
-| trim | 54 to 57 s each | | | 10 seeds at tt |
-| trim_nominal | 79 s | | | tt only |
-| comparator_noise | 40 s | 42 s | 39 s | one per corner, a transient of the comparator for its window and gain, then .noise |
-| comparator_offset | 17 to 19 s each | | | 30 seeds at tt (the model bench runs the same 30 seeds and the nominal die at each corner) |
-| power | 176 s | | 137 s | tt, and ff_hot for the idle power |
-| idle | 278 s | 263 s | 275 s | one per corner |
-| sampler | 39 s | 59 s | 45 s | one per corner |
-| switch_stress | 100 s | 102 s | 96 s | one per corner |
-| flow | 219 s | | | once, no corner |
-| logic | 95 s | | | once, no corner |
-| faults (six) | 214 s in all | | | each on one thread: switch_pull_up_missing (212 s, switch_stress at every corner), comparator_enabled_in_idle (144 s, power at tt), boost_capacitor_small (93 s, sampler at every corner), lsb_route_in_picofarads (71 s, trim_nominal), the two logic faults on the logic bench |
-| whole run | spec rows 1,095 s, faults 214 s | | | |
+| adc | 1,503 s | 1,546 s | 1,483 s | one per corner |
+| model | 976 s | 998 s | 969 s | one per corner, the transistor ADC on 8 inputs beside the block runs (the comparator offset deck on 30 seeds and the nominal die among them, about 250 s) and the exact transition levels of 1,000 dies with 200 sines |
+| trim | 81 to 97 s each | | | 10 seeds at tt |
+| trim_nominal | 152 s | | | tt only |
+| comparator_noise | 42 s | 54 s | 51 s | one per corner, a transient of the comparator for its window and gain, then .noise |
+| comparator_offset | 7 to 14 s each | | | 30 seeds at tt |
+| power | 320 s | | 266 s | tt, and ff_hot for the idle power |
+| idle | 489 s | 453 s | 410 s | one per corner |
+| sampler | 61 s | 68 s | 76 s | one per corner |
+| switch_stress | 169 s | 156 s | 157 s | one per corner |
+| flow | 336 s | | | once, no corner |
+| logic | 85 s | | | once, no corner |
+| faults (six) | 330 s in all | | | each on one thread: switch_pull_up_missing (328 s, switch_stress at every corner), comparator_enabled_in_idle (222 s, power at tt), boost_capacitor_small (145 s, sampler at every corner), lsb_route_in_picofarads (99 s, trim_nominal), the two logic faults on the logic bench (81 s and 86 s) |
+| whole run | spec rows 1,622 s, faults 330 s | | | |
 
-`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 60 s, `make
+`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 80 s, `make
 layout` under a second, building the d_cosim model about 15 s and the model's Verilator binary
-about 40 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 24 min 47 s
-wall and 146 min 7 s CPU on 8 cores (user 8,718 s, system 49 s), with the figures above. The
-transistor ADC and the model bench are the longest runs. The clean-clone run before it, of the
-same circuits, took 34 min 36 s wall and 174 CPU-minutes, because each planted fault runs its rows
-on one thread and the LSB-route fault ran the trim bench's ten seeds one after another (651 s);
-the fault now aims at the nominal-die row, switch_stress runs at a 2 ns step limit and the idle
-bench at 100 ns (failure log). A clean-clone run before the fault lsb_route_in_picofarads was first
-aimed at the trim bench took 184 CPU-minutes (design review record, F12).
+about 150 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 37 min 48 s
+wall and 223 min 34 s CPU on 8 cores (user 13,332 s, system 81 s), with the figures above: over
+the 30 minutes and 180 CPU-minutes that CI allows. This machine runs the same benches slower than
+the one of the last run within the budget (24 min 47 s, 146 CPU-minutes): the adc bench, whose deck
+and circuit changed only in the iso gate's width, took 1,483 to 1,546 s against 934 to 977 s, and
+comparator_noise alone on an idle machine 51 s against 40 s in that run. The changes of this run add
+the comparator offset deck at two more corners inside the model bench (about 250 s a corner) and
+take back part of it with the model built at -O2 (the linearity records 235 s a corner against
+320 s in the first run of this change). The first clean-clone run of this change, with the whole
+sample_switch in the offset deck, took 40 min 5 s wall and 243 CPU-minutes (failure log).
 
 ## Layout of the repository
 
