@@ -260,9 +260,9 @@ layout` under a second, building the d_cosim model about 15 s and the model's Ve
 about 150 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 37 min 48 s
 wall and 223 min 34 s CPU on 8 cores (user 13,332 s, system 81 s), with the figures above: over
 the 30 minutes and 180 CPU-minutes that CI allows. This machine runs the same benches slower than
-the one of the last run within the budget (24 min 47 s, 146 CPU-minutes): the adc bench, whose deck
-and circuit changed only in the iso gate's width, took 1,483 to 1,546 s against 934 to 977 s, and
-comparator_noise alone on an idle machine 51 s against 40 s in that run. The changes of this run add
+the one of the last run within the budget (24 min 47 s, 146 CPU-minutes): a clean-clone run here of
+that run's commit with one test more (98e0bfa, before issues 23 and 24) took 35 min 60 s wall and
+215 CPU-minutes, with the adc bench at 1,396 to 1,532 s against 934 to 977 s. The changes of this run add
 the comparator offset deck at two more corners inside the model bench (about 250 s a corner) and
 take back part of it with the model built at -O2 (the linearity records 235 s a corner against
 320 s in the first run of this change). The first clean-clone run of this change, with the whole
