@@ -270,13 +270,16 @@ def test_main_fails_on_a_missing_raw_file(tmp_path, capsys):
     assert "noise_mv" not in capsys.readouterr().out
 
 
-# stage copies in the noise decks and the comparator devices they stand for
+# device copies in the benches and the product devices they stand for: the noise decks' stage
+# copies of the comparator, and the offset deck's copies of the sample_switch's iso gate
 STAGE_COPIES = {
-    "benches/comparator_noise.sp": {"xa_tail": "xmt", "xa_cutp": "xmcp", "xa_cutn": "xmcn", "xa_p": "xmp",
-                                    "xa_n": "xmn", "xa_np": "xmnp", "xa_nn": "xmnn", "xelip": "xlip",
-                                    "xelin": "xlin"},
-    "benches/comparator_noise_transient.sp": {"xq_tail": "xmt", "xq_cutp": "xmcp", "xq_cutn": "xmcn",
-                                              "xq_p": "xmp", "xq_n": "xmn", "xr_lip": "xlip"},
+    "benches/comparator_noise.sp": ("spice/comparator.spice", {
+        "xa_tail": "xmt", "xa_cutp": "xmcp", "xa_cutn": "xmcn", "xa_p": "xmp", "xa_n": "xmn", "xa_np": "xmnp",
+        "xa_nn": "xmnn", "xelip": "xlip", "xelin": "xlin"}),
+    "benches/comparator_noise_transient.sp": ("spice/comparator.spice", {
+        "xq_tail": "xmt", "xq_cutp": "xmcp", "xq_cutn": "xmcn", "xq_p": "xmp", "xq_n": "xmn", "xr_lip": "xlip"}),
+    "benches/comparator_offset.sp": ("spice/sample_switch.spice", {
+        "xmin_p": "xmin", "xmin_n": "xmin", "xmip_p": "xmip", "xmip_n": "xmip"}),
 }
 
 
@@ -291,22 +294,12 @@ def device_sizes(text):
 
 
 @pytest.mark.parametrize("deck", sorted(STAGE_COPIES))
-def test_stage_copies_are_sized_as_the_comparator(deck):
-    product = device_sizes((ROOT / "spice/comparator.spice").read_text())
+def test_stage_copies_are_sized_as_the_product(deck):
+    cell, devices = STAGE_COPIES[deck]
+    product = device_sizes((ROOT / cell).read_text())
     copies = device_sizes((ROOT / deck).read_text())
-    for copy, device in STAGE_COPIES[deck].items():
-        assert copies[copy] == product[device], f"{deck}: {copy} differs from {device}"
-
-
-# the comparator offset deck's copies of the sample_switch's iso gate
-ISO_COPIES = {"xmin_p": "xmin", "xmin_n": "xmin", "xmip_p": "xmip", "xmip_n": "xmip"}
-
-
-def test_offset_deck_iso_copies_are_sized_as_the_sample_switch():
-    product = device_sizes((ROOT / "spice/sample_switch.spice").read_text())
-    copies = device_sizes((ROOT / "benches/comparator_offset.sp").read_text())
-    for copy, device in ISO_COPIES.items():
-        assert copies[copy] == product[device], f"{copy} differs from the sample_switch's {device}"
+    for copy, device in devices.items():
+        assert copies[copy] == product[device], f"{deck}: {copy} differs from {device} of {cell}"
 
 
 def test_a_resized_iso_copy_is_caught():
