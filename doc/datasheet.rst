@@ -206,8 +206,8 @@ the clipped sum.
    * - 15
      - trim word loaded, cal_done high; the first sample starts on the next clock
 
-For the nominal die at tt the two searches give 16 and 15 and the word is 11, and
-``make dac-weights`` gives E = -1.55 LSB at the search and -0.08 LSB at word 11.
+For the nominal die at tt the two searches give 15 and 15 and the word is 12, which leaves
+0.172 LSB. ``make dac-weights`` gives E = -1.55 LSB at the search and -0.08 LSB at word 11.
 
 Electrical characteristics
 --------------------------
@@ -223,14 +223,14 @@ Rows marked (pending) or (stretch) miss their limit in this run; the others meet
      - ff_hot
      - limit
      - from
-   * - code error after endpoint fit, 8 inputs (LSB)
+   * - code error after endpoint fit, the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V steps
+       (LSB)
      - 0.57
      - 0.43
      - 0.00
      - at most 1
      - transistors
-   * - code plus residue after endpoint fit, the adc bench's 8 inputs, -0.7 V to +0.7 V in 0.2 V
-       steps (LSB)
+   * - code plus residue after endpoint fit, the same inputs (LSB)
      - 0.080
      - 0.039
      - 0.206

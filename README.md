@@ -46,8 +46,8 @@ Every row of the specification is met at every corner.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| function_typical: code error after endpoint fit, 8 DC inputs | at most 1 LSB | 0.57 | | | adc | transistors |
-| function_corners: the same at every corner | at most 1 LSB | 0.57 | 0.43 | 0.00 | adc | transistors |
+| function_typical: code error after endpoint fit, the adc bench's 8 DC inputs (-0.7 V to +0.7 V in 0.2 V steps) | at most 1 LSB | 0.57 | | | adc | transistors |
+| function_corners: code error after endpoint fit, the adc bench's 8 DC inputs (-0.7 V to +0.7 V in 0.2 V steps) | at most 1 LSB | 0.57 | 0.43 | 0.00 | adc | transistors |
 | supply_ripple: code shift under 30 mV at 370 kHz | at most 1 LSB | 0 | 0 | 0 | adc | transistors |
 | bridge_residual: bridge error after trim, 10 seeds | at most 0.5 LSB | 0.163 (worst seed) | | | trim | transistors |
 | bridge_residual_nominal (own row): the same on the nominal die | at most 0.5 LSB | 0.172 | | | trim_nominal | transistors |
@@ -208,8 +208,8 @@ nominal null sits at mid code. Pass B mirrors the swap, the cal drive and the de
 and pass B E + Vos. The trim word is the table entry for the sum of the two codes. It floats the cal
 capacitors that it removes, drives them again at clock 0 of every conversion and floats them at
 clock 1, so that a long hold cannot leak them past the rails, and holds until the next reset. At
-tt the nominal die finds 16 and 15 and trims with word 11. In `make dac-weights` at tt, with the arrays extracted, that word takes
-the bridge error from -1.55 LSB at the search to -0.08 LSB.
+tt the nominal die finds 15 and 15 and trims with word 12, which leaves 0.172 LSB (datasheet,
+Start-up trim).
 
 After the trim the ADC converts on request. `start` is sampled at each rising clock edge, and a
 conversion begins at the edge after the one that captured it high: sampling 5 clocks and `valid` 16
