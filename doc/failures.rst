@@ -451,3 +451,15 @@ CPU-minutes, still over the 30 minutes and 180 CPU-minutes. This machine runs th
 bench in 1,483 to 1,546 s, against 934 to 977 s in the last run inside the budget, and a
 clean-clone run here of the commit before this change (98e0bfa) took 35 min 60 s and 215
 CPU-minutes. Not mended here: the CI time stays open.
+
+CI red by the adc bench's time-out
+----------------------------------
+Two clean-clone runs of 140fefa (a change to the documents only) failed: the adc bench ran past
+its 30 minutes at all three corners, so function_typical, function_corners, supply_ripple and
+full_scale_range gave no value. Every other bench of the first run ran 1.3 to 2 times longer than
+in the run of 9e84c95 (model 1,312 to 1,329 s against 969 to 998 s, trim 130 to 169 s against 81
+to 97 s, flow 529 s against 336 s, faults 612 s against 330 s), and the whole run took 54 min 44 s
+wall and 298 CPU-minutes. The cause is the machine: the same single-thread Python loop took 1.5
+to 2.9 s from one run to the next with nothing else running. Mended: patience = 2 in the sign-off
+configuration, so every time-out is twice its minutes and the adc bench finishes. The CI time
+stays over its budget on this machine.
