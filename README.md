@@ -127,7 +127,7 @@ make test    # the tests
 
 Both were run so on a clean clone with an empty HOME and no pytest installed, before the switch and
 trim-table changes of the design review's F8 to F11 (`make test` then passed 236 tests). The
-clean-clone CI run of the results table passes 355. `.ci/run` also installs the apt packages,
+clean-clone CI run of the results table passes 359. `.ci/run` also installs the apt packages,
 builds everything from source, runs the tests and signs off every configuration.
 
 | command | what it does |
@@ -240,33 +240,31 @@ the cores are not oversubscribed.
 
 | bench | tt | ss_cold | ff_hot | runs |
 |---|---|---|---|---|
-| adc | 1,503 s | 1,546 s | 1,483 s | one per corner |
-| model | 976 s | 998 s | 969 s | one per corner, the transistor ADC on 8 inputs beside the block runs (the comparator offset deck on 30 seeds and the nominal die among them, about 250 s) and the exact transition levels of 1,000 dies with 200 sines |
-| trim | 81 to 97 s each | | | 10 seeds at tt |
-| trim_nominal | 152 s | | | tt only |
-| comparator_noise | 42 s | 54 s | 51 s | one per corner, a transient of the comparator for its window and gain, then .noise |
-| comparator_offset | 7 to 14 s each | | | 30 seeds at tt |
-| power | 320 s | | 266 s | tt, and ff_hot for the idle power |
-| idle | 489 s | 453 s | 410 s | one per corner |
-| sampler | 61 s | 68 s | 76 s | one per corner |
-| switch_stress | 169 s | 156 s | 157 s | one per corner |
-| flow | 336 s | | | once, no corner |
-| logic | 85 s | | | once, no corner |
-| faults (six) | 330 s in all | | | each on one thread: switch_pull_up_missing (328 s, switch_stress at every corner), comparator_enabled_in_idle (222 s, power at tt), boost_capacitor_small (145 s, sampler at every corner), lsb_route_in_picofarads (99 s, trim_nominal), the two logic faults on the logic bench (81 s and 86 s) |
-| whole run | spec rows 1,622 s, faults 330 s | | | |
+| adc | 2,113 s | 2,138 s | 2,015 s | one per corner |
+| model | 1,301 s | 1,287 s | 1,330 s | one per corner, the transistor ADC on 8 inputs beside the block runs (the comparator offset deck on 30 seeds and the nominal die among them) and the exact transition levels of 1,000 dies with 200 sines |
+| trim | 101 to 152 s each | | | 10 seeds at tt |
+| trim_nominal | 197 s | | | tt only |
+| comparator_noise | 70 s | 76 s | 79 s | one per corner, a transient of the comparator for its window and gain, then .noise |
+| comparator_offset | 12 to 25 s each | | | 30 seeds at tt |
+| power | 398 s | | 392 s | tt, and ff_hot for the idle power |
+| idle | 632 s | 634 s | 595 s | one per corner |
+| sampler | 90 s | 85 s | 83 s | one per corner |
+| switch_stress | 236 s | 207 s | 213 s | one per corner |
+| flow | 501 s | | | once, no corner |
+| logic | 140 s | | | once, no corner |
+| faults (six) | 632 s in all | | | each on one thread: switch_pull_up_missing (630 s, switch_stress at every corner), comparator_enabled_in_idle (439 s, power at tt), boost_capacitor_small (258 s, sampler at every corner), lsb_route_in_picofarads (195 s, trim_nominal), the two logic faults on the logic bench (158 s and 139 s) |
+| whole run | spec rows 2,220 s, faults 632 s | | | |
 
-`signoff run` of main_dac and of cal_dac takes a few seconds each, `make test` about 80 s, `make
-layout` under a second, building the d_cosim model about 15 s and the model's Verilator binary
-about 150 s. The whole of `.ci/run` on a clean clone (HOME empty, shared/ beside it) took 37 min 48 s
-wall and 223 min 34 s CPU on 8 cores (user 13,332 s, system 81 s), with the figures above: over
-the 30 minutes and 180 CPU-minutes that CI allows. This machine runs the same benches slower than
-the one of the last run within the budget (24 min 47 s, 146 CPU-minutes): a clean-clone run here of
-that run's commit with one test more (98e0bfa, before issues 23 and 24) took 35 min 60 s wall and
-215 CPU-minutes, with the adc bench at 1,396 to 1,532 s against 934 to 977 s. The changes of this run add
-the comparator offset deck at two more corners inside the model bench (about 250 s a corner) and
-take back part of it with the model built at -O2 (the linearity records 235 s a corner against
-320 s in the first run of this change). The first clean-clone run of this change, with the whole
-sample_switch in the offset deck, took 40 min 5 s wall and 243 CPU-minutes (failure log).
+`signoff run` of main_dac and of cal_dac takes about 20 s each and `make test` about 120 s in this
+run; `make layout` takes under a second, building the d_cosim model about 15 s and the model's
+Verilator binary about 150 s (timed in earlier runs). The whole of `.ci/run` on a clean clone
+(HOME empty, shared/ beside it) of 201ba32 took 53 min 53 s wall and 314 min 38 s CPU on 8 cores
+(user 18,744 s, system 94 s): over the 30 minutes and 180 CPU-minutes that CI allows. The benches
+are those of the run of 9e84c95, which took 37 min 48 s and 224 CPU-minutes on the same machine
+a day earlier, and 24 min 47 s and 146 CPU-minutes for the commit before issues 23 and 24 on the
+machine of that run: this machine's speed varies by a factor of about 2 (failure log). The adc
+bench, one ngspice thread through 324 clocks, sets the wall time; with it over 30 minutes a corner,
+the sign-off configuration sets patience = 2 so that it finishes inside its time-out.
 
 ## Layout of the repository
 
