@@ -261,8 +261,8 @@ Verilator binary about 150 s (timed in earlier runs). The whole of `.ci/run` on 
 (HOME empty, shared/ beside it) of 201ba32 took 53 min 53 s wall and 314 min 38 s CPU on 8 cores
 (user 18,744 s, system 94 s): over the 30 minutes and 180 CPU-minutes that CI allows. The benches
 are those of the run of 9e84c95, which took 37 min 48 s and 224 CPU-minutes on the same machine
-a day earlier, and 24 min 47 s and 146 CPU-minutes for the commit before issues 23 and 24 on the
-machine of that run: this machine's speed varies by a factor of about 2 (failure log). The adc
+a day earlier; the last run within the budget, of the commit before issues 23 and 24 less one
+test, took 24 min 47 s and 146 CPU-minutes on the machine of that run. This machine's speed varies by a factor of about 2 (failure log). The adc
 bench, one ngspice thread through 324 clocks, sets the wall time; with it over 30 minutes a corner,
 the sign-off configuration sets patience = 2 so that it finishes inside its time-out.
 
