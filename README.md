@@ -262,9 +262,10 @@ Verilator binary about 150 s (timed in earlier runs). The whole of `.ci/run` on 
 (user 18,744 s, system 94 s): over the 30 minutes and 180 CPU-minutes that CI allows. The benches
 are those of the run of 9e84c95, which took 37 min 48 s and 224 CPU-minutes on the same machine
 a day earlier; the last run within the budget, of the commit before issues 23 and 24 less one
-test, took 24 min 47 s and 146 CPU-minutes on the machine of that run. This machine's speed varies by a factor of about 2 (failure log). The adc
-bench, one ngspice thread through 324 clocks, sets the wall time; with it over 30 minutes a corner,
-the sign-off configuration sets patience = 2 so that it finishes inside its time-out.
+test, took 24 min 47 s and 146 CPU-minutes on the machine of that run. This machine's speed
+varies by a factor of about 2 (failure log). The adc bench, one ngspice thread through 324 clocks,
+sets the wall time; with it over 30 minutes a corner, the sign-off configuration sets patience = 2
+so that it finishes inside its time-out.
 
 ## Layout of the repository
 
